@@ -1,0 +1,52 @@
+* Hohscal line regulation bench, supply stepped from 1.62 to 1.98 V at 10 MHz
+.include ../cells/hohscal.spice
+.include tails.spice
+.param fclk=10e6
+.param period={1/fclk}
+.param supply_low=1.62 supply_high=1.98
+.include precharge.spice
+
+* supply held at the low end, then stepped in 1 us, through 10 Ohm
+vsupply supply 0 pwl(0 {supply_low} 20u {supply_low} 21u {supply_high})
+rsupply supply vdd 10
+
+* clock through 50 Ohm with 100 ps edges, at the low supply level
+vclock clock_source 0 pulse(0 {supply_low} 0 100p 100p {period/2-100p} {period})
+rclock clock_source clk 50
+
+xdut vdd 0 clk run bandgap_ok iout_unit iout_two_thirds iout_one_third hohscal
+
+* unit meter into the representative tails
+vmeter_unit iout_unit tail_unit 0
+xtails tail_unit iout_two_thirds iout_one_third 0 ota_tails
+
+* kit MIM parameters, for the corner's C_B
+.meas tran cap_ca param='sw_cap_mim_ca'
+.meas tran cap_dw param='sw_cap_mim_dw'
+
+.control
+set num_threads=1
+
+* find the expected gate with the clock stopped
+op
+let gate_expected = v(xdut.xcore.gate)
+let bias_expected = v(xdut.xcore.bias)
+set gate_expected = "$&gate_expected"
+set bias_expected = "$&bias_expected"
+
+* run the clock from the pre-charge
+alterparam running = 1
+alterparam preloading = 0
+alterparam gate_start = $gate_expected
+alterparam bias_start = $bias_expected
+reset
+save v(vdd) i(vmeter_unit)
+tran 2n 40u
+
+* unit output before and after the step
+meas tran supply_before avg v(vdd) from=15u to=20u
+meas tran unit_before avg i(vmeter_unit) from=15u to=20u
+meas tran supply_after avg v(vdd) from=35u to=40u
+meas tran unit_after avg i(vmeter_unit) from=35u to=40u
+.endc
+.end

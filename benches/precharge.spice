@@ -1,0 +1,16 @@
+* Pre-charge of the whole circuit
+* The operating point runs with the clock stopped and BIAS loaded by the nominal
+* 1/(f_CLK * C_B), which sets the gate for the expected current. The transients
+* then start from that gate with the load removed and run high.
+.param running=0 preloading=1 gate_start=0.7 bias_start=0.5
+.param run_level={running*vdd} preload={preloading ? 1/(fclk*2e-12) : 1e15}
+
+* run held low for the operating point, high for the transients
+vrun run_source 0 {run_level}
+rrun run_source run 50
+
+* nominal load on BIAS, open in the transients
+rpreload xdut.xcore.bias 0 {preload}
+
+* pass gate, its filter and BIAS
+.ic v(xdut.xcore.gate)={gate_start} v(xdut.xcore.xmirror.filtered)={gate_start} v(xdut.xcore.bias)={bias_start}

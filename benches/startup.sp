@@ -1,0 +1,36 @@
+* Hohscal bandgap start-up from a supply ramp
+
+* Default ramp for a run by hand
+.param ramp=1e-5
+
+* Supply ramp through the source resistance
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
+rsupply supply vdd 10
+
+* Block under test
+xbandgap vdd 0 vbias ibias_ota ibias_casc bandgap_ok bandgap
+
+* Consumer diodes and flag load
+xload_ota ibias_ota ibias_ota 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_casc ibias_casc ibias_casc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cload_ok bandgap_ok 0 10f
+
+* Source definition for the log
+.meas tran source_ramp param='ramp'
+.meas tran source_vdd param='vdd'
+
+* Ramp plus 100 us
+.tran 0.1u {ramp+100u}
+.save v(vbias) v(bandgap_ok)
+
+.control
+set num_threads=1
+echo "startup: running ramp plus 100 us"
+run
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vbias) v(bandgap_ok)
+echo "startup: wrote startup.dat"
+.endc
+
+.end

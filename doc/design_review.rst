@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before design by reading it against the specification
+and working concrete cases by hand. This table keeps each finding, how the
+design answers it, and the run or test that covers it. Status describes the
+state of the repository, and a figure in it names the run that made it. All
+figures here come from schematic simulations.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 22 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - 1
+     - A Miller capacitor on M0's own cascode source splits no poles, so
+       the BIAS pole stays at 32 kHz and the margin at 2 MHz is 18 to 31 deg.
+     - fatal
+     - Cc senses BIAS through Rz (200 kOhm, 2 pF) into the first-stage
+       output, which is the pass gate.
+     - ``loop`` bench at 2 and 20 MHz, every corner (row ota_phase_margin).
+     - Met at tt: 57.5 deg at 2 MHz and 96.7 deg at 20 MHz
+       (``signoff sim ... loop --corner tt``). Other corners: see
+       signoff/pending.
+   * - 2
+     - Pole splitting carries the BIAS ripple onto the pass gate, and M0
+       averages a rippled gate that the filtered mirrors do not see, so the
+       unit output reads low.
+     - fatal
+     - Rz puts a pole at 400 kHz in the Cc path, so the gate sees little of
+       the 2 MHz ripple while the loop keeps its crossover (86 kHz at 2 MHz).
+       R_F with C_F filters the mirror gates at about 60 kHz.
+     - ``unit`` bench at 2 MHz prints M0's average (pass_*_ua) beside the
+       unit output; ``loop`` bench.
+     - At tt, 2 MHz, M0 averages 0.023 % above the unit output
+       (``unit`` bench).
+   * - 3
+     - ready counted cycles before the supply and the bandgap were good.
+     - serious
+     - The controller counts only while rst_n, en and bandgap_ok are all
+       high, each synchronised, and drops ready when any falls.
+     - Logic bench with the model; recorded whole-circuit run with a 1 ms
+       ramp at 20 MHz.
+     - Not built yet: the controller is listed in signoff/pending.
+   * - 4
+     - ready stays high through a clock stop or a rate step.
+     - serious
+     - None in the circuit. The ADC's controller cycles en after a clock
+       stop or rate change, and the datasheet gives the recovery time.
+     - Recorded whole-circuit run with a 20 us clock gap and a 2 to 20 MHz
+       step.
+     - Not run yet: listed in signoff/pending.
+   * - 5
+     - The corner's C_B left out the MIM edge term.
+     - serious
+     - Benches read the kit's sw_cap_mim_ca and sw_cap_mim_dw, and the post
+       script computes C_B from the units of the simulated netlist.
+     - tcltest of mim_capacitance at the three cap corners and of the
+       netlist reader; every clocked bench prints cb_pf.
+     - Tests pass; cb_pf is 1.99988 pF at tt.
+   * - 6
+     - The start-up origin does not exist at slow_cold, where the ramp ends
+       at 1.62 V.
+     - serious
+     - t0 = ramp * min(1, 1.62/vdd), taken from the source definition.
+     - tcltest of startup_origin at 1.62, 1.8 and 1.98 V, and of a waveform
+       that never settles.
+     - Tests pass.
+   * - 7
+     - The plan assumed a PMOS threshold 0.4 V too low, so the pair had no
+       headroom and the pass gate could not reach 0.39 V.
+     - serious
+     - PMOS pair of L = 0.5 um with its well on the common source; mirror
+       cells of 40/2.5 um so that 7.6 uA a cell needs a gate of 0.41 V at
+       slow_cold.
+     - ``operating`` bench at every corner; operating-point check at
+       slow_cold, 20 MHz, cap high and V_BIAS + 3 sigma.
+     - Partly: the corner operating point is in signoff/pending.
+   * - 8
+     - The accuracy budget left out switch lag and the non-overlap gap at
+       20 MHz.
+     - serious
+     - Charge switch of 5/0.15 um and discharge switch of 2/0.15 um (about
+       420 Ohm each at slow_cold); gap at most 1 ns.
+     - ``clock`` bench (gap rows); ``unit`` bench at slow_cold, 20 MHz, on
+       the extracted core; a switch-width sweep target.
+     - Gap 0.41 ns at tt and 0.68 ns at slow_cold (``clock`` bench).
+       Extracted core and sweep: not built yet.
+   * - 9
+     - Whole-circuit transients may not fit the CPU budget.
+     - serious risk
+     - Benches are pre-charged from an operating point; the start-up bench
+       is unclocked; run lengths are set from the measured cost.
+     - The CI log prints each bench's run time; doc/design_notes.rst
+       records the seconds per clock cycle.
+     - 0.25 s per cycle at tt (``function`` bench).
+   * - 10
+     - The port table did not close.
+     - minor
+     - Ports listed for every block.
+     - ``operating`` bench: lone_nets of core and saturation margins of
+       every cascode and current source.
+     - At tt no lone net, cascode margin 524 mV, source margin 78 mV.
+   * - 11
+     - The unit-cell mismatch limit was written as 1.5 %.
+     - minor
+     - Cell limit 1.3 %, target 1.0 % (40/2.5 um cells).
+     - ``match`` bench, 30 samples at tt.
+     - See the results table in README.md.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 25 22 20
+
+   * - Case
+     - Failing case
+     - Fix
+     - Row or test
+     - Status
+   * - A
+     - A bandgap stuck in its false state passes the start-up row, and no
+       row holds V_BIAS near 0.5 V.
+     - The start-up bench also judges the final V_BIAS against 0.5 V and
+       the level of bandgap_ok.
+     - Rows bandgap_startup_level (at most 5 %) and bandgap_startup_ready
+       (bandgap_ok high), both ramps, every corner.
+     - Fixed.
+   * - B
+     - The unit bench ends before the loop has corrected a pre-charged gate.
+     - Each unit run is made twice, from a gate 2 mV below and 2 mV above
+       the expected value, and both must agree.
+     - Row unit_precharge_agreement (at most 0.2 %).
+     - Fixed.
+   * - C
+     - Cycling en with the clock stopped leaves ready high over unsettled
+       outputs.
+     - en low and bandgap_ok low clear their synchronisers and the counter
+       at once, en low also clears run, and only the release is
+       synchronised.
+     - A logic bench case with an en pulse while clk is stopped.
+     - Not built yet: the rule stands in the controller's description and
+       in signoff/pending.
+   * - D
+     - The output current depends on the clock's duty cycle.
+     - The clk port is specified for a duty of 45 to 55 %; the error at the
+       ends is budgeted and simulated.
+     - Row unit_accuracy_duty at 45 and 55 %, same 3 % limit.
+     - Fixed; figures in the results table.

@@ -1,0 +1,11 @@
+* A core with every net connected twice, test case
+.subckt stage vdd vss in out
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends stage
+.subckt core vdd vss in out
+x1 vdd vss in middle stage
+x2 vdd vss middle out stage
+cload out
++ vss 10f
+.ends core

@@ -1,0 +1,284 @@
+# Hohscal post script tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+# Find the project from the tests
+set test_folder [file dirname [file normalize [info script]]]
+set project_root [file dirname $test_folder]
+set cases [file join $test_folder cases]
+set post_script [file join $project_root scripts post.tcl]
+set run_count 0
+
+# Pick a scratch root outside the project
+if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
+    set scratch_root $env(TMPDIR)
+} else {
+    set scratch_root /tmp
+}
+
+# Run post.tcl on a run folder made from case files
+proc run_post {bench files} {
+    global cases post_script project_root scratch_root run_count env
+
+    # Copy case files under their run names
+    incr run_count
+    set folder [file join $scratch_root hohscal_post_test_[pid]_$run_count]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {source target} $files {
+        file copy [file join $cases $source] [file join $folder $target]
+    }
+
+    # Run from the project root as signoff does
+    set saved_folder [pwd]
+    set env(SIGNOFF_DIR) $folder
+    cd $project_root
+    set code [catch {exec [info nameofexecutable] $post_script $bench} output]
+    cd $saved_folder
+    unset env(SIGNOFF_DIR)
+    file delete -force $folder
+    return [list $code $output]
+}
+
+# Parse name = number lines of a passing run
+proc figures {result} {
+    lassign $result code output
+    if {$code != 0} {
+        return "post.tcl failed: $output"
+    }
+    set values {}
+    foreach line [split $output \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            return "unparsed line '$line'"
+        }
+        lappend values $name $value
+    }
+    return $values
+}
+
+# Compare one figure within a tolerance
+proc figure_near {values name expected tolerance} {
+    if {[catch {dict get $values $name} value]} {
+        return "no figure $name in '$values'"
+    }
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$name $value not within $tolerance of $expected"
+}
+
+# Keep the message of a failing run
+proc failure {result} {
+    lassign $result code output
+    if {$code == 0} {
+        return "post.tcl passed: $output"
+    }
+    return $output
+}
+
+set startup_files {post_run.log run.log post_startup.dat startup.dat}
+
+puts "post.test: startup"
+
+# Expect re-entry at 30 + 10 (0.498495 - 0.49)/(0.5015 - 0.49) us, counted from 9 us
+test post-startup-1.1 {prints settling, error and ready flag} -body {
+    set values [figures [run_post startup $startup_files]]
+    list [dict keys $values] \
+        [figure_near $values settle_us 28.38696 1e-4] \
+        [figure_near $values vbias_error_pct 0.2 1e-6] \
+        [figure_near $values bandgap_ok 1 0]
+} -result {{settle_us vbias_error_pct bandgap_ok} ok ok ok}
+
+test post-startup-1.2 {prints a low ready flag as 0} -body {
+    set values [figures [run_post startup {post_run.log run.log post_startup_not_ready.dat startup.dat}]]
+    figure_near $values bandgap_ok 0 0
+} -result ok
+
+test post-startup-1.3 {fails for a V_BIAS that never settles} -body {
+    failure [run_post startup {post_run.log run.log post_startup_ramp.dat startup.dat}]
+} -match glob -result {*not settled*}
+
+test post-startup-1.4 {fails for a missing startup.dat} -body {
+    failure [run_post startup {post_run.log run.log}]
+} -match glob -result {*startup.dat not found*}
+
+test post-startup-1.5 {fails for a missing run.log} -body {
+    failure [run_post startup {post_startup.dat startup.dat}]
+} -match glob -result {*run.log not found*}
+
+test post-startup-1.6 {fails for a log without source_ramp} -body {
+    failure [run_post startup {post_run_no_ramp.log run.log post_startup.dat startup.dat}]
+} -match glob -result {*source_ramp*not found*}
+
+test post-startup-1.7 {fails for a table of the wrong columns} -body {
+    failure [run_post startup {post_run.log run.log post_drift.dat startup.dat}]
+} -match glob -result {*startup.dat has 2 columns*}
+
+puts "post.test: drift"
+
+# Expect 0.0015 / (0.5001667 x 105) x 1e6
+test post-drift-1.1 {prints the box drift} -body {
+    set values [figures [run_post drift {post_drift.dat drift.dat}]]
+    list [dict keys $values] [figure_near $values ppm_per_c 28.5619 0.001]
+} -result {ppm_per_c ok}
+
+test post-drift-1.2 {fails for a missing drift.dat} -body {
+    failure [run_post drift {post_run.log run.log}]
+} -match glob -result {*drift.dat not found*}
+
+puts "post.test: loop and bandgap_loop"
+
+# Expect 727.71 kHz and 54.035 deg from the model in tests/cases/loop_model.sp
+set loop_files {post_loop.dat loop.dat post_loop_run.log run.log post_cells.spice cells.spice}
+
+test post-loop-1.1 {prints margin and crossover of the loop bench} -body {
+    set values [figures [run_post loop $loop_files]]
+    list [dict keys $values] \
+        [figure_near $values cb_pf 1.9998784 1e-5] \
+        [figure_near $values phase_margin_deg 54.035 0.1] \
+        [figure_near $values crossover_khz 727.71 1.5]
+} -result {{cb_pf phase_margin_deg crossover_khz} ok ok ok}
+
+test post-loop-1.2 {prints margin and crossover of the bandgap loop bench} -body {
+    set values [figures [run_post bandgap_loop {post_loop.dat bandgap_loop.dat}]]
+    list [dict keys $values] \
+        [figure_near $values phase_margin_deg 54.035 0.1] \
+        [figure_near $values crossover_khz 727.71 1.5]
+} -result {{phase_margin_deg crossover_khz} ok ok}
+
+test post-loop-1.3 {reads the file named after its own bench} -body {
+    failure [run_post bandgap_loop {post_loop.dat loop.dat}]
+} -match glob -result {*bandgap_loop.dat not found*}
+
+test post-loop-1.4 {fails for columns that are not complex pairs} -body {
+    failure [run_post bandgap_loop {post_loop_real.dat bandgap_loop.dat}]
+} -match glob -result {*not two complex vectors*}
+
+test post-loop-1.5 {fails for a deck C_B unlike the netlist's} -body {
+    failure [run_post loop {post_loop.dat loop.dat post_loop_run_other_cb.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*deck C_B 2.5 pF differs*}
+
+test post-loop-1.6 {fails without the simulated netlist} -body {
+    failure [run_post loop {post_loop.dat loop.dat post_loop_run.log run.log}]
+} -match glob -result {*no C_B found*cells.spice*not found*}
+
+test post-loop-1.7 {reads C_B from the deck when signoff supplied no core} -body {
+    set values [figures [run_post loop {post_loop.dat loop.dat post_loop_run.log run.log post_cells.spice run.sp}]]
+    figure_near $values cb_pf 1.9998784 1e-5
+} -result ok
+
+puts "post.test: function"
+
+# Expect C_B 1.9998784 pF and a reference of 9.999392 uA at 10 MHz and 0.5 V
+test post-function-1.1 {prints each output error and the worst} -body {
+    set values [figures [run_post function {post_function.log run.log post_cells.spice cells.spice}]]
+    list [figure_near $values cb_pf 1.9998784 1e-5] \
+        [figure_near $values reference_ua 9.999392 1e-5] \
+        [figure_near $values unit_error_pct 1.00614 1e-4] \
+        [figure_near $values two_thirds_error_pct -2.49409 1e-4] \
+        [figure_near $values one_third_error_pct 2.00618 1e-4] \
+        [figure_near $values worst_error_pct 2.49409 1e-4] \
+        [figure_near $values settling_pct 1.0 1e-6]
+} -result {ok ok ok ok ok ok ok}
+
+test post-function-1.2 {picks the worst output when it comes first} -body {
+    set values [figures [run_post function {post_function_unit_worst.log run.log post_cells.spice cells.spice}]]
+    list [figure_near $values unit_error_pct -2.99411 1e-4] \
+        [figure_near $values two_thirds_error_pct 0.50612 1e-4] \
+        [figure_near $values one_third_error_pct -0.99398 1e-4] \
+        [figure_near $values worst_error_pct 2.99411 1e-4]
+} -result {ok ok ok ok}
+
+test post-function-1.3 {fails without the simulated netlist} -body {
+    failure [run_post function {post_function.log run.log}]
+} -match glob -result {*no C_B found*}
+
+test post-function-1.4 {fails for a log without the outputs} -body {
+    failure [run_post function {post_loop_run.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*vbias*}
+
+puts "post.test: unit"
+
+# Expect a reference of 1.9998784 uA at 2 MHz and 0.5 V
+test post-unit-1.1 {prints both pre-charges and the worst, below worse} -body {
+    set values [figures [run_post unit {post_unit.log run.log post_cells.spice cells.spice}]]
+    list [figure_near $values error_below_pct 1.00614 1e-4] \
+        [figure_near $values error_above_pct 0.50611 1e-4] \
+        [figure_near $values pass_error_below_pct 1.50617 1e-4] \
+        [figure_near $values error_pct 1.00614 1e-4] \
+        [figure_near $values precharge_spread_pct 0.49505 1e-4]
+} -result {ok ok ok ok ok}
+
+test post-unit-1.2 {picks the worst when the run from above is worse} -body {
+    set values [figures [run_post unit {post_unit_above_worst.log run.log post_cells.spice cells.spice}]]
+    list [figure_near $values error_above_pct 1.00614 1e-4] \
+        [figure_near $values error_pct 1.00614 1e-4] \
+        [figure_near $values precharge_spread_pct 0.49751 1e-4]
+} -result {ok ok ok}
+
+test post-unit-1.3 {fails for a log without the run from above} -body {
+    failure [run_post unit {post_function.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*vbias_below*}
+
+puts "post.test: match, power, line and ripple"
+
+test post-match-1.1 {prints the ratio errors of both outputs} -body {
+    set values [figures [run_post match {post_match.log run.log post_cells.spice cells.spice}]]
+    list [figure_near $values two_thirds_error_pct 0.5 1e-6] \
+        [figure_near $values one_third_error_pct -1.0 1e-6]
+} -result {ok ok}
+
+test post-match-1.2 {fails for a missing log} -body {
+    failure [run_post match {}]
+} -match glob -result {*run.log not found*}
+
+test post-power-1.1 {prints power less the delivered outputs} -body {
+    set values [figures [run_post power {post_power.log run.log post_cells.spice cells.spice}]]
+    list [figure_near $values supply_ua 60.0 1e-6] \
+        [figure_near $values internal_ua 40.0 1e-6] \
+        [figure_near $values power_uw 72.0 1e-6]
+} -result {ok ok ok}
+
+test post-power-1.2 {fails for a reversed supply meter} -body {
+    failure [run_post power {post_power_reversed.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*does not flow into the circuit*}
+
+test post-line-1.1 {prints the change for a rising output} -body {
+    figure_near [figures [run_post line {post_line.log run.log post_cells.spice cells.spice}]] regulation_pct 0.5 1e-6
+} -result ok
+
+test post-line-1.2 {prints the change for a falling output} -body {
+    figure_near [figures [run_post line {post_line_falling.log run.log post_cells.spice cells.spice}]] regulation_pct 0.497512 1e-5
+} -result ok
+
+test post-line-1.3 {fails when the supply did not step over the range} -body {
+    failure [run_post line {post_line_no_step.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*not over the range*}
+
+test post-ripple-1.1 {prints ripple against the mean} -body {
+    figure_near [figures [run_post ripple {post_ripple.log run.log post_cells.spice cells.spice}]] ripple_pct 1.0 1e-6
+} -result ok
+
+test post-ripple-1.2 {fails for an output with no current} -body {
+    failure [run_post ripple {post_ripple_dead.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*not positive*}
+
+puts "post.test: dispatcher"
+
+test post-dispatch-1.1 {fails for an unknown bench} -body {
+    failure [run_post vbias {}]
+} -match glob -result {*no post entry for bench 'vbias'*}
+
+test post-dispatch-1.2 {fails without SIGNOFF_DIR} -body {
+    set saved_folder [pwd]
+    set saved_env [array get env SIGNOFF_DIR]
+    unset -nocomplain env(SIGNOFF_DIR)
+    cd $project_root
+    set code [catch {exec [info nameofexecutable] $post_script drift} output]
+    cd $saved_folder
+    array set env $saved_env
+    failure [list $code $output]
+} -match glob -result {*SIGNOFF_DIR is not set*}
+
+cleanupTests
