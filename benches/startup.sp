@@ -11,8 +11,9 @@ rsupply supply vdd 10
 xbandgap vdd 0 vbias ibias_ota ibias_casc bandgap_ok bandgap
 
 * Consumer diodes and flag load
-xload_ota ibias_ota ibias_ota 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_casc ibias_casc ibias_casc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_ota ibias_ota ibias_ota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_casc ibias_casc ibias_casc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwire_vbias vbias 0 20f
 cload_ok bandgap_ok 0 10f
 
 * Source definition for the log
