@@ -41,12 +41,12 @@ alterparam gate_start = $gate_expected
 alterparam bias_start = $bias_expected
 reset
 save v(vdd) i(vmeter_unit)
-tran 2n 40u
+tran 2n 60u
 
-* unit output before and after the step
+* unit output before the step, and 35 us after it once both loops have recovered
 meas tran supply_before avg v(vdd) from=15u to=20u
 meas tran unit_before avg i(vmeter_unit) from=15u to=20u
-meas tran supply_after avg v(vdd) from=35u to=40u
-meas tran unit_after avg i(vmeter_unit) from=35u to=40u
+meas tran supply_after avg v(vdd) from=55u to=60u
+meas tran unit_after avg i(vmeter_unit) from=55u to=60u
 .endc
 .end

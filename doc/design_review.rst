@@ -27,9 +27,8 @@ Findings on the plan
      - Cc senses BIAS through Rz (200 kOhm, 2 pF) into the first-stage
        output, which is the pass gate.
      - ``loop`` bench at 2 and 20 MHz, every corner (row ota_phase_margin).
-     - Met at tt: 57.5 deg at 2 MHz and 96.7 deg at 20 MHz
-       (``signoff sim ... loop --corner tt``). Other corners: see
-       signoff/pending.
+     - Met at every corner. Least margin 50.9 deg at fast_hot, 2 MHz, and
+       56.4 deg at tt, 2 MHz (``signoff sim ... loop``).
    * - 2
      - Pole splitting carries the BIAS ripple onto the pass gate, and M0
        averages a rippled gate that the filtered mirrors do not see, so the
@@ -40,8 +39,8 @@ Findings on the plan
        R_F with C_F filters the mirror gates at about 60 kHz.
      - ``unit`` bench at 2 MHz prints M0's average (pass_*_ua) beside the
        unit output; ``loop`` bench.
-     - At tt, 2 MHz, M0 averages 0.023 % above the unit output
-       (``unit`` bench).
+     - At tt, 2 MHz, M0 averages 0.024 % above the unit output
+       (``signoff sim ... unit --corner tt``).
    * - 3
      - ready counted cycles before the supply and the bandgap were good.
      - serious
@@ -83,7 +82,9 @@ Findings on the plan
        slow_cold.
      - ``operating`` bench at every corner; operating-point check at
        slow_cold, 20 MHz, cap high and V_BIAS + 3 sigma.
-     - Partly: the corner operating point is in signoff/pending.
+     - Partly. The ``operating`` bench meets every saturation row at the
+       three corners at 10 MHz (least source margin 69.6 mV at slow_cold).
+       The check at 20 MHz, cap high and V_BIAS + 3 sigma is later work.
    * - 8
      - The accuracy budget left out switch lag and the non-overlap gap at
        20 MHz.
@@ -101,14 +102,16 @@ Findings on the plan
        is unclocked; run lengths are set from the measured cost.
      - The CI log prints each bench's run time; doc/design_notes.rst
        records the seconds per clock cycle.
-     - 0.25 s per cycle at tt (``function`` bench).
+     - See doc/design_notes.rst for the measured seconds per cycle
+       (``function`` bench at tt).
    * - 10
      - The port table did not close.
      - minor
      - Ports listed for every block.
      - ``operating`` bench: lone_nets of core and saturation margins of
        every cascode and current source.
-     - At tt no lone net, cascode margin 524 mV, source margin 78 mV.
+     - Met at every corner. At tt no lone net, cascode margin 522 mV,
+       source margin 78.6 mV (``signoff sim ... operating``).
    * - 11
      - The unit-cell mismatch limit was written as 1.5 %.
      - minor
