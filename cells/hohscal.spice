@@ -8,8 +8,19 @@
 * reference, bias currents and bandgap_ok
 xbandgap vdd vss vbias ibias_ota ibias_casc bandgap_ok bandgap
 
+* clock supply filter, about 500 Ohm and 10 pF of gate decoupling
+* The switch drivers draw their edge currents from this local decoupling, so
+* the supply of the reference and the mirrors does not bounce at each edge.
+xclock_feed vdd vdd_clock vss sky130_fd_pr__res_high_po w=10 l=15
+xdecap_1 vss vdd_clock vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdecap_2 vss vdd_clock vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdecap_3 vss vdd_clock vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdecap_4 vss vdd_clock vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdecap_5 vss vdd_clock vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdecap_6 vss vdd_clock vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * switch phases
-xclock vdd vss clk run phi1 phi2 clock_gen
+xclock vdd_clock vss clk run phi1 phi2 clock_gen
 
 * drawn core
 xcore vdd vss vbias ibias_ota ibias_casc phi1 phi2 iout_unit iout_two_thirds iout_one_third core

@@ -71,13 +71,16 @@ Separate cascode bias for M0
    the unit error at 2 MHz. It changed nothing measurable and was removed.
 
 Output ripple from supply bounce
-   The unit output shows 81.7 % peak-to-peak ripple at 2 MHz, tt, against
-   the 1 % stretch limit. The peaks are sub-nanosecond spikes. The clock
-   drivers pull the supply through the bench's 10 Ohm source, and the
-   bounce reaches the output through the drain and well capacitance of the
-   output cascodes. With a stiff supply the ripple is 0.33 %. The fix is
-   still open: it needs supply decoupling at the clock drivers or a
-   separate driver supply, and the row stands in signoff/pending.
+   The unit output showed 89 % peak-to-peak ripple at 2 MHz, tt, and 155 %
+   at fast_hot, against the 1 % stretch limit. The peaks were
+   sub-nanosecond spikes. The clock drivers pulled the supply through the
+   bench's 10 Ohm source at each edge, and the bounce reached the output
+   through the drain and well capacitance of the output cascodes. With a
+   stiff supply the ripple was 0.33 %. The clock generator now runs from
+   its own supply node, fed through about 500 Ohm of res_high_po and held
+   by 10 pF of NMOS gate decoupling, so the drivers draw their edge
+   currents locally. The ripple fell to 0.60 % at tt, 0.35 % at slow_cold
+   and 0.80 % at fast_hot in a run of the ``ripple`` deck by hand.
 
 Bandgap
 -------
@@ -115,7 +118,11 @@ Starved amplifier at low core current
    The amplifier's tail is mirrored from the core, so at slow_cold a core at
    low current left the input pair below threshold, and the amplifier took
    longer than 50 us to recover. A floor of eight 0.42/8 um PMOS in series
-   (0.07 to 0.26 uA) feeds the tail whatever the core carries.
+   feeding the tail cured that, but its current rises with vdd and moved
+   the amplifier's systematic offset, so V_BIAS changed by 1.7 mV from 1.6
+   to 2.0 V at tt instead of 0.16 mV. With the windup fix and the 20 %
+   imbalance of R2 the start-up meets its row without the floor, so the
+   floor was removed.
 
 V_BIAS error on a slow supply ramp
    The amplifier output follows vdd, so a 1.8 V/ms ramp drives Cc * dV/dt
@@ -139,6 +146,13 @@ A parameter measure evaluated twice
    section is evaluated a second time and prints ``failed``, which voided
    the V_BIAS spread figure. The ``vbias`` bench computes its figure with
    ``meas`` and ``let`` in the control section.
+
+Line bench measured the recovery, not the regulation
+   The line bench stepped the supply at 20 us and read the unit output at
+   35 to 40 us, while the bandgap and the OTA loop were still recovering
+   from the step, so it printed 0.52 % at tt. The output is settled 35 us
+   after the step, where the change is 0.026 %. The bench now runs for
+   60 us and reads the output at 55 to 60 us.
 
 String comparison in a control section
    ``if $side eq below`` does not compare strings in ngspice control

@@ -14,8 +14,6 @@ The technique is the switched-capacitor bias current circuit of *A 12-bit,
 110 MS/s pipeline ADC in 0.18 um digital CMOS*, section 3 (its Fig. 3 and
 equation 1), ported to SKY130 as described in [What the port changed](#what-the-port-changed).
 
-## How it works
-
 ```
             +-----------+ V_BIAS 0.5 V  +--------------------------- core ---------------------------+
  vdd ------>|  bandgap  |-------------->| ota: folded cascode, PMOS pair --gate--+--> M0 (3 cells)     |
@@ -26,19 +24,24 @@ equation 1), ported to SKY130 as described in [What the port changed](#what-the-
  run ------------^                      +-------------------------------------------------------------+
 ```
 
-The OTA holds node BIAS at V_BIAS. C_B is charged from BIAS while phi1 is
-high and emptied to vss while phi2 is high, so BIAS sees a resistance of
-1/(f_CLK * C_B). The pass device M0 supplies that current, and the mirror
-bank copies M0 in the ratios 1 : 2/3 : 1/3. Only the top plate of C_B
-switches; its bottom plate stays on vss. C_H (20 pF, ten times C_B) keeps the
-BIAS ripple near 48 mV peak to peak.
+## Results
 
-The OTA is a folded cascode whose output is the gate of M0, so the OTA and
-M0 form a two-stage amplifier. Its compensation capacitor Cc senses BIAS
-through Rz, which gives the Cc path a pole at 400 kHz. The pass gate then
-sees little of the BIAS ripple, which M0 would otherwise rectify into a
-current that the filtered mirrors do not copy. R_F with C_F filters the
-mirror gates at about 60 kHz.
+RESULTS_TABLE
+
+## Getting started
+
+You need the sign-off command `signoff`, ngspice, the sky130A kit under
+$PDK_ROOT, tclsh with tcllib, and make. `signoff` is a tool that the project
+needs. It judges every figure against the specification, and only its last
+line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list in signoff/pending, which `make test` prints.
+
+```
+make sim     # function bench at tt, prints the three output currents
+make test    # everything that CI runs: sign-off, bench times, pending list, tests
+```
+
+`make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner.
 
 ## Signals
 
@@ -65,36 +68,34 @@ at once, en low will also clear run, and only the release will be
 synchronised, so that an en pulse while clk is stopped still restarts the
 count of 4096 cycles before ready.
 
+## How it works
+
+
+The OTA holds node BIAS at V_BIAS. C_B is charged from BIAS while phi1 is
+high and emptied to vss while phi2 is high, so BIAS sees a resistance of
+1/(f_CLK * C_B). The pass device M0 supplies that current, and the mirror
+bank copies M0 in the ratios 1 : 2/3 : 1/3. Only the top plate of C_B
+switches; its bottom plate stays on vss. C_H (20 pF, ten times C_B) keeps the
+BIAS ripple near 48 mV peak to peak.
+
+The OTA is a folded cascode whose output is the gate of M0, so the OTA and
+M0 form a two-stage amplifier. Its compensation capacitor Cc senses BIAS
+through Rz, which gives the Cc path a pole at 400 kHz. The pass gate then
+sees little of the BIAS ripple, which M0 would otherwise rectify into a
+current that the filtered mirrors do not copy. R_F with C_F filters the
+mirror gates at about 60 kHz.
+
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| bandgap | cells/bandgap.spice | current-mode Banba reference with start-up, V_BIAS, bias currents, bandgap_ok |
+| bandgap | cells/bandgap.spice | current-mode Banba reference with its two-stage amplifier and start-up, V_BIAS, bias currents, bandgap_ok |
 | ota | cells/ota.spice | folded-cascode error amplifier, Rz and Cc |
 | mirror_bank | cells/mirror_bank.spice | M0, output cells, cascodes, R_F and C_F |
 | sc_resistor | cells/sc_resistor.spice | C_B and its two switches |
 | clock_gen | cells/clock_gen.spice | sky130_fd_sc_hd cells: buffer, run gate, NOR-latch non-overlap, drivers |
 | core | cells/core.spice | ota, mirror_bank, sc_resistor and C_H |
-| hohscal | cells/hohscal.spice | bandgap, clock_gen and core |
-
-## Getting started
-
-You need the sign-off command `signoff`, ngspice, the sky130A kit under
-$PDK_ROOT, tclsh with tcllib, and make. `signoff` judges every figure
-against the specification; only its last line SIGNOFF PASS means signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list in
-signoff/pending.
-
-```
-make sim     # function bench at tt, prints the three output currents
-make test    # everything that CI runs: sign-off, bench times, pending list, tests
-```
-
-`make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner.
-
-## Results
-
-RESULTS_TABLE
+| hohscal | cells/hohscal.spice | bandgap, clock_gen and core, and the clock generator's supply filter |
 
 ## What the port changed
 
