@@ -9,8 +9,10 @@ Simulation cost
 ---------------
 
 The ``function`` bench at tt simulates 150 us of the whole circuit at 10 MHz,
-which is 1500 clock cycles, in 375 s of one core. That is 0.25 s per clock
-cycle, and every clocked bench is sized from it.
+which is 1500 clock cycles. In the CI run (``make test`` on a clean clone,
+eight runs sharing the eight cores) it took 228 s, which is 0.15 s per clock
+cycle. Every clocked bench is sized from that figure, and the whole CI run
+took 10 min 16 s, of which the benches used 4227 s of run time in all.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +34,8 @@ cycle, and every clocked bench is sized from it.
      - 20 us at 10 MHz
      - 200
    * - line
-     - 40 us at 10 MHz
-     - 400
+     - 60 us at 10 MHz
+     - 600
    * - ripple
      - 30 us at 2 MHz
      - 60

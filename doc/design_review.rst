@@ -27,26 +27,26 @@ Findings on the plan
      - Cc senses BIAS through Rz (200 kOhm, 2 pF) into the first-stage
        output, which is the pass gate.
      - ``loop`` bench at 2 and 20 MHz, every corner (row ota_phase_margin).
-     - Met at every corner. Least margin 50.9 deg at fast_hot, 2 MHz, and
-       56.4 deg at tt, 2 MHz (``signoff sim ... loop``).
+     - Met at every corner in the CI run. Least margin 50.9 deg at
+       fast_hot, 2 MHz, and 56.3 deg at tt, 2 MHz.
    * - 2
      - Pole splitting carries the BIAS ripple onto the pass gate, and M0
        averages a rippled gate that the filtered mirrors do not see, so the
        unit output reads low.
      - fatal
      - Rz puts a pole at 400 kHz in the Cc path, so the gate sees little of
-       the 2 MHz ripple while the loop keeps its crossover (86 kHz at 2 MHz).
+       the 2 MHz ripple while the loop keeps its crossover (90 kHz at 2 MHz, tt).
        R_F with C_F filters the mirror gates at about 60 kHz.
      - ``unit`` bench at 2 MHz prints M0's average (pass_*_ua) beside the
-       unit output; ``loop`` bench.
-     - At tt, 2 MHz, M0 averages 0.024 % above the unit output
-       (``signoff sim ... unit --corner tt``).
+       unit output, and the ``loop`` bench.
+     - At tt, 2 MHz, M0 averages 2.0102 uA against 2.0097 uA at the unit
+       output, 0.023 % above it (CI run).
    * - 3
      - ready counted cycles before the supply and the bandgap were good.
      - serious
      - The controller counts only while rst_n, en and bandgap_ok are all
        high, each synchronised, and drops ready when any falls.
-     - Logic bench with the model; recorded whole-circuit run with a 1 ms
+     - Logic bench with the model, and a recorded whole-circuit run with a 1 ms
        ramp at 20 MHz.
      - Not built yet: the controller is listed in signoff/pending.
    * - 4
@@ -63,8 +63,8 @@ Findings on the plan
      - Benches read the kit's sw_cap_mim_ca and sw_cap_mim_dw, and the post
        script computes C_B from the units of the simulated netlist.
      - tcltest of mim_capacitance at the three cap corners and of the
-       netlist reader; every clocked bench prints cb_pf.
-     - Tests pass; cb_pf is 1.99988 pF at tt.
+       netlist reader. Every clocked bench prints cb_pf.
+     - Tests pass, and cb_pf is 1.99988 pF at tt.
    * - 6
      - The start-up origin does not exist at slow_cold, where the ramp ends
        at 1.62 V.
@@ -77,47 +77,48 @@ Findings on the plan
      - The plan assumed a PMOS threshold 0.4 V too low, so the pair had no
        headroom and the pass gate could not reach 0.39 V.
      - serious
-     - PMOS pair of L = 0.5 um with its well on the common source; mirror
+     - PMOS pair of L = 0.5 um with its well on the common source, and mirror
        cells of 40/2.5 um so that 7.6 uA a cell needs a gate of 0.41 V at
        slow_cold.
-     - ``operating`` bench at every corner; operating-point check at
+     - ``operating`` bench at every corner, and an operating-point check at
        slow_cold, 20 MHz, cap high and V_BIAS + 3 sigma.
      - Partly. The ``operating`` bench meets every saturation row at the
-       three corners at 10 MHz (least source margin 69.6 mV at slow_cold).
+       three corners at 10 MHz (least source margin 69.0 mV at slow_cold).
        The check at 20 MHz, cap high and V_BIAS + 3 sigma is later work.
    * - 8
      - The accuracy budget left out switch lag and the non-overlap gap at
        20 MHz.
      - serious
      - Charge switch of 5/0.15 um and discharge switch of 2/0.15 um (about
-       420 Ohm each at slow_cold); gap at most 1 ns.
-     - ``clock`` bench (gap rows); ``unit`` bench at slow_cold, 20 MHz, on
-       the extracted core; a switch-width sweep target.
-     - Gap 0.41 ns at tt and 0.68 ns at slow_cold (``clock`` bench).
-       Extracted core and sweep: not built yet.
+       420 Ohm each at slow_cold), and a gap of at most 1 ns.
+     - ``clock`` bench (gap rows), the ``unit`` bench at slow_cold, 20 MHz, on
+       the extracted core, and a switch-width sweep target.
+     - Gap 0.41 ns at tt and 0.68 ns at slow_cold in the CI run. The
+       extracted core and the sweep are not built yet.
    * - 9
      - Whole-circuit transients may not fit the CPU budget.
      - serious risk
-     - Benches are pre-charged from an operating point; the start-up bench
-       is unclocked; run lengths are set from the measured cost.
-     - The CI log prints each bench's run time; doc/design_notes.rst
+     - Benches are pre-charged from an operating point, the start-up bench
+       is unclocked, and run lengths are set from the measured cost.
+     - The CI log prints each bench's run time, and doc/design_notes.rst
        records the seconds per clock cycle.
-     - See doc/design_notes.rst for the measured seconds per cycle
-       (``function`` bench at tt).
+     - 0.15 s per clock cycle for the ``function`` bench at tt in the CI
+       run, and 10 min 16 s for the whole CI run (doc/design_notes.rst).
    * - 10
      - The port table did not close.
      - minor
      - Ports listed for every block.
      - ``operating`` bench: lone_nets of core and saturation margins of
        every cascode and current source.
-     - Met at every corner. At tt no lone net, cascode margin 522 mV,
-       source margin 78.6 mV (``signoff sim ... operating``).
+     - Met at every corner in the CI run. At tt no lone net, cascode
+       margin 522 mV, source margin 78.6 mV.
    * - 11
      - The unit-cell mismatch limit was written as 1.5 %.
      - minor
      - Cell limit 1.3 %, target 1.0 % (40/2.5 um cells).
      - ``match`` bench, 30 samples at tt.
-     - See the results table in README.md.
+     - Met in the CI run: sigma 0.685 % for the 2/3 output and 1.127 % for
+       the 1/3 output.
 
 Second reading of the plan
 --------------------------
@@ -138,7 +139,8 @@ Second reading of the plan
        the level of bandgap_ok.
      - Rows bandgap_startup_level (at most 5 %) and bandgap_startup_ready
        (bandgap_ok high), both ramps, every corner.
-     - Fixed.
+     - Fixed. The level row caught a false state of an earlier bandgap at
+       slow_cold (80 % low), now mended (doc/design_notes.rst).
    * - B
      - The unit bench ends before the loop has corrected a pre-charged gate.
      - Each unit run is made twice, from a gate 2 mV below and 2 mV above
@@ -156,7 +158,8 @@ Second reading of the plan
        in signoff/pending.
    * - D
      - The output current depends on the clock's duty cycle.
-     - The clk port is specified for a duty of 45 to 55 %; the error at the
+     - The clk port is specified for a duty of 45 to 55 %, and the error at the
        ends is budgeted and simulated.
      - Row unit_accuracy_duty at 45 and 55 %, same 3 % limit.
-     - Fixed; figures in the results table.
+     - Fixed. The worst figure is 1.02 % at fast_hot, 55 %, 2 MHz, in the
+       CI run.

@@ -26,7 +26,52 @@ equation 1), ported to SKY130 as described in [What the port changed](#what-the-
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is the worst of its runs at each corner, from schematic
+simulations in the CI run (`make test`, which runs
+`signoff run signoff/hohscal.toml`). No block is drawn yet, so no figure
+comes from an extracted layout, and the model does not exist yet. The
+corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and
+capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors
+low).
+
+| row | limit | tt | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|
+| unit_accuracy, 2 and 20 MHz | at most 3 % | 0.515 | 0.478 | 0.541 | schematic |
+| bandgap_startup, 10 us and 1 ms ramps | at most 50 us | 21.7 | 25.6 | 13.9 | schematic |
+| ota_phase_margin, 2 and 20 MHz | at least 50 deg | 56.3 | 61.7 | 50.9 | schematic |
+| output_mismatch_two_thirds, sigma of 30 samples | at most 1.5 % | 0.685 | | | schematic |
+| output_mismatch_one_third, sigma of 30 samples | at most 1.5 % | 1.127 | | | schematic |
+| vbias_mismatch, sigma of 30 samples | at most 8 mV | 6.21 | | | schematic |
+| vbias_drift, -20 to 85 C | at most 70 ppm/C | 20.7 | 20.4 | 20.6 | schematic |
+| power, 10 MHz | at most 165 uW | 36.5 | | | schematic |
+| line_regulation (stretch) | at most 0.5 % | 0.027 | 0.023 | 0.0055 | schematic |
+| output_ripple, 2 MHz (stretch) | at most 1 % | 0.60 | 0.36 | 0.89 | schematic |
+| function_typical | at most 3 % | 0.379 | | | schematic |
+| function | at most 3 % | 0.379 | 0.249 | 0.422 | schematic |
+| bandgap_phase_margin | at least 50 deg | 67.6 | 70.4 | 64.7 | schematic |
+| model_agreement | at most 2 % | not built | | | |
+| logic_bench, logic_reset, logic_slack, logic_routing | 0 failures, 0 unknowns, 0 ns, 0 violations | not built | | | |
+
+The project's own rows guard the benches themselves and the operating point.
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| bandgap_startup_level, final V_BIAS against 0.5 V | at most 5 % | 0.021 | 0.108 | 0.336 |
+| bandgap_startup_ready, bandgap_ok at the end | at least 1 | 1 | 1 | 1 |
+| unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0011 | 0.0051 | 0.0008 |
+| unit_accuracy_duty, clk duty 45 and 55 % | at most 3 % | 1.001 | 0.971 | 1.019 |
+| function_settled, 10 us before the end | at most 0.2 % | 0 | 0 | 0 |
+| clock_gap_max | at most 1 ns | 0.406 | 0.678 | 0.308 |
+| clock_gap_min | at least 0.2 ns | 0.405 | 0.678 | 0.307 |
+| clock_hold, run low | at least 1 | 1 | 1 | 1 |
+| core_connected, lone nets of core | at most 0 | 0 | | |
+| cascode_saturation, least margin | at least 0 mV | 522 | 273 | 602 |
+| source_saturation, least margin | at least 0 mV | 78.6 | 69.0 | 80.1 |
+
+The unit output at 10 MHz is 10.035 uA at tt, 11.356 uA at slow_cold and
+8.756 uA at fast_hot, because C_B follows the MIM corner (2.000, 2.268 and
+1.750 pF). Items that are not built or not run yet are listed in
+signoff/pending.
 
 ## Getting started
 
@@ -49,7 +94,7 @@ make test    # everything that CI runs: sign-off, bench times, pending list, tes
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -20 to 85 C |
 | clk | input | conversion clock, 2 to 20 MHz, CMOS levels, duty 45 to 55 % |
-| run | input | high lets the clock through; low holds phi1 low and phi2 high, and the outputs fall to zero |
+| run | input | high lets the clock through, and low holds phi1 low and phi2 high so that the outputs fall to zero |
 | bandgap_ok | output | high once the reference core carries current |
 | iout_unit | output | sources C_B * f_CLK * V_BIAS (10 uA at 10 MHz) |
 | iout_two_thirds | output | sources 2/3 of the unit output |
@@ -58,7 +103,7 @@ make test    # everything that CI runs: sign-off, bench times, pending list, tes
 The output current depends slightly on the clock's duty cycle, because the
 OTA regulates the mean of BIAS while the current follows the voltage on C_B
 when phi1 opens. You must therefore supply a clock whose duty lies between
-45 and 55 %; the unit output is held to its 3 % limit at both ends of that
+45 and 55 %. The unit output is held to its 3 % limit at both ends of that
 range.
 
 The controller (bias_ctrl, with ports rst_n, en and ready) is not built yet,
@@ -70,13 +115,12 @@ count of 4096 cycles before ready.
 
 ## How it works
 
-
 The OTA holds node BIAS at V_BIAS. C_B is charged from BIAS while phi1 is
 high and emptied to vss while phi2 is high, so BIAS sees a resistance of
 1/(f_CLK * C_B). The pass device M0 supplies that current, and the mirror
 bank copies M0 in the ratios 1 : 2/3 : 1/3. Only the top plate of C_B
-switches; its bottom plate stays on vss. C_H (20 pF, ten times C_B) keeps the
-BIAS ripple near 48 mV peak to peak.
+switches, and its bottom plate stays on vss. C_H (20 pF, ten times C_B)
+keeps the BIAS ripple near 48 mV peak to peak.
 
 The OTA is a folded cascode whose output is the gate of M0, so the OTA and
 M0 form a two-stage amplifier. Its compensation capacitor Cc senses BIAS
@@ -84,6 +128,22 @@ through Rz, which gives the Cc path a pole at 400 kHz. The pass gate then
 sees little of the BIAS ripple, which M0 would otherwise rectify into a
 current that the filtered mirrors do not copy. R_F with C_F filters the
 mirror gates at about 60 kHz.
+
+The bandgap is a current-mode Banba core on pnp_05v5 (1 : 8) and res_high_po,
+fed by degenerated and cascoded PMOS sources. A two-stage amplifier senses
+the two R2 branches at a tap of 0.43, because a PMOS pair cannot take the
+full emitter voltage at 1.62 V and -20 C. R2 of the single-pnp branch is
+20 % longer than the other, so that the loop raises the current whenever the
+pnps are off. A weak pull-up against a sink mirrored from the core holds a
+sense node high while the core is off, which pulls the source gates low and
+holds the amplifier's first stage high. The inverted sense node is
+bandgap_ok. The bandgap also sources 0.5 uA each to the OTA and to the
+mirror bank's cascode bias.
+
+The clock generator runs from its own supply node, fed from vdd through
+about 500 Ohm and held by 10 pF of gate decoupling. Its drivers draw their
+edge currents from that node, so the supply of the mirror cells does not
+bounce at each clock edge.
 
 ## Blocks
 
