@@ -81,8 +81,8 @@ Output ripple from supply bounce
    stiff supply the ripple was 0.33 %. The clock generator now runs from
    its own supply node, fed through about 500 Ohm of res_high_po and held
    by 10 pF of NMOS gate decoupling, so the drivers draw their edge
-   currents locally. The ripple fell to 0.60 % at tt, 0.35 % at slow_cold
-   and 0.80 % at fast_hot in a run of the ``ripple`` deck by hand.
+   currents locally. In the CI run the ripple is 0.60 % at tt, 0.36 % at
+   slow_cold and 0.89 % at fast_hot.
 
 Bandgap
 -------
@@ -91,8 +91,9 @@ Relaxation oscillation at tt
    The first bandgap compared a tap of branch b with the emitter of branch b
    to decide whether the core was on, and kicked the cascode bias from a
    delayed edge. At tt, V_BIAS swung between 0.26 and 1.33 V and
-   bandgap_ok toggled, because the check and the kick fought the loop. The
-   start-up was replaced by a sense node with a weak pull-up and a sink
+   bandgap_ok toggled. The cause was not isolated further, and the check and
+   the kick acting on the loop are the likely cause. The start-up was
+   replaced by a sense node with a weak pull-up and a sink
    mirrored from the feed branch. The sense node kicks the source gates and
    the cascode gate while the core is off, and its inverter is bandgap_ok.
 
@@ -107,7 +108,7 @@ Degenerate state with the pnps off
    At slow_cold the core stayed at about 0.2 uA a branch. R2 of branch a is
    20 % longer than R2 of branch b, with the same tap ratio, so in that
    state tap_a sits above tap_b and the amplifier raises the current. R1 and
-   R3 were then trimmed for a drift peak near 27 C and 0.5 V.
+   R3 were then trimmed for a drift peak near 30 C and 0.5 V.
 
 Amplifier windup during the kick
    While the kick held the current high, the amplifier drove its output to
