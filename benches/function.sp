@@ -3,6 +3,7 @@
 .include tails.spice
 .param fclk=10e6
 .param period={1/fclk}
+.include parameters.spice
 
 * supply ramp of 10 us through 10 Ohm
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -24,11 +25,6 @@ vmeter_two_thirds iout_two_thirds tail_two_thirds 0
 vmeter_one_third iout_one_third tail_one_third 0
 xtails tail_unit tail_two_thirds tail_one_third 0 ota_tails
 
-* kit MIM parameters and the clock rate, for C_B * f_CLK * V_BIAS
-.meas tran cap_ca param='sw_cap_mim_ca'
-.meas tran cap_dw param='sw_cap_mim_dw'
-.meas tran clock_hz param='fclk'
-
 * averages over the last 50 cycles
 .meas tran vbias avg v(xdut.vbias) from=145u to=150u
 .meas tran unit avg i(vmeter_unit) from=145u to=150u
@@ -38,7 +34,15 @@ xtails tail_unit tail_two_thirds tail_one_third 0 ota_tails
 
 .control
 set num_threads=1
-save v(xdut.vbias) i(vmeter_unit) i(vmeter_two_thirds) i(vmeter_one_third) v(bandgap_ok)
+save v(xdut.vbias) i(vmeter_unit) i(vmeter_two_thirds) i(vmeter_one_third) v(bandgap_ok) v(parameter_cap_ca) v(parameter_cap_dw) v(parameter_clock_hz)
 tran 5n 150u
+
+* kit MIM parameters and the clock rate, for C_B * f_CLK * V_BIAS
+let cap_ca = v(parameter_cap_ca)[0]
+let cap_dw = v(parameter_cap_dw)[0]
+let clock_hz = v(parameter_clock_hz)[0]
+echo "cap_ca = $&cap_ca"
+echo "cap_dw = $&cap_dw"
+echo "clock_hz = $&clock_hz"
 .endc
 .end

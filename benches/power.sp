@@ -4,6 +4,7 @@
 .param fclk=10e6
 .param period={1/fclk}
 .include precharge.spice
+.include parameters.spice
 
 * supply through 10 Ohm
 vsupply supply 0 {vdd}
@@ -21,17 +22,16 @@ vmeter_two_thirds iout_two_thirds tail_two_thirds 0
 vmeter_one_third iout_one_third tail_one_third 0
 xtails tail_unit tail_two_thirds tail_one_third 0 ota_tails
 
-* kit MIM parameters, for the corner's C_B
-.meas tran cap_ca param='sw_cap_mim_ca'
-.meas tran cap_dw param='sw_cap_mim_dw'
 
 .control
 set num_threads=1
 
 * find the expected gate with the clock stopped
 op
+echo "cap_ca = $&v(parameter_cap_ca)"
+echo "cap_dw = $&v(parameter_cap_dw)"
 let gate_expected = v(xdut.xcore.gate)
-let bias_expected = v(xdut.xcore.bias)
+let bias_expected = v(xdut.bias)
 set gate_expected = "$&gate_expected"
 set bias_expected = "$&bias_expected"
 

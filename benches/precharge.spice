@@ -10,7 +10,9 @@ vrun run_source 0 {run_level}
 rrun run_source run 50
 
 * nominal load on BIAS, open in the transients
-rpreload xdut.xcore.bias 0 {preload}
+rpreload xdut.bias 0 {preload}
 
-* pass gate, its filter and BIAS
-.ic v(xdut.xcore.gate)={gate_start} v(xdut.xcore.xmirror.filtered)={gate_start} v(xdut.xcore.bias)={bias_start}
+* pass gate and BIAS
+* The gate filter takes the gate's value through R_F in the initial operating
+* point, so it needs no .ic of its own, which the extracted core would name apart.
+.ic v(xdut.xcore.gate)={gate_start} v(xdut.bias)={bias_start}

@@ -4,6 +4,7 @@
 .param fclk=2e6
 .param period={1/fclk}
 .include precharge.spice
+.include parameters.spice
 
 * supply through 10 Ohm
 vsupply supply 0 {vdd}
@@ -19,17 +20,16 @@ xdut vdd 0 clk run bandgap_ok iout_unit iout_two_thirds iout_one_third hohscal
 vmeter_unit iout_unit tail_unit 0
 xtails tail_unit iout_two_thirds iout_one_third 0 ota_tails
 
-* kit MIM parameters, for the corner's C_B
-.meas tran cap_ca param='sw_cap_mim_ca'
-.meas tran cap_dw param='sw_cap_mim_dw'
 
 .control
 set num_threads=1
 
 * find the expected gate with the clock stopped
 op
+echo "cap_ca = $&v(parameter_cap_ca)"
+echo "cap_dw = $&v(parameter_cap_dw)"
 let gate_expected = v(xdut.xcore.gate)
-let bias_expected = v(xdut.xcore.bias)
+let bias_expected = v(xdut.bias)
 set gate_expected = "$&gate_expected"
 set bias_expected = "$&bias_expected"
 

@@ -16,18 +16,22 @@ xload_casc ibias_casc ibias_casc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=
 cwire_vbias vbias 0 20f
 cload_ok bandgap_ok 0 10f
 
-* Source definition for the log
-.meas tran source_ramp param='ramp'
-.meas tran source_vdd param='vdd'
+* Source definition for the log, as node voltages echoed once
+vparameter_ramp parameter_ramp 0 {ramp}
+vparameter_vdd parameter_vdd 0 {vdd}
 
 * Ramp plus 100 us
 .tran 0.1u {ramp+100u}
-.save v(vbias) v(bandgap_ok)
+.save v(vbias) v(bandgap_ok) v(parameter_ramp) v(parameter_vdd)
 
 .control
 set num_threads=1
 echo "startup: running ramp plus 100 us"
 run
+let source_ramp = v(parameter_ramp)[0]
+let source_vdd = v(parameter_vdd)[0]
+echo "source_ramp = $&source_ramp"
+echo "source_vdd = $&source_vdd"
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vbias) v(bandgap_ok)

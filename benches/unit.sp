@@ -4,6 +4,7 @@
 .param fclk=10e6 duty=0.5
 .param period={1/fclk}
 .include precharge.spice
+.include parameters.spice
 
 * supply through 10 Ohm
 vsupply supply 0 {vdd}
@@ -19,10 +20,6 @@ xdut vdd 0 clk run bandgap_ok iout_unit iout_two_thirds iout_one_third hohscal
 vmeter_unit iout_unit tail_unit 0
 xtails tail_unit iout_two_thirds iout_one_third 0 ota_tails
 
-* kit MIM parameters and the clock rate
-.meas tran cap_ca param='sw_cap_mim_ca'
-.meas tran cap_dw param='sw_cap_mim_dw'
-.meas tran clock_hz param='fclk'
 
 .control
 set num_threads=1
@@ -31,9 +28,12 @@ set window_start = 25u
 
 * find the expected gate with the clock stopped
 op
+echo "cap_ca = $&v(parameter_cap_ca)"
+echo "cap_dw = $&v(parameter_cap_dw)"
+echo "clock_hz = $&v(parameter_clock_hz)"
 let gate_below = v(xdut.xcore.gate) - 2m
 let gate_above = v(xdut.xcore.gate) + 2m
-let bias_expected = v(xdut.xcore.bias)
+let bias_expected = v(xdut.bias)
 set gate_below = "$&gate_below"
 set gate_above = "$&gate_above"
 set bias_expected = "$&bias_expected"
@@ -46,21 +46,17 @@ alterparam bias_start = $bias_expected
 * run from the gate below the expected value
 alterparam gate_start = $gate_below
 reset
-save v(xdut.vbias) i(vmeter_unit) @m.xdut.xcore.xmirror.xm0a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmirror.xm0b.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmirror.xm0c.msky130_fd_pr__pfet_01v8[id]
+save v(xdut.vbias) i(vmeter_unit)
 tran 2n $settle
-let pass = @m.xdut.xcore.xmirror.xm0a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xm0b.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xm0c.msky130_fd_pr__pfet_01v8[id]
 meas tran vbias_below avg v(xdut.vbias) from=$window_start to=$settle
 meas tran unit_below avg i(vmeter_unit) from=$window_start to=$settle
-meas tran pass_below avg pass from=$window_start to=$settle
 
 * run from the gate above the expected value
 alterparam gate_start = $gate_above
 reset
-save v(xdut.vbias) i(vmeter_unit) @m.xdut.xcore.xmirror.xm0a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmirror.xm0b.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmirror.xm0c.msky130_fd_pr__pfet_01v8[id]
+save v(xdut.vbias) i(vmeter_unit)
 tran 2n $settle
-let pass = @m.xdut.xcore.xmirror.xm0a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xm0b.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xm0c.msky130_fd_pr__pfet_01v8[id]
 meas tran vbias_above avg v(xdut.vbias) from=$window_start to=$settle
 meas tran unit_above avg i(vmeter_unit) from=$window_start to=$settle
-meas tran pass_above avg pass from=$window_start to=$settle
 .endc
 .end

@@ -23,7 +23,7 @@ xdecap_6 vss vdd_clock vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 p
 xclock vdd_clock vss clk run phi1 phi2 clock_gen
 
 * drawn core
-xcore vdd vss vbias ibias_ota ibias_casc phi1 phi2 iout_unit iout_two_thirds iout_one_third core
+xcore vdd vss vbias ibias_ota ibias_casc phi1 phi2 bias bias iout_unit iout_two_thirds iout_one_third core
 
 * estimated wiring between blocks
 cwire_vbias vbias vss 20f

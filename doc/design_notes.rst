@@ -84,6 +84,66 @@ Output ripple from supply bounce
    currents locally. In the CI run the ripple is 0.60 % at tt, 0.36 % at
    slow_cold and 0.89 % at fast_hot.
 
+OTA loop margin at 2 MHz
+   The loop had 50.9 deg at fast_hot, 2 MHz, and 51.2 deg at ff, 1.62 V,
+   85 C with passives low, too little for the capacitance that drawing adds.
+   The second pole comes from the inner loop through M0, C_H and Cc, near
+   gm0 * Cc / (2 pi C_H (Cc + C_gate)), and with Cc of 2 pF against about
+   6 pF on the gate it sat near the 90 kHz crossover. Cc is now 3.65 pF (two
+   30 um MIM units), which raises that pole and lowers the crossover. Rz
+   went from 200k to 236k so that Rz * Cg, which sets the gate ripple above
+   the Rz-Cc corner, stays where it was. The schematic loop now has at least
+   66.3 deg at every corner and crossed corner, and the ripple and unit rows
+   did not move.
+
+Mirror cells near the edge of saturation at 20 MHz
+   The operating bench loaded BIAS with a nominal 2 pF, which understated
+   the current by 13 % at cap high. With the corner's C_B the mirror cells
+   had 17.8 mV of drain-source margin at slow_cold, 20 MHz, and 14.3 mV with
+   V_BIAS 3 sigma high. The cascode bias diode went from 1/4 to 1/8 um, which
+   raises the cells' V_SD by about 100 mV, and the cells went from 40/2.5 to
+   40/4 um for matching. The bench now loads BIAS with the corner's C_B and
+   runs each corner at V_BIAS nominal and 3 sigma high and low.
+
+Extracted MIM top plates add to C_B
+   Magic's extraction counts metal4 over metal3 as wiring capacitance even
+   inside a MIM unit, where the MIM's own top plate lies between them
+   (84 aF/um2 and 70 aF/um of edge). With the generator's full top-plate
+   metal4, the switched top node of C_B carried 120 fF to vss, 6 % of C_B,
+   and the unit output follows it. The C_B units are now drawn with the
+   generator's contact coverage at 5 %, which leaves a metal4 strip of
+   0.33 um, the metal3 sheet is cleared under the top node's bus and riser,
+   and C_B is four units of 15.66 um in place of eight of 11.03 um, which
+   shortens the strips. The node now carries 31 fF, 1.5 % of C_B, read from
+   ``signoff extract signoff/core.toml core``. The other MIM arrays keep full
+   plates, since their extra capacitance only adds to C_H, Cc, Cg and C_F.
+
+Resistor extracted as the wrong device
+   Magic left out the RPM implant of a res_high_po generator cell where
+   paint in the parent overlapped the cell, so LVS saw res_generic_po. The
+   mirror bank is drawn in a draft cell and flattened at the end, and
+   core.tcl paints only between the blocks.
+
+Outline drawn at twice its size
+   ``box values`` gives Magic's internal units of 5 nm, while the
+   FIXED_BBOX property takes lambda of 10 nm, so the mirror bank's first
+   outline came out doubled. The property is now written in lambda.
+
+Initial condition on an inner net of the extracted core
+   The benches set ``.ic`` on the gate filter node
+   ``xdut.xcore.xmirror.filtered``, which the flat extracted core names
+   ``xmirror_filtered``. ngspice ignored it and then stopped with an .ic
+   syntax error. The filter node follows the gate through R_F in the
+   initial operating point, so the benches now set only the gate and BIAS.
+
+Device reads in the extracted core
+   The extracted core numbers its devices (x0, x1 and on), so the
+   operating bench's reads such as ``@m.xcore.xota.xmtail`` do not exist
+   there. benches/operating.tcl finds each cascode and current source in
+   the simulated netlist by its gate and channel nets, schematic or
+   extracted, and writes the reads into the deck. The unit bench no longer
+   reads M0's current, and judges the unit output alone.
+
 Bandgap
 -------
 
@@ -141,14 +201,56 @@ Loop break at one amplifier input
    the other input closed, and that loop is positive. The loop bench breaks
    at the amplifier output, where every path of the loop passes.
 
+V_BIAS spread from the amplifier
+   V_BIAS sigma was 6.21 mV over the row's 30 samples. Mismatching one
+   group of devices at a time with the same seeds (a scratch copy of the
+   kit's models in which each device's mismatch term takes a factor of 0 or
+   1) gave the amplifier's input pair 3.75 mV and its mirror loads 3.76 mV,
+   73 % of the variance together, then R2 1.76 mV and the PMOS sources
+   1.10 mV. An offset at the amplifier input reached V_BIAS with a gain of
+   10.6, set by R3/R1 and the 0.43 tap. The pnp ratio went from 1:8 to 1:24
+   (a 5 x 5 array), which raises V_T ln N across R1 from 54 to 82 mV and
+   lowers that gain to 7.5. R1 and R3 were retrimmed (510 and 1411 squares),
+   the loads went from 4/20 to 6/20 um and the pair from 32/16 to 36/16 um,
+   and Cc and the ramp-match capacitor went from 1.5 to 2.0 pF to keep the
+   crossover near 65 kHz. Sigma is now 4.84 mV, with the pair 3.33 mV, the
+   loads 2.00 mV and R2 1.41 mV.
+
+Stronger load degeneration
+   Raising the amplifier's load degeneration from 200k to 800k put the
+   mirror diode above the second stage's gate level, and V_BIAS settled at
+   1.3 V at tt and fast_hot. The degeneration stays at 200k.
+
+Loads longer than the models
+   Loads with L = 40 um stop ngspice with "could not find a valid
+   modelname", because nfet_01v8 has no bin above L = 20 um. More area
+   comes from width.
+
+Larger Cc slows the start-up
+   Cc of 2.3 pF stretched the 10 us start-up at slow_cold to 69.6 us: the
+   kick overshoots V_BIAS to 0.87 V, the core collapses to 0.09 V and needs
+   a second kick. Start-up time does not change steadily with Cc or the
+   load size, so each resize was checked at all three corners. 2.0 pF gives
+   39.7 us.
+
+Start-up past 50 us at a crossed corner
+   Before the resize above, the 10 us start-up took 56.8 us at ss, 1.98 V,
+   -20 C with passives high, against the 50 us limit. The resized bandgap
+   starts in 36.7 us there. The resize was made for the spread, and the
+   start-up time does not follow the sizes steadily, so the crossed corners
+   stay in the recorded runs below.
+
 Benches
 -------
 
 A parameter measure evaluated twice
    A ``.meas ... param`` line in a deck that also runs from its control
    section is evaluated a second time and prints ``failed``, which voided
-   the V_BIAS spread figure. The ``vbias`` bench computes its figure with
-   ``meas`` and ``let`` in the control section.
+   the V_BIAS spread figure and left cap_ca, cap_dw and clock_hz as none in
+   the tables. The ``vbias`` bench computes its figure with ``meas`` and
+   ``let`` in the control section, and the other decks take the kit's and
+   the clock's parameters from benches/parameters.spice, which sets them as
+   node voltages that the control section echoes once.
 
 Line bench measured the recovery, not the regulation
    The line bench stepped the supply at 20 us and read the unit output at
@@ -166,3 +268,122 @@ One bench folder per bench
    Two ``signoff sim`` runs of the same bench at once write into the same
    folder and spoil each other. Runs of one bench are made one after
    another.
+
+Recorded runs
+-------------
+
+These runs are make targets outside CI. Each record is written to
+build/sweeps/ by the target named.
+
+Crossed corners (``make crossed``)
+   Each block's shortest bench ran once on the schematic at four corners
+   that cross the locked ones: slow_cold_high_supply (ss, 1.98 V, -20 C,
+   passives high), fast_hot_low_supply (ff, 1.62 V, 85 C, passives low),
+   fast_passives_high (ff, 1.98 V, 85 C, passives high) and
+   slow_passives_low (ss, 1.62 V, -20 C, passives low). The loop bench was
+   run again on its own (``tclsh sweeps/sweep.tcl crossed loop``) after its
+   C_B parameters followed the four-unit array. Every run gave its figures.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 26 18 18 18 18
+
+      * - figure
+        - slow_cold_high_supply
+        - fast_hot_low_supply
+        - fast_passives_high
+        - slow_passives_low
+      * - OTA loop margin, 2 / 20 MHz (deg)
+        - 80.2 / 107.8
+        - 66.9 / 102.4
+        - 79.5 / 105.6
+        - 67.0 / 104.0
+      * - unit error, 2 / 20 MHz (%)
+        - 0.048 / 0.408
+        - 0.037 / 0.294
+        - 0.065 / 0.474
+        - 0.107 / 0.240
+      * - least cascode margin, 20 MHz (mV)
+        - 540.5
+        - 342.4
+        - 608.1
+        - 196.0
+      * - least source margin, V_BIAS nominal / 3 sigma high (mV)
+        - 85.1 / 85.1
+        - 73.9 / 73.9
+        - 78.9 / 78.9
+        - 46.8 / 32.8
+      * - OTA tail V_SD, V_BIAS 3 sigma high (mV)
+        - 496.1
+        - 387.8
+        - 762.9
+        - 126.0
+      * - bandgap start-up, 10 us ramp (us)
+        - 36.7
+        - 17.2
+        - 28.8
+        - 30.5
+      * - bandgap level against 0.5 V (%)
+        - 0.070
+        - 0.326
+        - 0.161
+        - 0.241
+      * - bandgap loop margin (deg)
+        - 65.5
+        - 64.1
+        - 72.0
+        - 58.3
+      * - clock gap, least (ns)
+        - 0.421
+        - 0.405
+        - 0.307
+        - 0.678
+
+   Nothing fails at the crossed corners. Before the V_BIAS spread work the
+   bandgap started in 56.8 us at slow_cold_high_supply, which missed the
+   50 us limit (see above), and before Cc grew the OTA loop had 51.2 deg at
+   fast_hot_low_supply. The thinnest figure is the OTA tail's source margin
+   at slow_passives_low, set by the tail's V_SD at 1.62 V and -20 C.
+
+Switch width (``make switch-sweep``)
+   The unit bench ran on the schematic at slow_cold, 20 MHz, with both
+   switch widths scaled together. Each figure is the worse of the two
+   pre-charged runs. Wider switches lag less, so the error
+   moves toward zero, but each switch also adds drain capacitance to the
+   top node, which the extracted core already adds to C_B (about +1.5 %).
+   The widths stay at 5 and 2 um, which keep every extracted corner inside
+   the limit.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 20 20 20
+
+      * - width scale
+        - duty 50 % (%)
+        - duty 45 % (%)
+        - duty 55 % (%)
+      * - 0.5
+        - -0.90
+        - -1.36
+        - -0.43
+      * - 0.75
+        - -0.63
+        - -1.10
+        - -0.16
+      * - 1.0
+        - -0.48
+        - -0.95
+        - +0.02
+      * - 1.5
+        - -0.30
+        - -0.77
+        - +0.20
+      * - 2.0
+        - -0.15
+        - -0.63
+        - +0.35
+
+Output mismatch at 2 MHz (``make match-2mhz``)
+   The match bench ran on the extracted core at tt, 2 MHz, with 30 samples.
+   Sigma is 0.683 % for the 2/3 output and 0.922 % for the 1/3 output,
+   against 1.5 %.

@@ -163,3 +163,121 @@ Second reading of the plan
      - Row unit_accuracy_duty at 45 and 55 %, same 3 % limit.
      - Fixed. The worst figure is 1.02 % at fast_hot, 55 %, 2 MHz, in the
        CI run.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read device by device and its benches were run
+at extra corners and rates. Each finding below has a row or a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 22 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - 12
+     - The OTA loop has 50.9 deg at fast_hot, 2 MHz, and 51.2 deg at ff,
+       1.62 V, 85 C with passives low, and drawing adds capacitance on
+       gate, BIAS and the Cc path.
+     - serious
+     - Cc from 2 to 3.65 pF and Rz from 200k to 236k, so that the inner
+       pole through M0 and C_H moves above the crossover and the gate
+       ripple stays where it was.
+     - ``loop`` bench on the extracted core at 2 and 20 MHz, every corner
+       (row ota_phase_margin, and core_loop_margin in signoff/core.toml),
+       and ``make crossed``.
+     - Schematic at least 66.3 deg at every corner and crossed corner, with
+       one 0 dB crossing (``signoff sim``, loop bench). Extracted core in
+       the ``signoff run`` of signoff/core.toml: 72.7, 79.3 and 65.6 deg at
+       tt, slow_cold and fast_hot, 2 MHz.
+   * - 13
+     - The mirror cells have 29 mV of drain-source margin at slow_cold,
+       20 MHz, cap high (17.8 mV once the bench used the corner's C_B), and
+       V_BIAS 3 sigma high adds 3.7 % of current.
+     - serious
+     - Cascode bias diode from 1/4 to 1/8 um, cells from 40/2.5 to 40/4 um.
+       The operating bench loads BIAS with the corner's C_B and runs V_BIAS
+       nominal and 3 sigma high and low.
+     - Rows cascode_saturation and source_saturation at 2, 10 and 20 MHz,
+       their V_BIAS high twins, and the finding-7 rows first_stage_tail,
+       gate_above_floor and gate_below_ceiling, every corner.
+     - Mirror cells at least 79.6 mV at every corner and rate, V_BIAS
+       nominal and 3 sigma high and low (schematic, ``signoff sim``). The
+       least source margin of the core is the OTA's tail, 32.8 mV at the
+       crossed corner slow_passives_low with V_BIAS 3 sigma high
+       (``make crossed``).
+   * - 14
+     - V_BIAS sigma is 6.21 mV, which alone gives the untrimmed output
+       1.24 % sigma, and its contributors were unknown.
+     - serious
+     - Breakdown by device group with the same seeds (doc/design_notes.rst):
+       the amplifier's pair and loads made 73 % of the variance. The pnp
+       ratio went to 1:24, which lowers the offset's gain to V_BIAS from
+       10.6 to 7.5, and the pair and loads grew.
+     - ``vbias`` bench, 30 samples (row vbias_mismatch), with the
+       start-up, drift and bandgap loop rows at every corner.
+     - Sigma 4.84 mV (schematic, 30 samples, ``signoff sim``). The
+       breakdown is in doc/design_notes.rst.
+   * - 15
+     - Output mismatch was unmeasured at 2 MHz, where the cells sit deeper
+       in weak inversion.
+     - serious
+     - Cells of 40/4 um (160 um2) aimed at 1.0 % for the one-third output at
+       10 MHz.
+     - ``match`` bench on the extracted core, 30 samples (rows
+       output_mismatch_two_thirds and output_mismatch_one_third), and
+       ``make match-2mhz``.
+     - At 2 MHz on the extracted core, 30 samples: 0.683 % for the 2/3
+       output and 0.922 % for the 1/3 output (``make match-2mhz``).
+   * - 16
+     - The loop bench wired the OTA and mirror bank itself, so it could not
+       simulate the drawn core.
+     - serious
+     - core has ports sense and bias, joined one level up in
+       cells/hohscal.spice, and the loop bench instantiates core and breaks
+       the loop between them.
+     - ``loop`` bench, whose runs in the CI log list the extracted core.
+     - The loop bench instantiates core, and signoff/core.toml's run
+       lists its values with the netlist ``layout``.
+   * - 17
+     - ``.meas tran NAME param=...`` lines print a value and then
+       ``failed``, so the tables showed cap_ca, cap_dw and clock_hz as none.
+     - minor
+     - The decks set those parameters as node voltages
+       (benches/parameters.spice) and echo them once from the control
+       section.
+     - Every clocked bench's table line.
+     - Fixed. cap_ca, cap_dw and clock_hz print once in every bench's
+       line.
+
+Planted faults
+--------------
+
+Each planted fault is a patch that signoff applies to a copy of the project.
+Its first lines say that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Status
+   * - bandgap_kick_gate (signoff/hohscal.toml)
+     - The bandgap's start-up kick takes its gate from bandgap_ok instead of
+       the sense node, so it holds the source gates low once the core runs.
+     - Row bandgap_startup_level
+     - Caught in a copy of the project at tt, slow_cold and fast_hot
+       (``signoff sim``): the level is 163, 109 and 192 % off.
+   * - hold_capacitor_columns (signoff/core.toml)
+     - layout/core.tcl draws the hold capacitor with three columns of units
+       instead of four.
+     - LVS of the drawn core
+     - Caught by ``signoff run signoff/core.toml --only faults``.
+

@@ -6,7 +6,8 @@ namespace eval measure {
     namespace export read_log log_value read_table column mim_capacitance \
         startup_origin settle_time window_average peak_to_peak \
         relative_error_pct worst_magnitude box_drift_ppm loop_gain phase_margin \
-        netlist_mim_units units_capacitance read_subcircuits net_connections lone_nets
+        netlist_mim_units units_capacitance read_subcircuits net_connections lone_nets \
+        flat_devices role_devices
 
     # Match a plain decimal number, no inf, nan or hex.
     # Tcl's string is double accepts nan, inf and 0x10, so fields are checked
@@ -280,8 +281,10 @@ proc measure::mim_capacitance {ca dw width length count} {
 
 # List the cap_mim_m3_1 units of one subcircuit
 # Each unit comes back as {width length count}, read from the netlist that
-# was simulated, so the reference follows the drawn array.
-proc measure::netlist_mim_units {path subckt} {
+# was simulated, so the reference follows the drawn array. With a top net,
+# only units whose first terminal (the top plate) is that net count, which
+# finds C_B in the flat netlist of the extracted core.
+proc measure::netlist_mim_units {path subckt {top_net ""}} {
     if {![file isfile $path]} {
         fail "netlist_mim_units: netlist '$path' not found"
     }
@@ -314,6 +317,9 @@ proc measure::netlist_mim_units {path subckt} {
         if {!$inside || [lsearch -exact $words sky130_fd_pr__cap_mim_m3_1] < 0} {
             continue
         }
+        if {$top_net ne "" && [lindex $words 1] ne [string tolower $top_net]} {
+            continue
+        }
 
         # Read w, l and an optional m or mult
         set size [dict create m 1]
@@ -336,6 +342,9 @@ proc measure::netlist_mim_units {path subckt} {
 
     if {$found == 0} {
         fail "netlist_mim_units: no subcircuit '$subckt' in '$path'"
+    }
+    if {[llength $units] == 0 && $top_net ne ""} {
+        fail "netlist_mim_units: no cap_mim_m3_1 unit on '$top_net' in '$subckt'"
     }
     if {[llength $units] == 0} {
         fail "netlist_mim_units: no cap_mim_m3_1 unit in '$subckt'"
@@ -432,35 +441,45 @@ proc measure::read_subcircuits {path} {
     return $subcircuits
 }
 
+# Name an instance's nets as seen from the top
+proc measure::outer_nets {nets prefix mapping} {
+    set outer {}
+    foreach net $nets {
+        if {[dict exists $mapping $net]} {
+            lappend outer [dict get $mapping $net]
+        } elseif {$net in {0 gnd}} {
+            lappend outer 0
+        } else {
+            lappend outer $prefix$net
+        }
+    }
+    return $outer
+}
+
+# Map a child subcircuit's ports to the nets it is given
+proc measure::port_mapping {subcircuits child outer caller} {
+    set child_ports [lindex [dict get $subcircuits $child] 0]
+    if {[llength $child_ports] != [llength $outer]} {
+        fail "$caller: $child has [llength $child_ports] ports, [llength $outer] given"
+    }
+    set mapping {}
+    foreach port $child_ports net $outer {
+        dict set mapping $port $net
+    }
+    return $mapping
+}
+
 # Count the connections of every net below one subcircuit, flattened
 proc measure::net_connections {subcircuits name {prefix ""} {mapping {}} {counts {}}} {
     lassign [dict get $subcircuits $name] ports instances
     foreach entry $instances {
         lassign $entry child nets instance
 
-        # Name the nets as seen from the top
-        set outer {}
-        foreach net $nets {
-            if {[dict exists $mapping $net]} {
-                lappend outer [dict get $mapping $net]
-            } elseif {$net in {0 gnd}} {
-                lappend outer 0
-            } else {
-                lappend outer $prefix$net
-            }
-        }
+        set outer [outer_nets $nets $prefix $mapping]
 
         # Descend into subcircuits of the netlist, count kit devices as leaves
         if {$child ne "" && [dict exists $subcircuits $child]} {
-            set child_ports [lindex [dict get $subcircuits $child] 0]
-            if {[llength $child_ports] != [llength $outer]} {
-                fail "net_connections: $child has [llength $child_ports] ports,\
-                    [llength $outer] given"
-            }
-            set child_mapping {}
-            foreach port $child_ports net $outer {
-                dict set child_mapping $port $net
-            }
+            set child_mapping [port_mapping $subcircuits $child $outer net_connections]
             set counts [net_connections $subcircuits $child \
                 "$prefix${instance}_" $child_mapping $counts]
             continue
@@ -470,6 +489,60 @@ proc measure::net_connections {subcircuits name {prefix ""} {mapping {}} {counts
         }
     }
     return $counts
+}
+
+# List the kit devices below one subcircuit, flattened
+# Each entry is {path model nets}. The path joins instance names with dots,
+# as ngspice names the device, and inner nets take the instance's name and an
+# underscore as prefix, as the extracted core names them.
+proc measure::flat_devices {subcircuits name {prefix ""} {path_prefix ""} {mapping {}}} {
+    if {![dict exists $subcircuits $name]} {
+        fail "flat_devices: no subcircuit '$name'"
+    }
+    set devices {}
+    lassign [dict get $subcircuits $name] ports instances
+    foreach entry $instances {
+        lassign $entry child nets instance
+
+        set outer [outer_nets $nets $prefix $mapping]
+
+        # Descend into subcircuits of the netlist, keep kit devices
+        if {$child ne "" && [dict exists $subcircuits $child]} {
+            set child_mapping [port_mapping $subcircuits $child $outer flat_devices]
+            lappend devices {*}[flat_devices $subcircuits $child \
+                "$prefix${instance}_" "$path_prefix$instance." $child_mapping]
+            continue
+        }
+        if {$child ne ""} {
+            lappend devices [list $path_prefix$instance $child $outer]
+        }
+    }
+    return $devices
+}
+
+# Pick the MOSFETs of one role by their gate and one channel terminal
+# A drawn device may have drain and source exchanged, so either terminal
+# counts. Diode-connected devices are left out, and a role that matches no
+# device fails.
+proc measure::role_devices {devices gate terminal} {
+    set found {}
+    foreach device $devices {
+        lassign $device path model nets
+        if {![string match *fet* $model] || [llength $nets] != 4} {
+            continue
+        }
+        lassign $nets drain device_gate source
+        if {$device_gate ne $gate || $drain eq $gate || $source eq $gate} {
+            continue
+        }
+        if {$drain eq $terminal || $source eq $terminal} {
+            lappend found [list $path $model]
+        }
+    }
+    if {[llength $found] == 0} {
+        fail "role_devices: no MOSFET with gate '$gate' on '$terminal'"
+    }
+    return $found
 }
 
 # List the nets below a subcircuit that reach only one device terminal

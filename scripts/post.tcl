@@ -16,7 +16,6 @@ namespace eval post {
         power        post::power
         line         post::line
         ripple       post::ripple
-        operating    post::operating
     }
 
     # Output ratios against the unit
@@ -110,13 +109,19 @@ proc post::loop {bench} {
 }
 
 # Return C_B from the simulated netlist and the kit's MIM parameters
+# The schematic keeps C_B in subcircuit sc_resistor. The extracted core is
+# flat, and there C_B is the units whose top plate is net xsc_top.
 proc post::switched_capacitance {log} {
     # Take the cells that signoff supplied, else the deck's own include
     set units {}
     set reasons {}
-    foreach name {cells.spice run.sp} {
+    foreach {name subckt top_net} {
+        cells.spice sc_resistor ""
+        cells.spice core xsc_top
+        run.sp sc_resistor ""
+    } {
         set path [file join $::env(SIGNOFF_DIR) $name]
-        if {![catch {measure::netlist_mim_units $path sc_resistor} units]} {
+        if {![catch {measure::netlist_mim_units $path $subckt $top_net} units]} {
             break
         }
         lappend reasons $units
@@ -169,12 +174,9 @@ proc post::unit {bench} {
         set reference [expr {$capacitance * $clock \
             * [measure::log_value $log vbias_$side]}]
         set unit [measure::log_value $log unit_$side]
-        set pass [measure::log_value $log pass_$side]
         set error [measure::relative_error_pct $unit $reference]
         figure unit_${side}_ua [expr {$unit * 1e6}]
-        figure pass_${side}_ua [expr {$pass * 1e6}]
         figure error_${side}_pct $error
-        figure pass_error_${side}_pct [measure::relative_error_pct $pass $reference]
         lappend errors $error
     }
     figure error_pct [measure::worst_magnitude $errors]
@@ -256,15 +258,6 @@ proc post::ripple {bench} {
         error "unit output mean $mean A is not positive"
     }
     figure ripple_pct [expr {100.0 * [measure::log_value $log unit_peak_to_peak] / $mean}]
-}
-
-# Count core nets that reach a single device terminal
-proc post::operating {bench} {
-    set lone [measure::lone_nets [run_file cells.spice] core]
-    if {[llength $lone] > 0} {
-        puts stderr "lone nets in core: $lone"
-    }
-    figure lone_nets [llength $lone]
 }
 
 # Dispatch one bench

@@ -604,6 +604,14 @@ test netlist-mim-1.5 {fails for a unit without its width} -body {
     measure::netlist_mim_units [file join $cases netlist_mim_no_width.spice] sc_resistor
 } -returnCodes error -match glob -result {*without w and l*}
 
+test netlist-mim-1.7 {reads only the units on the top net of a flat core} -body {
+    measure::netlist_mim_units [file join $cases netlist_mim_flat.spice] core xsc_top
+} -result {{11.03 11.03 1} {11.03 11.03 1} {11.03 11.03 2}}
+
+test netlist-mim-1.8 {fails when no unit has its top plate on the net} -body {
+    measure::netlist_mim_units [file join $cases netlist_mim_flat.spice] core xsc_bottom
+} -returnCodes error -match glob -result {*no cap_mim_m3_1 unit on 'xsc_bottom'*}
+
 test netlist-mim-1.6 {fails for a subcircuit without MIM units} -body {
     measure::netlist_mim_units [file join $cases netlist_mim_no_units.spice] sc_resistor
 } -returnCodes error -match glob -result {*no cap_mim_m3_1 unit*}
@@ -637,5 +645,33 @@ test lone-nets-1.4 {fails for an instance without nets} -body {
 test lone-nets-1.5 {fails for a missing netlist} -body {
     measure::lone_nets [file join $cases no_such.spice] core
 } -returnCodes error -match glob -result {*not found*}
+
+puts "measure.test: flat_devices and role_devices"
+
+test flat-devices-1.1 {flattens a hierarchical core with dotted paths and prefixed nets} -body {
+    set subcircuits [measure::read_subcircuits [file join $cases devices_hierarchy.spice]]
+    measure::flat_devices $subcircuits core
+} -result {{xmirror.xa sky130_fd_pr__pfet_01v8 {xmirror_drain gate vdd vdd}} {xmirror.xb sky130_fd_pr__pfet_01v8 {xmirror_drain gate vdd vdd}} {xmirror.xdiode sky130_fd_pr__pfet_01v8 {gate gate vdd vdd}} {xmirror.xc sky130_fd_pr__pfet_01v8 {iout cascode xmirror_drain vdd}} {xn sky130_fd_pr__nfet_01v8 {cascode cascode vss vss}} {xcap sky130_fd_pr__cap_mim_m3_1 {gate vdd}}}
+
+test flat-devices-1.2 {fails for a missing subcircuit} -body {
+    set subcircuits [measure::read_subcircuits [file join $cases devices_hierarchy.spice]]
+    measure::flat_devices $subcircuits top
+} -returnCodes error -match glob -result {*no subcircuit 'top'*}
+
+test role-devices-1.1 {finds the sources of a role and leaves the diode out} -body {
+    set subcircuits [measure::read_subcircuits [file join $cases devices_hierarchy.spice]]
+    measure::role_devices [measure::flat_devices $subcircuits core] gate xmirror_drain
+} -result {{xmirror.xa sky130_fd_pr__pfet_01v8} {xmirror.xb sky130_fd_pr__pfet_01v8}}
+
+test role-devices-1.2 {takes drain and source in both orders in a flat netlist} -body {
+    set subcircuits [measure::read_subcircuits [file join $cases devices_flat.spice]]
+    measure::role_devices [measure::flat_devices $subcircuits core] gate xmirror_drain
+} -result {{x0 sky130_fd_pr__pfet_01v8} {x1 sky130_fd_pr__pfet_01v8}}
+
+test role-devices-1.3 {fails for a role that matches no device} -body {
+    set subcircuits [measure::read_subcircuits [file join $cases devices_flat.spice]]
+    measure::role_devices [measure::flat_devices $subcircuits core] cascode iout_missing
+} -returnCodes error -match glob -result {*no MOSFET with gate 'cascode' on 'iout_missing'*}
+
 
 cleanupTests

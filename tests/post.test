@@ -205,10 +205,16 @@ test post-unit-1.1 {prints both pre-charges and the worst, below worse} -body {
     set values [figures [run_post unit {post_unit.log run.log post_cells.spice cells.spice}]]
     list [figure_near $values error_below_pct 1.00614 1e-4] \
         [figure_near $values error_above_pct 0.50611 1e-4] \
-        [figure_near $values pass_error_below_pct 1.50617 1e-4] \
         [figure_near $values error_pct 1.00614 1e-4] \
         [figure_near $values precharge_spread_pct 0.49505 1e-4]
-} -result {ok ok ok ok ok}
+} -result {ok ok ok ok}
+
+# Expect four units of 11.03 um from the flat netlist, half the reference
+test post-unit-1.4 {finds C_B in the flat netlist of the extracted core} -body {
+    set values [figures [run_post unit {post_unit.log run.log netlist_mim_flat.spice cells.spice}]]
+    list [figure_near $values cb_pf 0.9999392 1e-4] \
+        [figure_near $values error_below_pct 102.012 1e-3]
+} -result {ok ok}
 
 test post-unit-1.2 {picks the worst when the run from above is worse} -body {
     set values [figures [run_post unit {post_unit_above_worst.log run.log post_cells.spice cells.spice}]]

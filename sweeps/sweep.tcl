@@ -1,0 +1,132 @@
+# Hohscal sweeps outside CI
+
+package require Tcl 8.6
+
+set project_root [file dirname [file dirname [file normalize [info script]]]]
+cd $project_root
+
+# Run one signoff sim and keep the lines that carry figures and rows
+# A sim that prints no figure line fails the sweep, so that a broken run can
+# never read as a quiet one.
+proc run_sim {config bench corner at {options {}}} {
+    set command [list signoff sim -j 3 {*}$options $config $bench --corner $corner]
+    if {$at ne ""} {
+        lappend command --at $at
+    }
+    puts "sweep: $bench at $corner $at"
+    set status [catch {exec -ignorestderr {*}$command << "" 2>@1} output]
+    set kept {}
+    foreach line [split $output "\n"] {
+        if {[string match "$bench $corner*:*" $line] || [string match "row *" $line]} {
+            lappend kept $line
+        }
+    }
+    if {[llength $kept] == 0} {
+        lappend kept "$bench $corner $at: no figures (signoff sim exit status $status)"
+        set ::sweep_failed 1
+    }
+    return $kept
+}
+
+# Write the record and report it
+proc write_record {name lines} {
+    file mkdir build/sweeps
+    set path build/sweeps/$name.txt
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    puts "sweep: wrote $path"
+}
+
+# Run each block's shortest bench at the crossed corners
+# Naming benches runs only those, and writes a record of their own.
+proc crossed {args} {
+    set corners {slow_cold_high_supply fast_hot_low_supply fast_passives_high slow_passives_low}
+    set runs {
+        loop fclk=2e6 loop fclk=20e6
+        operating fclk=2e6 operating fclk=10e6 operating fclk=20e6
+        unit fclk=2e6 unit fclk=20e6
+        startup ramp=1e-5 startup ramp=1e-3
+        bandgap_loop "" clock ""
+    }
+    set lines {}
+    foreach corner $corners {
+        foreach {bench at} $runs {
+            if {[llength $args] == 0 || $bench in $args} {
+                lappend lines {*}[run_sim sweeps/crossed.toml $bench $corner $at]
+            }
+        }
+    }
+    write_record [join [list crossed {*}$args] _] $lines
+}
+
+# Scale both switch widths in a copy of the project and run the unit bench
+# The copy lives under build/sweeps, so the sources stay as they are. It has
+# no drawn core, so the sweep runs on the schematic.
+proc switch_width {args} {
+    global project_root
+    set lines {}
+    foreach scale {0.5 0.75 1.0 1.5 2.0} {
+        set copy [file join $project_root build sweeps switch_width_$scale]
+        file delete -force $copy
+        file mkdir $copy
+        foreach item {cells benches scripts signoff} {
+            file copy [file join $project_root $item] $copy
+        }
+
+        # scale the charge and discharge switches
+        set path [file join $copy cells sc_resistor.spice]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set count 0
+        foreach {device width} {xs1 5 xs2 2} {
+            set scaled [expr {$width * $scale}]
+            set area [format %.3f [expr {$scaled * 0.29}]]
+            set perimeter [format %.3f [expr {2.0 * $scaled + 0.58}]]
+            set pattern "(\n$device \[^\n\]*) w=$width l=0.15 ad=\\S+ as=\\S+ pd=\\S+ ps=\\S+"
+            set replacement "\\1 w=$scaled l=0.15 ad=$area as=$area pd=$perimeter ps=$perimeter"
+            incr count [regsub $pattern $text $replacement text]
+        }
+        if {$count != 2} {
+            error "switch_width: found $count of the 2 switch widths in cells/sc_resistor.spice"
+        }
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+
+        cd $copy
+        foreach line [run_sim signoff/hohscal.toml unit slow_cold fclk=20e6 --schematic] {
+            lappend lines "width x$scale: $line"
+        }
+        cd $project_root
+    }
+    write_record switch_width $lines
+}
+
+# Run the match bench at 2 MHz with the specification's 30 samples
+proc match_2mhz {args} {
+    set command [list signoff sim -j 3 signoff/hohscal.toml match --corner tt --samples 30 --at fclk=2e6]
+    puts "sweep: match at tt fclk=2e6, 30 samples"
+    set status [catch {exec -ignorestderr {*}$command << "" 2>@1} output]
+    set kept {}
+    foreach line [split $output "\n"] {
+        if {[regexp {sigma|mean|match tt} $line]} {
+            lappend kept $line
+        }
+    }
+    if {[llength $kept] == 0} {
+        lappend kept "match tt fclk=2e6: no figures (signoff sim exit status $status)"
+        set ::sweep_failed 1
+    }
+    write_record match_2mhz $kept
+}
+
+set sweep_failed 0
+set sweeps {crossed switch_width match_2mhz}
+if {[llength $argv] < 1 || [lindex $argv 0] ni $sweeps} {
+    puts stderr "usage: tclsh sweeps/sweep.tcl [join $sweeps |] ?BENCH ...?"
+    exit 2
+}
+[lindex $argv 0] {*}[lrange $argv 1 end]
+exit $sweep_failed

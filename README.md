@@ -75,8 +75,8 @@ signoff/pending.
 
 ## Getting started
 
-You need the sign-off command `signoff`, ngspice, the sky130A kit under
-$PDK_ROOT, tclsh with tcllib, and make. `signoff` is a tool that the project
+You need the sign-off command `signoff`, ngspice, Magic, netgen, KLayout,
+the sky130A kit under $PDK_ROOT, tclsh with tcllib, and make. `signoff` is a tool that the project
 needs. It judges every figure against the specification, and only its last
 line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list in signoff/pending, which `make test` prints.
@@ -87,6 +87,20 @@ make test    # everything that CI runs: sign-off, bench times, pending list, tes
 ```
 
 `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner.
+`make test` draws the core first (`make layout`) and then runs
+`signoff run` on both configurations in signoff/: core.toml judges the
+drawn core alone (DRC, LVS, extraction and its loop margin), and
+hohscal.toml judges the whole circuit with the extracted core.
+
+These targets run outside CI, and their recorded results are in
+doc/design_notes.rst:
+
+| target | what it runs |
+|---|---|
+| `make crossed` | each block's shortest bench at four crossed corners (sweeps/crossed.toml) |
+| `make switch-sweep` | the unit bench at slow_cold, 20 MHz, with both switch widths scaled by 0.5 to 2 |
+| `make match-2mhz` | the match bench at 2 MHz with 30 samples |
+| `make picture` | doc/core_layout.png from the drawn core |
 
 ## Signals
 
@@ -123,13 +137,15 @@ switches, and its bottom plate stays on vss. C_H (20 pF, ten times C_B)
 keeps the BIAS ripple near 48 mV peak to peak.
 
 The OTA is a folded cascode whose output is the gate of M0, so the OTA and
-M0 form a two-stage amplifier. Its compensation capacitor Cc senses BIAS
-through Rz, which gives the Cc path a pole at 400 kHz. The pass gate then
-sees little of the BIAS ripple, which M0 would otherwise rectify into a
-current that the filtered mirrors do not copy. R_F with C_F filters the
-mirror gates at about 60 kHz.
+M0 form a two-stage amplifier. Its compensation capacitor Cc (3.65 pF)
+senses BIAS through Rz (236 kOhm), which gives the Cc path a pole at about
+185 kHz. The pass gate then sees little of the BIAS ripple, which M0 would
+otherwise rectify into a current that the filtered mirrors do not copy.
+R_F (538 kOhm) with C_F (2 pF) and the gates of the six output cells filters
+the mirror gates at about 46 kHz. Every mirror cell is the same 40/4 um
+PMOS, so the ratios come from cell counts.
 
-The bandgap is a current-mode Banba core on pnp_05v5 (1 : 8) and res_high_po,
+The bandgap is a current-mode Banba core on pnp_05v5 (1 : 24) and res_high_po,
 fed by degenerated and cascoded PMOS sources. A two-stage amplifier senses
 the two R2 branches at a tap of 0.43, because a PMOS pair cannot take the
 full emitter voltage at 1.62 V and -20 C. R2 of the single-pnp branch is
@@ -163,6 +179,6 @@ bounce at each clock edge.
 |---|---|---|
 | 0.18 um CMOS, bias for pipeline stages at 20 to 140 MS/s | SKY130, 2 to 20 MHz | the ADC of a wearable chip runs slower |
 | two-stage Miller OTA driving M0 | folded-cascode first stage with a PMOS pair of L = 0.5 um, well on the common source | a 0.5 V input common mode leaves no headroom for a long PMOS pair at 1.62 V and -20 C |
-| Miller capacitor | Cc from BIAS through Rz (pole at 400 kHz) | keeps the clock ripple off the pass gate |
-| C_B of unspecified type | cap_mim_m3_1 units of 11.03 um, bottom plate on vss | tracks the ADC's MIM sampling capacitors |
+| Miller capacitor | Cc from BIAS through Rz (pole at about 185 kHz) | keeps the clock ripple off the pass gate |
+| C_B of unspecified type | four cap_mim_m3_1 units of 15.66 um in a ring of dummies, bottom plate on vss | tracks the ADC's MIM sampling capacitors, and few large units carry little extracted top-plate wiring |
 | V_BIAS from the chip's bandgap | own current-mode bandgap with start-up | the IP stands alone |
