@@ -42,11 +42,12 @@ alterparam gate_start = $gate_expected
 alterparam bias_start = $bias_expected
 reset
 save i(vmeter_unit) i(vmeter_two_thirds) i(vmeter_one_third)
-tran 2n 15u
+tran 2n 10u
 
 * average over the last 50 cycles
-meas tran unit avg i(vmeter_unit) from=10u to=15u
-meas tran two_thirds avg i(vmeter_two_thirds) from=10u to=15u
-meas tran one_third avg i(vmeter_one_third) from=10u to=15u
+* The ratios follow the mirror cells at once, so the run is kept short.
+meas tran unit avg i(vmeter_unit) from=5u to=10u
+meas tran two_thirds avg i(vmeter_two_thirds) from=5u to=10u
+meas tran one_third avg i(vmeter_one_third) from=5u to=10u
 .endc
 .end

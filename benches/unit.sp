@@ -20,11 +20,14 @@ xdut vdd 0 clk run bandgap_ok iout_unit iout_two_thirds iout_one_third hohscal
 vmeter_unit iout_unit tail_unit 0
 xtails tail_unit iout_two_thirds iout_one_third 0 ota_tails
 
-
 .control
 set num_threads=1
-set settle = 30u
-set window_start = 25u
+
+* run length and averaging window
+* The loop starts from the pre-charged gate, so 15 us (over six loop time
+* constants at 2 MHz) settles it. The pre-charge agreement row guards this.
+set settle = 20u
+set window_start = 15u
 
 * find the expected gate with the clock stopped
 op

@@ -118,6 +118,21 @@ Extracted MIM top plates add to C_B
    ``signoff extract signoff/core.toml core``. The other MIM arrays keep full
    plates, since their extra capacitance only adds to C_H, Cc, Cg and C_F.
 
+Clock edges on the output tracks
+   The first drawn core ran phi1 and phi2 in the channel right beside the
+   three output tracks, and the outputs beside each other. The extraction
+   gave 5.5 fF from phi1 to iout_one_third and about 25 fF between
+   neighbouring outputs, and the unit output showed 58 % peak-to-peak
+   ripple at 2 MHz at tt and 82 % at fast_hot in the first CI run, in
+   spikes at the phi1 edges (against 0.60 and 0.89 % on the schematic). The
+   channel now carries phi1 and phi2 below the vss track, and a quiet bias
+   track lies between each pair of outputs, which took the ripple to 13.1 %
+   at tt and 15.8 % at fast_hot (``signoff sim``, ripple bench). The rest
+   comes through the mirror bank, where the interleaved cascodes couple
+   BIAS to iout_unit by 20 fF and the two-thirds output to the unit output
+   by 22 fF, so the 23 mV step of BIAS at each phi1 rise still reaches the
+   output. The ripple row is a stretch row and stays unmet (signoff/pending).
+
 Resistor extracted as the wrong device
    Magic left out the RPM implant of a res_high_po generator cell where
    paint in the parent overlapped the cell, so LVS saw res_generic_po. The

@@ -197,7 +197,7 @@ proc core::draw {} {
     }
 
     # order the channel's tracks, top first
-    set nets {vdd gate bias sense vbias ibias_ota ibias_casc iout_unit iout_two_thirds iout_one_third phi1 phi2 vss}
+    set nets {vdd iout_unit ibias_casc iout_two_thirds ibias_ota iout_one_third vbias gate sense bias vss phi1 phi2}
     set wide {vdd vss}
 
     # order the mirror bank's right-edge pins, lowest nearest the bank

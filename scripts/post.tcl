@@ -110,7 +110,8 @@ proc post::loop {bench} {
 
 # Return C_B from the simulated netlist and the kit's MIM parameters
 # The schematic keeps C_B in subcircuit sc_resistor. The extracted core is
-# flat, and there C_B is the units whose top plate is net xsc_top.
+# flat, and there C_B is the units whose top plate is net xsc_top. The figure
+# core_extracted tells which of the two was simulated.
 proc post::switched_capacitance {log} {
     # Take the cells that signoff supplied, else the deck's own include
     set units {}
@@ -127,6 +128,9 @@ proc post::switched_capacitance {log} {
         lappend reasons $units
         set units {}
     }
+
+    # Say whether the core was its flat extracted netlist
+    figure core_extracted [expr {$subckt eq "core" ? 1 : 0}]
     if {[llength $units] == 0} {
         error "no C_B found: [join $reasons {; }]"
     }

@@ -138,7 +138,7 @@ test post-loop-1.1 {prints margin and crossover of the loop bench} -body {
         [figure_near $values cb_pf 1.9998784 1e-5] \
         [figure_near $values phase_margin_deg 54.035 0.1] \
         [figure_near $values crossover_khz 727.71 1.5]
-} -result {{cb_pf phase_margin_deg crossover_khz} ok ok ok}
+} -result {{core_extracted cb_pf phase_margin_deg crossover_khz} ok ok ok}
 
 test post-loop-1.2 {prints margin and crossover of the bandgap loop bench} -body {
     set values [figures [run_post bandgap_loop {post_loop.dat bandgap_loop.dat}]]
@@ -213,8 +213,14 @@ test post-unit-1.1 {prints both pre-charges and the worst, below worse} -body {
 test post-unit-1.4 {finds C_B in the flat netlist of the extracted core} -body {
     set values [figures [run_post unit {post_unit.log run.log netlist_mim_flat.spice cells.spice}]]
     list [figure_near $values cb_pf 0.9999392 1e-4] \
-        [figure_near $values error_below_pct 102.012 1e-3]
-} -result {ok ok}
+        [figure_near $values error_below_pct 102.012 1e-3] \
+        [figure_near $values core_extracted 1 0]
+} -result {ok ok ok}
+
+test post-unit-1.5 {says that a schematic core was not extracted} -body {
+    set values [figures [run_post unit {post_unit.log run.log post_cells.spice cells.spice}]]
+    figure_near $values core_extracted 0 0
+} -result ok
 
 test post-unit-1.2 {picks the worst when the run from above is worse} -body {
     set values [figures [run_post unit {post_unit_above_worst.log run.log post_cells.spice cells.spice}]]
