@@ -470,31 +470,21 @@ proc measure::port_mapping {subcircuits child outer caller} {
 }
 
 # Count the connections of every net below one subcircuit, flattened
-proc measure::net_connections {subcircuits name {prefix ""} {mapping {}} {counts {}}} {
-    lassign [dict get $subcircuits $name] ports instances
-    foreach entry $instances {
-        lassign $entry child nets instance
-
-        set outer [outer_nets $nets $prefix $mapping]
-
-        # Descend into subcircuits of the netlist, count kit devices as leaves
-        if {$child ne "" && [dict exists $subcircuits $child]} {
-            set child_mapping [port_mapping $subcircuits $child $outer net_connections]
-            set counts [net_connections $subcircuits $child \
-                "$prefix${instance}_" $child_mapping $counts]
-            continue
-        }
-        foreach net $outer {
+proc measure::net_connections {subcircuits name {mapping {}}} {
+    set counts {}
+    foreach leaf [flat_devices $subcircuits $name "" "" $mapping] {
+        foreach net [lindex $leaf 2] {
             dict incr counts $net
         }
     }
     return $counts
 }
 
-# List the kit devices below one subcircuit, flattened
-# Each entry is {path model nets}. The path joins instance names with dots,
-# as ngspice names the device, and inner nets take the instance's name and an
-# underscore as prefix, as the extracted core names them.
+# List the kit devices and elements below one subcircuit, flattened
+# Each entry is {path model nets}, with an empty model for an element. The
+# path joins instance names with dots, as ngspice names the device, and inner
+# nets take the instance's name and an underscore as prefix, as the extracted
+# core names them.
 proc measure::flat_devices {subcircuits name {prefix ""} {path_prefix ""} {mapping {}}} {
     if {![dict exists $subcircuits $name]} {
         fail "flat_devices: no subcircuit '$name'"
@@ -513,9 +503,7 @@ proc measure::flat_devices {subcircuits name {prefix ""} {path_prefix ""} {mappi
                 "$prefix${instance}_" "$path_prefix$instance." $child_mapping]
             continue
         }
-        if {$child ne ""} {
-            lappend devices [list $path_prefix$instance $child $outer]
-        }
+        lappend devices [list $path_prefix$instance $child $outer]
     }
     return $devices
 }
@@ -558,7 +546,7 @@ proc measure::lone_nets {path top} {
     foreach port $ports {
         dict set mapping $port $port
     }
-    set counts [net_connections $subcircuits $top "" $mapping]
+    set counts [net_connections $subcircuits $top $mapping]
     foreach port $ports {
         dict incr counts $port
     }

@@ -648,10 +648,10 @@ test lone-nets-1.5 {fails for a missing netlist} -body {
 
 puts "measure.test: flat_devices and role_devices"
 
-test flat-devices-1.1 {flattens a hierarchical core with dotted paths and prefixed nets} -body {
+test flat-devices-1.1 {flattens a hierarchical core, elements too, with dotted paths and prefixed nets} -body {
     set subcircuits [measure::read_subcircuits [file join $cases devices_hierarchy.spice]]
     measure::flat_devices $subcircuits core
-} -result {{xmirror.xa sky130_fd_pr__pfet_01v8 {xmirror_drain gate vdd vdd}} {xmirror.xb sky130_fd_pr__pfet_01v8 {xmirror_drain gate vdd vdd}} {xmirror.xdiode sky130_fd_pr__pfet_01v8 {gate gate vdd vdd}} {xmirror.xc sky130_fd_pr__pfet_01v8 {iout cascode xmirror_drain vdd}} {xn sky130_fd_pr__nfet_01v8 {cascode cascode vss vss}} {xcap sky130_fd_pr__cap_mim_m3_1 {gate vdd}}}
+} -result {{xmirror.xa sky130_fd_pr__pfet_01v8 {xmirror_drain gate vdd vdd}} {xmirror.xb sky130_fd_pr__pfet_01v8 {xmirror_drain gate vdd vdd}} {xmirror.xdiode sky130_fd_pr__pfet_01v8 {gate gate vdd vdd}} {xmirror.xc sky130_fd_pr__pfet_01v8 {iout cascode xmirror_drain vdd}} {xn sky130_fd_pr__nfet_01v8 {cascode cascode vss vss}} {xcap sky130_fd_pr__cap_mim_m3_1 {gate vdd}} {rload {} {iout vss}}}
 
 test flat-devices-1.2 {fails for a missing subcircuit} -body {
     set subcircuits [measure::read_subcircuits [file join $cases devices_hierarchy.spice]]
