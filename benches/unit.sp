@@ -24,10 +24,12 @@ xtails tail_unit iout_two_thirds iout_one_third 0 ota_tails
 set num_threads=1
 
 * run length and averaging window
-* The loop starts from the pre-charged gate, so 15 us (over six loop time
-* constants at 2 MHz) settles it. The pre-charge agreement row guards this.
-set settle = 20u
-set window_start = 15u
+* The loop starts from the pre-charged gate and settles with a time constant
+* near 5 us at slow_cold, 20 MHz, where the two pre-charges still differ by
+* 0.21 % after 15 us. The window starts at 20 us, and the pre-charge
+* agreement row guards it.
+set settle = 25u
+set window_start = 20u
 
 * find the expected gate with the clock stopped
 op
