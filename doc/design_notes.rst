@@ -2,45 +2,59 @@ Design notes
 ============
 
 Each note records a design failure met while building Hohscal, its cause and
-the fix. Figures come from schematic runs of ``signoff sim`` at the corner
-named.
+the fix. Figures come from runs of ``signoff sim`` at the corner named, on
+the schematic unless the note names the extracted core.
 
 Simulation cost
 ---------------
 
-The ``function`` bench at tt simulates 150 us of the whole circuit at 10 MHz,
-which is 1500 clock cycles. In the CI run (``make test`` on a clean clone,
-eight runs sharing the eight cores) it took 228 s, which is 0.15 s per clock
-cycle. Every clocked bench is sized from that figure, and the whole CI run
-took 10 min 16 s, of which the benches used 4227 s of run time in all.
+With the drawn core, every bench that holds the core simulates its
+extracted netlist, which runs about 1.6 times slower than the schematic
+(three unit runs at slow_cold, 20 MHz took 29.7 CPU minutes against 18.5).
+The first CI run with the extracted core took 31 min, over the 30 min aim,
+so the unit runs went from 30 to 25 us and the match runs from 15 to 10 us.
+A cut of the unit runs to 20 us failed the pre-charge agreement row
+(0.208 % at slow_cold, 20 MHz) and was undone. The CI run of this version
+took 29 min 26 s, and its benches used 11476 s of run time in all. The
+three ``function`` runs took 2406 s, about 800 s each for 1500 clock
+cycles (0.53 s a cycle), and the longest single runs set the end of the CI
+run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 14
+   :widths: 20 16 14 14
 
    * - bench
      - simulated time
      - clock cycles
+     - CI run time, all runs
    * - function
      - 150 us at 10 MHz
      - 1500
+     - 2406 s, 3 runs
    * - unit
-     - two runs of 30 us
-     - 120 at 2 MHz, 1200 at 20 MHz
+     - two runs of 25 us
+     - 100 at 2 MHz, 1000 at 20 MHz
+     - 5304 s, 18 runs
    * - match
-     - 15 us at 10 MHz, each of 30 samples
-     - 150
+     - 10 us at 10 MHz, each of 30 samples
+     - 100
+     - 1988 s, 30 runs
    * - power
      - 20 us at 10 MHz
      - 200
+     - 130 s, 1 run
    * - line
      - 60 us at 10 MHz
      - 600
+     - 1103 s, 3 runs
    * - ripple
      - 30 us at 2 MHz
      - 60
+     - 284 s, 3 runs
 
-The bandgap benches are unclocked and take seconds.
+The bandgap benches are unclocked and take seconds, and the operating
+bench runs operating points.
 
 Core
 ----

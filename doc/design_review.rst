@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design by reading it against the specification
 and working concrete cases by hand. This table keeps each finding, how the
 design answers it, and the run or test that covers it. Status describes the
-state of the repository, and a figure in it names the run that made it. All
-figures here come from schematic simulations.
+state of the repository, and a figure in it names the run that made it. "CI
+run" is ``make test`` on a clean clone of this version, where every bench
+that holds the core simulates its extracted layout.
 
 Findings on the plan
 --------------------
@@ -27,8 +28,8 @@ Findings on the plan
      - Cc senses BIAS through Rz (200 kOhm, 2 pF) into the first-stage
        output, which is the pass gate.
      - ``loop`` bench at 2 and 20 MHz, every corner (row ota_phase_margin).
-     - Met at every corner in the CI run. Least margin 50.9 deg at
-       fast_hot, 2 MHz, and 56.3 deg at tt, 2 MHz.
+     - Met at every corner on the extracted core in the CI run. Least
+       margin 65.6 deg at fast_hot, 2 MHz, and 72.7 deg at tt, 2 MHz.
    * - 2
      - Pole splitting carries the BIAS ripple onto the pass gate, and M0
        averages a rippled gate that the filtered mirrors do not see, so the
@@ -37,10 +38,14 @@ Findings on the plan
      - Rz puts a pole at 400 kHz in the Cc path, so the gate sees little of
        the 2 MHz ripple while the loop keeps its crossover (90 kHz at 2 MHz, tt).
        R_F with C_F filters the mirror gates at about 60 kHz.
-     - ``unit`` bench at 2 MHz prints M0's average (pass_*_ua) beside the
-       unit output, and the ``loop`` bench.
-     - At tt, 2 MHz, M0 averages 2.0102 uA against 2.0097 uA at the unit
-       output, 0.023 % above it (CI run).
+     - ``unit`` bench at 2 MHz, and the ``loop`` bench. The unit bench no
+       longer reads M0's current, since the extracted core numbers its
+       devices, so the unit output against C_B * f_CLK * V_BIAS carries
+       this error.
+     - Met in the CI run: unit error at most 1.79 % on the extracted core,
+       of which about 1.5 % is the wiring on C_B's top plate. The schematic
+       run of the previous version had M0 within 0.023 % of the unit
+       output at tt, 2 MHz.
    * - 3
      - ready counted cycles before the supply and the bandgap were good.
      - serious
@@ -82,9 +87,10 @@ Findings on the plan
        slow_cold.
      - ``operating`` bench at every corner, and an operating-point check at
        slow_cold, 20 MHz, cap high and V_BIAS + 3 sigma.
-     - Partly. The ``operating`` bench meets every saturation row at the
-       three corners at 10 MHz (least source margin 69.0 mV at slow_cold).
-       The check at 20 MHz, cap high and V_BIAS + 3 sigma is later work.
+     - Met in the CI run on the extracted core. At slow_cold, 20 MHz, cap
+       high and V_BIAS 3 sigma high, the tail has 156 mV of V_SD and the
+       gate sits 178 mV above the floor. The gate stays at least 518 mV
+       below its ceiling (fast_hot, 2 MHz, V_BIAS 3 sigma low).
    * - 8
      - The accuracy budget left out switch lag and the non-overlap gap at
        20 MHz.
@@ -93,8 +99,11 @@ Findings on the plan
        420 Ohm each at slow_cold), and a gap of at most 1 ns.
      - ``clock`` bench (gap rows), the ``unit`` bench at slow_cold, 20 MHz, on
        the extracted core, and a switch-width sweep target.
-     - Gap 0.41 ns at tt and 0.68 ns at slow_cold in the CI run. The
-       extracted core and the sweep are not built yet.
+     - Gap 0.41 ns at tt and 0.68 ns at slow_cold in the CI run. On the
+       extracted core the unit error at slow_cold, 20 MHz is within
+       1.47 %. ``make switch-sweep`` is recorded in doc/design_notes.rst:
+       wider switches lag less but add to the top plate's capacitance, so
+       the widths stay.
    * - 9
      - Whole-circuit transients may not fit the CPU budget.
      - serious risk
@@ -102,22 +111,24 @@ Findings on the plan
        is unclocked, and run lengths are set from the measured cost.
      - The CI log prints each bench's run time, and doc/design_notes.rst
        records the seconds per clock cycle.
-     - 0.15 s per clock cycle for the ``function`` bench at tt in the CI
-       run, and 10 min 16 s for the whole CI run (doc/design_notes.rst).
+     - The whole CI run took 29 min 26 s on eight cores, with the
+       extracted core (doc/design_notes.rst). The unit and match runs were
+       shortened to fit, under the pre-charge agreement row.
    * - 10
      - The port table did not close.
      - minor
      - Ports listed for every block.
      - ``operating`` bench: lone_nets of core and saturation margins of
        every cascode and current source.
-     - Met at every corner in the CI run. At tt no lone net, cascode
-       margin 522 mV, source margin 78.6 mV.
+     - Met at every corner and rate in the CI run. No lone net, least
+       cascode margin 180 mV and least source margin 87.2 mV (slow_cold,
+       20 MHz).
    * - 11
      - The unit-cell mismatch limit was written as 1.5 %.
      - minor
-     - Cell limit 1.3 %, target 1.0 % (40/2.5 um cells).
-     - ``match`` bench, 30 samples at tt.
-     - Met in the CI run: sigma 0.685 % for the 2/3 output and 1.127 % for
+     - Cell limit 1.3 %, target 1.0 % (40/4 um cells).
+     - ``match`` bench, 30 samples at tt, on the extracted core.
+     - Met in the CI run: sigma 0.571 % for the 2/3 output and 0.770 % for
        the 1/3 output.
 
 Second reading of the plan
@@ -193,8 +204,8 @@ at extra corners and rates. Each finding below has a row or a recorded run.
        and ``make crossed``.
      - Schematic at least 66.3 deg at every corner and crossed corner, with
        one 0 dB crossing (``signoff sim``, loop bench). Extracted core in
-       the ``signoff run`` of signoff/core.toml: 72.7, 79.3 and 65.6 deg at
-       tt, slow_cold and fast_hot, 2 MHz.
+       the CI run: 72.7, 79.4 and 65.6 deg at tt, slow_cold and fast_hot,
+       2 MHz, and at least 101.5 deg at 20 MHz.
    * - 13
      - The mirror cells have 29 mV of drain-source margin at slow_cold,
        20 MHz, cap high (17.8 mV once the bench used the corner's C_B), and
@@ -206,11 +217,12 @@ at extra corners and rates. Each finding below has a row or a recorded run.
      - Rows cascode_saturation and source_saturation at 2, 10 and 20 MHz,
        their V_BIAS high twins, and the finding-7 rows first_stage_tail,
        gate_above_floor and gate_below_ceiling, every corner.
-     - Mirror cells at least 79.6 mV at every corner and rate, V_BIAS
-       nominal and 3 sigma high and low (schematic, ``signoff sim``). The
-       least source margin of the core is the OTA's tail, 32.8 mV at the
-       crossed corner slow_passives_low with V_BIAS 3 sigma high
-       (``make crossed``).
+     - Met in the CI run on the extracted core: least source margin
+       72.9 mV with V_BIAS 3 sigma high (slow_cold, 20 MHz), and the mirror
+       cells keep at least 79.6 mV on the schematic (``signoff sim``). The
+       least source margin found is the OTA's tail, 32.8 mV at the crossed
+       corner slow_passives_low with V_BIAS 3 sigma high (``make
+       crossed``).
    * - 14
      - V_BIAS sigma is 6.21 mV, which alone gives the untrimmed output
        1.24 % sigma, and its contributors were unknown.
@@ -221,8 +233,9 @@ at extra corners and rates. Each finding below has a row or a recorded run.
        10.6 to 7.5, and the pair and loads grew.
      - ``vbias`` bench, 30 samples (row vbias_mismatch), with the
        start-up, drift and bandgap loop rows at every corner.
-     - Sigma 4.84 mV (schematic, 30 samples, ``signoff sim``). The
-       breakdown is in doc/design_notes.rst.
+     - Sigma 4.84 mV in the CI run, with start-up at most 39.7 us, drift
+       17.5 ppm/C and bandgap margin 63.4 deg. The breakdown is in
+       doc/design_notes.rst.
    * - 15
      - Output mismatch was unmeasured at 2 MHz, where the cells sit deeper
        in weak inversion.
@@ -232,8 +245,9 @@ at extra corners and rates. Each finding below has a row or a recorded run.
      - ``match`` bench on the extracted core, 30 samples (rows
        output_mismatch_two_thirds and output_mismatch_one_third), and
        ``make match-2mhz``.
-     - At 2 MHz on the extracted core, 30 samples: 0.683 % for the 2/3
-       output and 0.922 % for the 1/3 output (``make match-2mhz``).
+     - At 10 MHz on the extracted core in the CI run, 0.571 % and
+       0.770 %, under the 1.0 % target. At 2 MHz, 0.683 % and 0.922 %
+       (``make match-2mhz``).
    * - 16
      - The loop bench wired the OTA and mirror bank itself, so it could not
        simulate the drawn core.
@@ -242,8 +256,11 @@ at extra corners and rates. Each finding below has a row or a recorded run.
        cells/hohscal.spice, and the loop bench instantiates core and breaks
        the loop between them.
      - ``loop`` bench, whose runs in the CI log list the extracted core.
-     - The loop bench instantiates core, and signoff/core.toml's run
-       lists its values with the netlist ``layout``.
+     - Met. Row loop_on_extracted_core reads 1 at every corner in the CI
+       run, and signoff/core.toml's table gives its loop row the netlist
+       ``layout``. signoff's table for signoff/hohscal.toml calls these runs
+       schematic because the bandgap is in them (signoff/pending,
+       extracted_view_label).
    * - 17
      - ``.meas tran NAME param=...`` lines print a value and then
        ``failed``, so the tables showed cap_ca, cap_dw and clock_hz as none.
@@ -273,11 +290,10 @@ Its first lines say that it is a deliberate test bug.
      - The bandgap's start-up kick takes its gate from bandgap_ok instead of
        the sense node, so it holds the source gates low once the core runs.
      - Row bandgap_startup_level
-     - Caught in a copy of the project at tt, slow_cold and fast_hot
-       (``signoff sim``): the level is 163, 109 and 192 % off.
+     - Caught in the CI run (faults check of signoff/hohscal.toml).
    * - hold_capacitor_columns (signoff/core.toml)
      - layout/core.tcl draws the hold capacitor with three columns of units
        instead of four.
      - LVS of the drawn core
-     - Caught by ``signoff run signoff/core.toml --only faults``.
+     - Caught in the CI run (faults check of signoff/core.toml).
 

@@ -19,58 +19,83 @@ equation 1), ported to SKY130 as described in [What the port changed](#what-the-
  vdd ------>|  bandgap  |-------------->| ota: folded cascode, PMOS pair --gate--+--> M0 (3 cells)     |
             | Banba +   |--bias currents|      ^ sense           Rz + Cc <--BIAS |    + cascode -> BIAS |
             | start-up  |--bandgap_ok   |      |                                 +-R_F--> mirror gates |--> iout_unit       (3 cells)
-            +-----------+               |   sc_resistor: C_B (8 MIM units) + switches, C_H = 20 pF   |--> iout_two_thirds  (2 cells)
+            +-----------+               |   sc_resistor: C_B (4 MIM units) + switches, C_H = 20 pF   |--> iout_two_thirds  (2 cells)
  clk (2-20 MHz) -> clock_gen -phi1/phi2->                                                             |--> iout_one_third   (1 cell)
  run ------------^                      +-------------------------------------------------------------+
 ```
 
 ## Results
 
-Every figure below is the worst of its runs at each corner, from schematic
-simulations in the CI run (`make test`, which runs
-`signoff run signoff/hohscal.toml`). No block is drawn yet, so no figure
-comes from an extracted layout, and the model does not exist yet. The
-corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and
-capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors
-low).
+Every figure below is the worst of its runs at each corner, from the CI run
+of this version (`make test` on a clean clone, which runs `signoff run` on
+signoff/core.toml and signoff/hohscal.toml). The view says which netlist
+made it. "extracted core" means that the core is the netlist extracted from
+its drawn layout, with its wiring capacitance, while the bandgap and the
+clock generator stay schematic in the same run. signoff's own table gives
+such rows the netlist "schematic", because of those two blocks, so the rows
+unit_on_extracted_core, loop_on_extracted_core and match_on_extracted_core
+show that the core in the runs was the extracted one. The model does not
+exist yet. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C,
+resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors
+and capacitors low).
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| unit_accuracy, 2 and 20 MHz | at most 3 % | 0.515 | 0.478 | 0.541 | schematic |
-| bandgap_startup, 10 us and 1 ms ramps | at most 50 us | 21.7 | 25.6 | 13.9 | schematic |
-| ota_phase_margin, 2 and 20 MHz | at least 50 deg | 56.3 | 61.7 | 50.9 | schematic |
-| output_mismatch_two_thirds, sigma of 30 samples | at most 1.5 % | 0.685 | | | schematic |
-| output_mismatch_one_third, sigma of 30 samples | at most 1.5 % | 1.127 | | | schematic |
-| vbias_mismatch, sigma of 30 samples | at most 8 mV | 6.21 | | | schematic |
-| vbias_drift, -20 to 85 C | at most 70 ppm/C | 20.7 | 20.4 | 20.6 | schematic |
-| power, 10 MHz | at most 165 uW | 36.5 | | | schematic |
-| line_regulation (stretch) | at most 0.5 % | 0.027 | 0.023 | 0.0055 | schematic |
-| output_ripple, 2 MHz (stretch) | at most 1 % | 0.60 | 0.36 | 0.89 | schematic |
-| function_typical | at most 3 % | 0.379 | | | schematic |
-| function | at most 3 % | 0.379 | 0.249 | 0.422 | schematic |
-| bandgap_phase_margin | at least 50 deg | 67.6 | 70.4 | 64.7 | schematic |
+| unit_accuracy, 2 and 20 MHz | at most 3 % | 1.63 | 1.47 | 1.79 | extracted core |
+| bandgap_startup, 10 us and 1 ms ramps | at most 50 us | 32.4 | 39.7 | 17.1 | schematic |
+| ota_phase_margin, 2 and 20 MHz | at least 50 deg | 72.7 | 79.4 | 65.6 | extracted core |
+| output_mismatch_two_thirds, sigma of 30 samples | at most 1.5 % | 0.571 |  |  | extracted core |
+| output_mismatch_one_third, sigma of 30 samples | at most 1.5 % | 0.77 |  |  | extracted core |
+| vbias_mismatch, sigma of 30 samples | at most 8 mV | 4.84 |  |  | schematic |
+| vbias_drift, -20 to 85 C | at most 70 ppm/C | 17.5 | 17.5 | 17.2 | schematic |
+| power, 10 MHz | at most 165 uW | 37.6 |  |  | extracted core |
+| line_regulation (stretch) | at most 0.5 % | 0.0556 | 0.501 | 0.0944 | extracted core |
+| output_ripple, 2 MHz (stretch) | at most 1 % | 13.1 | 9.16 | 15.8 | extracted core |
+| function_typical | at most 3 % | 1.55 |  |  | extracted core |
+| function | at most 3 % | 1.55 | 1.32 | 1.72 | extracted core |
+| bandgap_phase_margin | at least 50 deg | 65.5 | 67.5 | 63.4 | schematic |
 | model_agreement | at most 2 % | not built | | | |
 | logic_bench, logic_reset, logic_slack, logic_routing | 0 failures, 0 unknowns, 0 ns, 0 violations | not built | | | |
 
-The project's own rows guard the benches themselves and the operating point.
+The two stretch rows are missed with the extracted core, and both stand in
+signoff/pending. On the schematic the ripple was 0.36 to 0.89 % and the line
+regulation 0.023 % at most. doc/design_notes.rst tells what is known of the
+cause.
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| bandgap_startup_level, final V_BIAS against 0.5 V | at most 5 % | 0.021 | 0.108 | 0.336 |
-| bandgap_startup_ready, bandgap_ok at the end | at least 1 | 1 | 1 | 1 |
-| unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0011 | 0.0051 | 0.0008 |
-| unit_accuracy_duty, clk duty 45 and 55 % | at most 3 % | 1.001 | 0.971 | 1.019 |
-| function_settled, 10 us before the end | at most 0.2 % | 0 | 0 | 0 |
-| clock_gap_max | at most 1 ns | 0.406 | 0.678 | 0.308 |
-| clock_gap_min | at least 0.2 ns | 0.405 | 0.678 | 0.307 |
-| clock_hold, run low | at least 1 | 1 | 1 | 1 |
-| core_connected, lone nets of core | at most 0 | 0 | | |
-| cascode_saturation, least margin | at least 0 mV | 522 | 273 | 602 |
-| source_saturation, least margin | at least 0 mV | 78.6 | 69.0 | 80.1 |
+The project's own rows guard the benches, the operating point and the view.
 
-The unit output at 10 MHz is 10.035 uA at tt, 11.356 uA at slow_cold and
-8.756 uA at fast_hot, because C_B follows the MIM corner (2.000, 2.268 and
-1.750 pF). Items that are not built or not run yet are listed in
+| row | limit | tt | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|
+| bandgap_startup_level, final V_BIAS against 0.5 V | at most 5 % | 0.0211 | 0.0946 | 0.306 | schematic |
+| bandgap_startup_ready, bandgap_ok at the end | at least 1 | 1 | 1 | 1 | schematic |
+| unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0415 | 0.0819 | 0.0171 | extracted core |
+| unit_accuracy_duty, clk duty 45 and 55 % | at most 3 % | 2.10 | 1.94 | 2.26 | extracted core |
+| function_settled, 10 us before the end | at most 0.2 % | 9.85e-05 | 0.000263 | 4.49e-05 | extracted core |
+| clock_gap_max | at most 1 ns | 0.406 | 0.678 | 0.308 | schematic |
+| clock_gap_min | at least 0.2 ns | 0.405 | 0.678 | 0.307 | schematic |
+| clock_hold, run low | at least 1 | 1 | 1 | 1 | schematic |
+| core_connected, lone nets of core | at most 0 | 0 |  |  | schematic |
+| cascode_saturation, 2, 10 and 20 MHz | at least 0 mV | 431 | 180 | 520 | extracted core |
+| source_saturation, 2, 10 and 20 MHz | at least 0 mV | 88.3 | 87.2 | 87.3 | extracted core |
+| cascode_saturation_vbias_high | at least 0 mV | 428 | 178 | 522 | extracted core |
+| source_saturation_vbias_high | at least 0 mV | 88.3 | 72.9 | 87.3 | extracted core |
+| first_stage_tail, V_BIAS 3 sigma high | at least 120 mV | 451 | 156 | 767 | extracted core |
+| gate_above_floor, V_BIAS 3 sigma high | at least 100 mV | 428 | 178 | 693 | extracted core |
+| gate_below_ceiling, V_BIAS 3 sigma low | at least 100 mV | 712 | 888 | 518 | extracted core |
+| unit_on_extracted_core | at least 1 | 1 | 1 | 1 | extracted core |
+| loop_on_extracted_core | at least 1 | 1 | 1 | 1 | extracted core |
+| match_on_extracted_core, every sample | at least 1 | 1 |  |  | extracted core |
+
+signoff/core.toml judges the drawn core alone. In the same CI run it passed
+DRC (KLayout deck and Magic's rules), LVS and its planted layout fault, and
+its loop row core_loop_margin read 65.6 deg at fast_hot, 2 MHz (72.7 and 79.4 deg at tt and slow_cold, and at least 101.5 deg at 20 MHz) on the
+extracted core, with the netlist "layout" in signoff's table.
+
+The unit output at 10 MHz in the function run is 10.15 uA at tt, 11.42 uA
+at slow_cold and 8.92 uA at fast_hot, because C_B follows the MIM corner
+(2.000, 2.256 and 1.758 pF). The extracted core adds about 1.5 % to every
+unit figure, mostly the 31 fF that its wiring puts on the switched top plate
+of C_B. Items that are not built or not run yet are listed in
 signoff/pending.
 
 ## Getting started
@@ -170,8 +195,36 @@ bounce at each clock edge.
 | mirror_bank | cells/mirror_bank.spice | M0, output cells, cascodes, R_F and C_F |
 | sc_resistor | cells/sc_resistor.spice | C_B and its two switches |
 | clock_gen | cells/clock_gen.spice | sky130_fd_sc_hd cells: buffer, run gate, NOR-latch non-overlap, drivers |
-| core | cells/core.spice | ota, mirror_bank, sc_resistor and C_H |
+| core | cells/core.spice, layout/core.tcl | ota, mirror_bank, sc_resistor and C_H, and the drawn core |
 | hohscal | cells/hohscal.spice | bandgap, clock_gen and core, and the clock generator's supply filter |
+
+## Drawn core
+
+The core (OTA, M0 and the mirror bank, C_B with its switches, and C_H) is
+drawn by layout/core.tcl, which Magic runs in batch (`make layout`). Each
+block is a cell of its own, drawn from the kit's device generators by its
+file in layout/, and core.tcl places the cells and joins their pins in a
+channel of metal3 tracks. The bandgap and the clock generator stay
+schematic.
+
+| cell | file | size (um) | arrangement |
+|---|---|---|---|
+| mirror_bank | layout/mirror_bank.tcl | 166.6 x 61.8 | cells in two rows of eleven columns, each cell as two fingers of 10/4 um, rows in mirrored order so that every output's centroid is the array's centre, dummies at both ends, cascodes matched the same way |
+| ota | layout/ota.tcl | 91.2 x 105.9 | input pair A B B A in its own well, folding sinks A B B A, Rz from the resistor generator, Cc and Cg as a 2 x 2 MIM array |
+| sc_resistor | layout/sc_resistor.tcl | 74.9 x 84.3 | four C_B units of 15.66 um ringed by twelve dummies, top plates joined on metal4 and metal5, the two switches above |
+| hold_capacitor | layout/core.tcl | 128.9 x 96.7 | C_H as twelve MIM units of 28.75 um |
+| core | layout/core.tcl | 277.8 x 242.5 | the four cells and the routing channel |
+
+signoff/core.toml judges the drawn core alone: zero DRC errors in the
+kit's KLayout deck and in Magic's rules, an LVS match, and the OTA loop's
+phase margin on the extracted netlist. In the CI run signoff gives the drawn
+core an area of 67357 um2 (core.area_um2) and 3442 fF of extracted wiring
+capacitance (core.wiring_fF).
+
+![Drawn core](doc/core_layout.png)
+
+doc/core_layout.png is generated by `make picture` (scripts/layout_picture.py
+through KLayout) from build/layout/core.gds.
 
 ## What the port changed
 
