@@ -124,7 +124,8 @@ Extracted MIM top plates add to C_B
    inside a MIM unit, where the MIM's own top plate lies between them
    (84 aF/um2 and 70 aF/um of edge). With the generator's full top-plate
    metal4, the switched top node of C_B carried 120 fF to vss, 6 % of C_B,
-   and the unit output follows it. The C_B units are now drawn with the
+   in ``signoff extract`` of the first C_B cell alone, and the unit output
+   follows it. The C_B units are now drawn with the
    generator's contact coverage at 5 %, which leaves a metal4 strip of
    0.33 um, the metal3 sheet is cleared under the top node's bus and riser,
    and C_B is four units of 15.66 um in place of eight of 11.03 um, which

@@ -58,8 +58,9 @@ and capacitors low).
 | logic_bench, logic_reset, logic_slack, logic_routing | 0 failures, 0 unknowns, 0 ns, 0 violations | not built | | | |
 
 The two stretch rows are missed with the extracted core, and both stand in
-signoff/pending. On the schematic the ripple was 0.36 to 0.89 % and the line
-regulation 0.023 % at most. doc/design_notes.rst tells what is known of the
+signoff/pending. In the CI run of the previous version (commit 1d3765f),
+which simulated the schematic core, the ripple was 0.36 to 0.89 % and the
+line regulation 0.023 % at most. doc/design_notes.rst tells what is known of the
 cause.
 
 The project's own rows guard the benches, the operating point and the view.
@@ -167,7 +168,7 @@ senses BIAS through Rz (236 kOhm), which gives the Cc path a pole at about
 185 kHz. The pass gate then sees little of the BIAS ripple, which M0 would
 otherwise rectify into a current that the filtered mirrors do not copy.
 R_F (538 kOhm) with C_F (2 pF) and the gates of the six output cells filters
-the mirror gates at about 46 kHz. Every mirror cell is the same 40/4 um
+the mirror gates at about 46 kHz (a small AC run of the schematic at tt). Every mirror cell is the same 40/4 um
 PMOS, so the ratios come from cell counts.
 
 The bandgap is a current-mode Banba core on pnp_05v5 (1 : 24) and res_high_po,
