@@ -7,7 +7,7 @@ SIM := build/signoff/hohscal.sim
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: sim test unit-tests signoff bench layout picture crossed switch-sweep match-2mhz clean
+.PHONY: sim test unit-tests signoff bench layout logic flow picture plots noise crossed switch-sweep match-2mhz function-transistors ready-run recovery-run model-sweep clean
 
 # Run the function bench at tt and print the output currents
 sim:
@@ -16,7 +16,7 @@ sim:
 
 # Run everything that CI runs
 # The test summary comes last, so that its count line closes the log.
-test: layout
+test: layout logic
 	@status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=$$?; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; \
@@ -32,7 +32,7 @@ unit-tests:
 	tclsh tests/all.tcl
 
 # Run the whole sign-off alone
-signoff: layout
+signoff: layout logic
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
@@ -42,9 +42,29 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null
 	test -s build/layout/core.gds
 
+# Synthesise the controller into build/logic/bias_ctrl.spice
+# signoff compares it with the committed cells/bias_ctrl.spice. Copy it there
+# after a change of rtl/bias_ctrl.sv.
+logic:
+	tclsh scripts/logic_netlist.tcl rtl/bias_ctrl.sv build/logic/bias_ctrl.spice
+
+# Take the controller through the stock OpenROAD flow into build/flow
+flow:
+	tclsh flow/run.tcl
+
 # Render the drawn core to doc/core_layout.png
 picture: layout
 	$(PYTHON_EXE) scripts/layout_picture.py build/layout/core.gds doc/core_layout.png
+
+# Run the plot benches into build/plots and draw doc/unit_vs_clock.png,
+# doc/startup.png and doc/loop_gain.png, outside CI
+plots: layout
+	tclsh scripts/plots.tcl run
+	tclsh scripts/plots.tcl draw
+
+# Estimate the output noise of iout_unit at tt, 10 MHz, outside CI
+noise: layout
+	tclsh scripts/plots.tcl noise
 
 # Run each block's shortest bench at the crossed corners, outside CI
 crossed:
@@ -57,6 +77,25 @@ switch-sweep:
 # Record output mismatch at 2 MHz with 30 samples, outside CI
 match-2mhz:
 	tclsh sweeps/sweep.tcl match_2mhz
+
+# Run the function bench at tt with the controller as transistors, outside CI
+function-transistors: layout
+	tclsh sweeps/sweep.tcl function_transistors
+
+# Check ready on a 1 ms supply ramp at 20 MHz, outside CI
+ready-run: layout
+	tclsh sweeps/sweep.tcl ready_run
+
+# Record recovery from a clock gap and a rate step, outside CI
+recovery-run: layout
+	tclsh sweeps/sweep.tcl recovery_run
+
+# Sweep the model over the rate range, a clock stop and two rate steps, outside CI
+# MODEL_PARAMETERS is a parameter file that the model bench writes in its run
+# folder. The default holds the design values.
+MODEL_PARAMETERS ?= tests/cases/model_nominal.txt
+model-sweep:
+	tclsh scripts/model_sweep.tcl $(MODEL_PARAMETERS) build/sweeps/model
 
 # Run one bench at one corner, for example make bench BENCH=loop CORNER=slow_cold
 BENCH ?= function

@@ -1,5 +1,6 @@
 * Hohscal function bench, whole circuit from power-up at 10 MHz
 .include ../cells/hohscal.spice
+.include cosim.spice
 .include tails.spice
 .param fclk=10e6
 .param period={1/fclk}
@@ -13,11 +14,20 @@ rsupply supply vdd 10
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 rclock clock_source clk 50
 
-* run released at 20.06 us, while clk is low, through 50 Ohm
-vrun run_source 0 pwl(0 0 20.06u 0 20.16u {vdd})
-rrun run_source run 50
+* power-on reset released at 11 us, after the supply ramp, through 50 Ohm
+vreset reset_source 0 pwl(0 0 11u 0 11.1u {vdd})
+rreset reset_source rst_n 50
 
-xdut vdd 0 clk run bandgap_ok iout_unit iout_two_thirds iout_one_third hohscal
+* en raised at 20.06 us, while clk is low, through 50 Ohm
+venable enable_source 0 pwl(0 0 20.06u 0 20.16u {vdd})
+renable enable_source en 50
+
+* whole circuit with the controller as its RTL in Icarus
+* As transistors the controller makes each time step about seven times as
+* long, so this run would take about 80 minutes at tt. make function-transistors
+* records the run with the transistor netlist of cells/bias_ctrl.spice.
+xdut vdd 0 clk rst_n en ready iout_unit iout_two_thirds iout_one_third hohscal_cosim
+cready ready 0 10f
 
 * output meters into the representative tails
 vmeter_unit iout_unit tail_unit 0
@@ -26,7 +36,7 @@ vmeter_one_third iout_one_third tail_one_third 0
 xtails tail_unit tail_two_thirds tail_one_third 0 ota_tails
 
 * averages over the last 50 cycles
-.meas tran vbias avg v(xdut.vbias) from=145u to=150u
+.meas tran vbias avg v(xdut.xanalog.vbias) from=145u to=150u
 .meas tran unit avg i(vmeter_unit) from=145u to=150u
 .meas tran two_thirds avg i(vmeter_two_thirds) from=145u to=150u
 .meas tran one_third avg i(vmeter_one_third) from=145u to=150u
@@ -34,7 +44,10 @@ xtails tail_unit tail_two_thirds tail_one_third 0 ota_tails
 
 .control
 set num_threads=1
-save v(xdut.vbias) i(vmeter_unit) i(vmeter_two_thirds) i(vmeter_one_third) v(bandgap_ok) v(parameter_cap_ca) v(parameter_cap_dw) v(parameter_clock_hz)
+
+* compile the controller's RTL for d_cosim
+shell iverilog -g2012 -o bias_ctrl.vvp $ROOT/rtl/bias_ctrl.sv
+save v(xdut.xanalog.vbias) i(vmeter_unit) i(vmeter_two_thirds) i(vmeter_one_third) v(xdut.bandgap_ok) v(xdut.run) v(ready) v(parameter_cap_ca) v(parameter_cap_dw) v(parameter_clock_hz)
 tran 5n 150u
 
 * kit MIM parameters and the clock rate, for C_B * f_CLK * V_BIAS

@@ -16,7 +16,12 @@ xbandgap vdd 0 vbias ibias_ota ibias_casc bandgap_ok bandgap
 vphase1 phi1 0 0
 vphase2 phi2 0 {vdd}
 xcore vdd 0 vbias ibias_ota ibias_casc phi1 phi2 sense bias iout_unit iout_two_thirds iout_one_third core
-xtails iout_unit iout_two_thirds iout_one_third 0 ota_tails
+
+* output meters into the representative tails, read for the model's mirror gains
+vmeter_unit iout_unit tail_unit 0
+vmeter_two_thirds iout_two_thirds tail_two_thirds 0
+vmeter_one_third iout_one_third tail_one_third 0
+xtails tail_unit tail_two_thirds tail_one_third 0 ota_tails
 
 * estimated wiring between blocks, as in the top level
 cwire_vbias vbias 0 20f
@@ -47,6 +52,10 @@ echo "deck_cb = $&v(parameter_cb)"
 echo "clock_hz = $&v(parameter_clock_hz)"
 echo "loop_gate = $&v(xcore.gate)"
 echo "loop_bias = $&v(bias)"
+echo "loop_vbias = $&v(vbias)"
+echo "loop_unit = $&i(vmeter_unit)"
+echo "loop_two_thirds = $&i(vmeter_two_thirds)"
+echo "loop_one_third = $&i(vmeter_one_third)"
 ac dec 40 10 100meg
 set voltage_run = $curplot
 

@@ -3,7 +3,7 @@
 .include tails.spice
 .param fclk=10e6
 .param period={1/fclk}
-.include precharge.spice
+.include precharge_controlled.spice
 .include parameters.spice
 
 * supply through 10 Ohm
@@ -14,7 +14,8 @@ rsupply supply vdd 10
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 rclock clock_source clk 50
 
-xdut vdd 0 clk run bandgap_ok iout_unit iout_two_thirds iout_one_third hohscal
+xdut vdd 0 clk rst_n en ready iout_unit iout_two_thirds iout_one_third hohscal
+cready ready 0 10f
 
 * output meters into the representative tails
 vmeter_unit iout_unit tail_unit 0
@@ -30,13 +31,13 @@ set num_threads=1
 op
 echo "cap_ca = $&v(parameter_cap_ca)"
 echo "cap_dw = $&v(parameter_cap_dw)"
-let gate_expected = v(xdut.xcore.gate)
-let bias_expected = v(xdut.bias)
+echo "clock_hz = $&v(parameter_clock_hz)"
+let gate_expected = v(xdut.xanalog.xcore.gate)
+let bias_expected = v(xdut.xanalog.bias)
 set gate_expected = "$&gate_expected"
 set bias_expected = "$&bias_expected"
 
 * run the clock from the pre-charge
-alterparam running = 1
 alterparam preloading = 0
 alterparam gate_start = $gate_expected
 alterparam bias_start = $bias_expected
@@ -46,6 +47,7 @@ tran 2n 20u
 
 * average over the last 100 cycles
 meas tran supply_v avg v(vdd) from=10u to=20u
+meas tran supply_peak_to_peak pp v(vdd) from=10u to=20u
 meas tran supply avg i(vsupply) from=10u to=20u
 meas tran unit avg i(vmeter_unit) from=10u to=20u
 meas tran two_thirds avg i(vmeter_two_thirds) from=10u to=20u

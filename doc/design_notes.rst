@@ -299,6 +299,83 @@ One bench folder per bench
    folder and spoil each other. Runs of one bench are made one after
    another.
 
+Controller
+----------
+
+Controller as transistors in the whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The controller synthesises to 53 sky130_fd_sc_hd cells (19 dfrtp_1 flops),
+about 700 transistors, against about 270 in the bandgap, the clock generator
+and the core together. With the controller's transistor netlist in the
+function bench, 26 us of the run at tt took 402 s against 57 s without it
+(ngspice ``rusage``, 63491 against 52685 iterations). The controller adds
+about 4 ms to every Newton iteration of the whole circuit, so the 150 us
+function run would take about 80 minutes at tt and longer at slow_cold,
+which no 30 minute CI run can hold. ``option bypass=1`` saved 12 %. The run
+cannot be shortened much either, because the core's output takes 60 to 90 us
+after run rises to settle from a cold start (see below).
+
+The function, ready and recovery benches therefore co-simulate
+rtl/bias_ctrl.sv in Icarus through ngspice's d_cosim (benches/cosim.spice),
+with bridges at 30 and 70 % of the supply. The power bench simulates the
+transistor netlist of cells/bias_ctrl.spice, so that the controller's own
+current is counted, and ``make function-transistors`` records the function
+run at tt with that netlist.
+
+Slow rise of the outputs after run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With run low, nothing loads BIAS, so the OTA drives the pass gate to vdd and
+M0 turns off. When run rises, the first stage pulls the gate down through Cc
+(3.65 pF) with its tail current, and M0's current grows nearly exponentially
+while it is in weak inversion. In runs of the function bench of the
+previous version (run driven at 20.06 us, no controller, extracted core,
+``signoff sim`` at tt and slow_cold) the unit output reached 10 % of its
+final value at about 47 us at tt and 63 us at slow_cold, and came within
+0.01 % of it at about 100 us and 122 us. The function bench measures its
+last window at 145 to 150 us for that reason.
+
+bandgap_ok before V_BIAS has settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bandgap_ok rises once the bandgap's core carries current, which on a 10 us
+supply ramp happens at about 6 us (1.08 V at tt), while V_BIAS settles to
+0.5 % only 32 us after the supply passes 1.62 V. The model bench therefore
+finds a start-up time of zero for the model's bandgap_ok. The ready count of
+4096 cycles (205 us at 20 MHz) covers the settling of V_BIAS and of the core.
+
+Flow in an empty HOME
+~~~~~~~~~~~~~~~~~~~~~
+
+With HOME empty, yosys wrote its history to /.local and KLayout created
+/.klayout. flow/run.tcl now points HOME and XDG_RUNTIME_DIR into its work
+folder.
+
+Delay buffers that break licon.8a
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The resizer chose clkdlybuf4s15_1 as a port buffer. Magic's full DRC of the
+finished GDS found 10 licon.8a errors in that cell's own layout. The s15
+and s18 delay buffers are on the flow's DONT_USE_CELLS, and Magic's DRC of
+the final GDS then showed none (one check by hand, not part of CI).
+
+Slow Liberty corner
+~~~~~~~~~~~~~~~~~~~
+
+The first flow used ss_100C_1v60 as its slow corner. On the routed
+controller ss_n40C_1v60 is slower on every path group (8.86 against 9.08 ns
+on the worst recovery path), because of temperature inversion at 1.60 V, so
+the flow now repairs and times at ss_n40C_1v60.
+
+Logic bench checks at time zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench's unknown-value and rise checks first fired at time zero,
+where flops cleared in the same time step from x to 0 were read before they
+settled. The checks now start 1 ps after reset, and the unknown-value check
+reads each change 1 ps later.
+
 Recorded runs
 -------------
 
@@ -417,3 +494,42 @@ Output mismatch at 2 MHz (``make match-2mhz``)
    The match bench ran on the extracted core at tt, 2 MHz, with 30 samples.
    Sigma is 0.683 % for the 2/3 output and 0.922 % for the 1/3 output,
    against 1.5 %.
+
+Recovery from a clock gap and a rate step (``make recovery-run``)
+   The whole circuit at tt on the schematic core, with the controller's RTL
+   co-simulated, powered up with a 10 us ramp and clocked at 2 MHz. The clock
+   stopped low from 150.3 to 170.3 us and stepped to 20 MHz at 300.28 us,
+   where both clocks were low. en stayed high. Each output was averaged over
+   1 us windows, two 2 MHz periods.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - event
+        - within 3 %
+        - within 1 %
+        - settled unit output
+      * - clock back at 2 MHz after the gap
+        - 31.7 us
+        - 34.8 us
+        - 2.00 uA
+      * - step from 2 to 20 MHz
+        - 19.6 us
+        - 24.5 us
+        - 19.94 uA
+
+   The two-thirds and one-third outputs gave the same times. The run met
+   its two stretch rows (recovery within 60 us).
+
+Model sweep (``make model-sweep``)
+   The model with the parameters that the model bench wrote at tt
+   (C_B 2.0314 pF with 31.8 fF of top-plate wiring, V_BIAS 0.49989 V, gains
+   0.9999, 0.6666 and 0.3333, tau 2.13 us). The unit output was 2.031 uA at
+   2 MHz, 10.154 uA at 10 MHz and 20.308 uA at 20 MHz. The unit bench on the
+   extracted core gave 2.032, 10.150 and 20.275 uA at the same rates
+   (``make plots``), within 0.16 %. A 20 us clock stop at 10 MHz recovered
+   to 3 % in 7.6 us, a step from 2 to 20 MHz in 7.3 us and a step from 20 to
+   2 MHz in 12.2 us. These times are the loop's small-signal settling. The
+   whole circuit takes 20 to 32 us (above) because the pass gate slews,
+   which the model leaves out (signoff/pending, model_cold_start).

@@ -53,7 +53,12 @@ Findings on the plan
        high, each synchronised, and drops ready when any falls.
      - Logic bench with the model, and a recorded whole-circuit run with a 1 ms
        ramp at 20 MHz.
-     - Not built yet: the controller is listed in signoff/pending.
+     - Built. rtl/bias_ctrl.sv clears each synchroniser and the count at
+       once and synchronises only the release. The logic bench (row
+       logic_bench) checks ready on the 4098th edge after all three inputs,
+       with every model output within 3 %, and the control bench checks run
+       on the transistor netlist at every corner. ``make ready-run`` records
+       the 1 ms ramp at tt (doc/design_notes.rst, Recorded runs).
    * - 4
      - ready stays high through a clock stop or a rate step.
      - serious
@@ -61,7 +66,10 @@ Findings on the plan
        stop or rate change, and the datasheet gives the recovery time.
      - Recorded whole-circuit run with a 20 us clock gap and a 2 to 20 MHz
        step.
-     - Not run yet: listed in signoff/pending.
+     - Run. ``make recovery-run`` at tt (schematic core, controller as RTL)
+       gives the unit output back within 3 % 31.7 us after a 20 us gap at
+       2 MHz, and within 3 % of its 20 MHz value 19.6 us after the step.
+       The datasheet states the rule for en and these times.
    * - 5
      - The corner's C_B left out the MIM edge term.
      - serious
@@ -272,6 +280,96 @@ at extra corners and rates. Each finding below has a row or a recorded run.
      - Fixed. cap_ca, cap_dw and clock_hz print once in every bench's
        line.
 
+Review of the controller and the model
+--------------------------------------
+
+The placement of bias_ctrl in the top level, the co-simulated controller in
+the long whole-circuit runs and the model's parameter runs were read against
+the specification by a reviewer who had no part in them. The reviewer ran
+two ripple decks at tt on the schematic core and worked the rest by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - 18
+     - The controller drew its clock-edge currents from the raw vdd. At tt,
+       2 MHz it bounced vdd by 13.6 mV and put 429 % of peak-to-peak ripple
+       on the unit output (0.60 % without it), and no bench saw it.
+     - serious
+     - The controller has its own supply filter in cells/hohscal.spice, as
+       the clock generator does (about 500 Ohm and 10 pF).
+     - Row supply_bounce of the power bench, which holds the controller's
+       transistor netlist, and a run of the ripple bench with the
+       controller in.
+     - Fixed. The ripple bench with hohscal and the controller's
+       transistors gave 13.45 % at tt on the extracted core, against
+       13.1 % without the controller (``signoff sim`` of a copy). The CI
+       ripple bench stays without the controller, for time.
+   * - 19
+     - No CI run showed the controller's transistors at slow_cold or
+       fast_hot, and none reaches ready. The power bench could pass with
+       run stuck low.
+     - serious
+     - A control bench runs the transistor netlist with the clock generator
+       at every corner. The power bench refuses a run whose outputs did not
+       flow. Reaching ready on transistors takes 4098 edges, about 80 CPU
+       minutes, and is not run.
+     - Rows control_run_edge, control_run_edge_again, control_run_clear,
+       control_run_through_dip and control_ready_low, and a post test.
+     - Partly fixed. At tt run rises 0.36 ns after the second edge and
+       clears 0.39 ns after en falls. ready on transistors stays in
+       signoff/pending (ready_transistors).
+   * - 20
+     - bandgap_ok rises at about 1.08 V, before V_BIAS settles, so with
+       rst_n released at 1.4 V the margin of ready over V_BIAS depends on
+       the ramp. ready rises before V_BIAS settles for ramps longer than
+       1.41 ms at tt and 1.22 ms at slow_cold.
+     - serious
+     - rst_n must stay low until vdd reaches 1.62 V, as the port table
+       says. Then ready comes at least 4098 cycles after that, against
+       V_BIAS settling within 40 us. The datasheet says so.
+     - ``make ready-run`` with rst_n at 1.4 V, at tt, slow_cold and
+       fast_hot.
+     - Open for slow_cold and fast_hot (signoff/pending, ready_run_corners).
+   * - 21
+     - The model reaches 3 % in 7.5 us after run, while the transistors
+       take 60 to 90 us from a cold start, and the model ignores V_BIAS
+       settling.
+     - serious
+     - A start-up phase in the model, taken from the function and start-up
+       benches.
+     - A model start-up row against the function bench.
+     - Open (signoff/pending, model_cold_start).
+   * - 22
+     - The model's gains come out as 1 by construction, so it left out the
+       extracted wiring on C_B's top plate and read 1.72 % from the core at
+       fast_hot against the 2 % limit.
+     - serious
+     - The model's C_B adds the extracted capacitance of the top plate net
+       xsc_top (31.8 fF), a block figure and not the compared run.
+     - Row model_agreement.
+     - Fixed. 0.021, 0.164 and 0.055 % at tt, slow_cold and fast_hot
+       (``signoff sim`` of the model bench).
+   * - 23
+     - The co-simulation bridges switch at 30 and 70 % of the final supply,
+       so during a ramp they see bandgap_ok later than the logic would, and
+       the recovery run holds en high although the datasheet tells the ADC
+       to cycle it.
+     - minor
+     - None in the bridges. The benches release rst_n above 1.26 V, where
+       the bridge and the cells agree. The recovery run gives the circuit's
+       own recovery, and the datasheet adds the 4096 cycles of ready after
+       en returns.
+     - The recovery and ready records.
+     - Accepted, stated in the datasheet.
+
 Planted faults
 --------------
 
@@ -297,3 +395,14 @@ Its first lines say that it is a deliberate test bug.
      - LVS of the drawn core
      - Caught in the CI run (faults check of signoff/core.toml).
 
+   * - bandgap_output_resistor (signoff/hohscal.toml)
+     - The bandgap's output resistor R3 is typed as 1141 squares in place of
+       1411. V_BIAS falls to 0.404 V, and with it the model's V_BIAS and all
+       three of the model's outputs.
+     - Row model_vbias_level (bench model_blocks)
+     - Caught in a patched copy by ``signoff sim`` of model_blocks at tt (V_BIAS 0.404 V, 19.1 % against 3 %).
+   * - bias_ctrl_ready_clear (signoff/hohscal.toml)
+     - The controller's settle counter and ready are cleared by rst_n alone,
+       so ready stays high when en or bandgap_ok falls.
+     - Row logic_bench
+     - Caught in a patched copy by ``signoff sim`` of the logic bench (18 failures).

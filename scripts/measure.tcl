@@ -663,6 +663,165 @@ proc measure::window_average {times values t_start t_end} {
     return [expr {$area / ([lindex $window_times end] - [lindex $window_times 0])}]
 }
 
+# Convert a SPICE value with an optional scale suffix
+proc measure::spice_value {text what} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set lower [string tolower $text]
+    foreach {suffix scale} $scales {
+        if {[string match *$suffix $lower]} {
+            set number [string range $lower 0 end-[string length $suffix]]
+            if {[is_number $number]} {
+                return [expr {$number * $scale}]
+            }
+        }
+    }
+    return [to_double $text $what]
+}
+
+# Sum the plain capacitors on one net of a subcircuit
+# Only C elements count, so the MIM devices of C_B itself are left out.
+proc measure::net_capacitance {path subckt net} {
+    if {![file isfile $path]} {
+        fail "net_capacitance: netlist '$path' not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set inside 0
+    set found 0
+    set total 0.0
+    foreach line [split $text \n] {
+        set fields [regexp -inline -all {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq $subckt}]
+            if {$inside} {
+                set found 1
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $first 0] ne "c"} {
+            continue
+        }
+        if {[llength $fields] < 4} {
+            fail "net_capacitance: capacitor line '$line' has no value"
+        }
+        if {$net in [lrange $fields 1 2]} {
+            set total [expr {$total + [spice_value [lindex $fields 3] "net_capacitance [lindex $fields 0]"]}]
+        }
+    }
+    if {!$found} {
+        fail "net_capacitance: no subcircuit $subckt in '$path'"
+    }
+    return $total
+}
+
+# Return the loop gain of every row of a double-injection table
+# The table holds the frequency and two complex vectors, the voltage and the
+# current runs' probe readings, as the loop benches write them.
+proc measure::table_loop_gain {table what} {
+    set names [dict get $table names]
+    if {[llength $names] != 5 || [lindex $names 1] ne [lindex $names 2]
+            || [lindex $names 3] ne [lindex $names 4]} {
+        fail "$what columns ($names) are not a frequency and two complex vectors"
+    }
+    set t_re {}
+    set t_im {}
+    foreach row [dict get $table rows] {
+        lassign $row frequency v_re v_im i_re i_im
+        lassign [loop_gain $v_re $v_im $i_re $i_im] re im
+        lappend t_re $re
+        lappend t_im $im
+    }
+    return [list $t_re $t_im]
+}
+
+# Return the averages of consecutive windows of one width
+# Each window's average is a trapezoid integral, with samples interpolated at
+# the window edges, so a width of whole clock periods removes the ripple.
+proc measure::window_means {times values width t_start t_end} {
+    lassign [check_scale $times $values window_means] times values
+    set width [to_double $width "window_means width"]
+    set t_start [to_double $t_start "window_means start"]
+    set t_end [to_double $t_end "window_means end"]
+    if {$width <= 0.0} {
+        fail "window_means: width $width is not positive"
+    }
+    if {$t_start < [lindex $times 0] || $t_end > [lindex $times end]} {
+        fail "window_means: span $t_start to $t_end outside data [lindex $times 0] to [lindex $times end]"
+    }
+    set count [expr {int(floor(($t_end - $t_start) / $width + 1e-9))}]
+    if {$count < 1} {
+        fail "window_means: span $t_start to $t_end is shorter than one window of $width"
+    }
+
+    # Integrate segment by segment, split at window edges
+    set areas [lrepeat $count 0.0]
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set time_a [lindex $times [expr {$index - 1}]]
+        set time_b [lindex $times $index]
+        set value_a [lindex $values [expr {$index - 1}]]
+        set value_b [lindex $values $index]
+        set low [expr {max($time_a, $t_start)}]
+        set high [expr {min($time_b, $t_start + $count * $width)}]
+        while {$low < $high} {
+            set window [expr {min($count - 1, int(floor(($low - $t_start) / $width)))}]
+            set edge [expr {min($high, $t_start + ($window + 1) * $width)}]
+
+            # Step past an edge that rounding put at or below the start
+            if {$edge <= $low} {
+                incr window
+                if {$window >= $count} {
+                    break
+                }
+                set edge [expr {min($high, $t_start + ($window + 1) * $width)}]
+            }
+            set slope [expr {($value_b - $value_a) / ($time_b - $time_a)}]
+            set height_low [expr {$value_a + $slope * ($low - $time_a)}]
+            set height_high [expr {$value_a + $slope * ($edge - $time_a)}]
+            lset areas $window [expr {[lindex $areas $window] + ($edge - $low) * ($height_low + $height_high) / 2.0}]
+            set low $edge
+        }
+    }
+
+    # Return window centres and averages
+    set centres {}
+    set means {}
+    for {set window 0} {$window < $count} {incr window} {
+        lappend centres [expr {$t_start + ($window + 0.5) * $width}]
+        lappend means [expr {[lindex $areas $window] / $width}]
+    }
+    return [list $centres $means]
+}
+
+# Return the first time a waveform rises through a fraction of a reference
+proc measure::first_rise {times values references fraction} {
+    lassign [check_scale $times $values first_rise] times values
+    set references [to_doubles $references "first_rise references"]
+    set fraction [to_double $fraction "first_rise fraction"]
+    if {[llength $references] != [llength $times]} {
+        fail "first_rise: [llength $times] times but [llength $references] references"
+    }
+    set previous ""
+    foreach time $times value $values reference $references {
+        set level [expr {$value - $fraction * $reference}]
+        if {$previous ne "" && $previous < 0.0 && $level >= 0.0} {
+            return [expr {$previous_time + (0.0 - $previous) / ($level - $previous) * ($time - $previous_time)}]
+        }
+        set previous $level
+        set previous_time $time
+    }
+    fail "first_rise: the waveform never rises through $fraction of its reference"
+}
+
 # Return max minus min over a window
 proc measure::peak_to_peak {times values t_start t_end} {
     lassign [window $times $values $t_start $t_end peak_to_peak] \

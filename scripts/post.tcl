@@ -16,6 +16,8 @@ namespace eval post {
         power        post::power
         line         post::line
         ripple       post::ripple
+        ready        post::ready
+        recovery     post::recovery
     }
 
     # Output ratios against the unit
@@ -87,21 +89,8 @@ proc post::loop {bench} {
     set name $bench.dat
     set table [table $name 5 frequency]
 
-    # Require two complex vectors
-    set names [dict get $table names]
-    if {[lindex $names 1] ne [lindex $names 2] || [lindex $names 3] ne [lindex $names 4]} {
-        error "$name columns ($names) are not two complex vectors"
-    }
-
     # Compute the loop gain at each frequency
-    set t_re {}
-    set t_im {}
-    foreach row [dict get $table rows] {
-        lassign $row frequency v_re v_im i_re i_im
-        lassign [measure::loop_gain $v_re $v_im $i_re $i_im] re im
-        lappend t_re $re
-        lappend t_im $im
-    }
+    lassign [measure::table_loop_gain $table $name] t_re t_im
 
     set result [measure::phase_margin [measure::column $table 0] $t_re $t_im]
     figure phase_margin_deg [dict get $result pm_deg]
@@ -222,7 +211,14 @@ proc post::match {bench} {
 # Measure supply power less the delivered outputs
 proc post::power {bench} {
     set log [measure::read_log [run_file run.log]]
-    switched_capacitance $log
+    set capacitance [switched_capacitance $log]
+
+    # Refuse a run in which the controller never raised run
+    set nominal [expr {$capacitance * [measure::log_value $log clock_hz] * 0.5}]
+    if {[measure::log_value $log unit] < 0.5 * $nominal} {
+        error "unit output [measure::log_value $log unit] A is under half of its\
+            nominal $nominal A, so the outputs did not run"
+    }
 
     # The supply meter reads negative while the circuit draws current
     set supply [expr {-[measure::log_value $log supply]}]
@@ -237,6 +233,9 @@ proc post::power {bench} {
     figure supply_ua [expr {$supply * 1e6}]
     figure internal_ua [expr {$internal * 1e6}]
     figure power_uw [expr {[measure::log_value $log supply_v] * $internal * 1e6}]
+
+    # Supply bounce behind the bench's 10 Ohm, with the controller's flops in
+    figure supply_bounce_mv [expr {[measure::log_value $log supply_peak_to_peak] * 1e3}]
 }
 
 # Measure the unit output change over the supply step
@@ -262,6 +261,80 @@ proc post::ripple {bench} {
         error "unit output mean $mean A is not positive"
     }
     figure ripple_pct [expr {100.0 * [measure::log_value $log unit_peak_to_peak] / $mean}]
+}
+
+# Return the time a window-averaged output stays within a band of its final value
+# The final value is the average of the last window, and the output must hold
+# the band for the last hold seconds, or the run is too short to judge.
+proc post::settled_at {centres means t0 tolerance hold} {
+    set times {}
+    set values {}
+    foreach centre $centres mean $means {
+        if {$centre >= $t0} {
+            lappend times $centre
+            lappend values $mean
+        }
+    }
+    if {[llength $times] < 2} {
+        error "fewer than two windows after $t0 s"
+    }
+    return [expr {[lindex $times 0] + [measure::settle_time $times $values [lindex $times 0] $tolerance $hold]}]
+}
+
+# Check that ready rises only after every output is within 3 %
+proc post::ready {bench} {
+    set log [measure::read_log [run_file run.log]]
+    set ramp [measure::log_value $log source_ramp]
+    set table [table ready.dat 8 time]
+    set times [measure::column $table 0]
+    set supply [measure::column $table 1]
+    set stop [lindex $times end]
+
+    # Find the supply, bandgap_ok and ready edges
+    set valid [measure::first_rise $times $supply [lrepeat [llength $times] 1.62] 1.0]
+    set bandgap_ok [measure::first_rise $times [measure::column $table 3] $supply 0.5]
+    set ready [measure::first_rise $times [measure::column $table 2] $supply 0.5]
+    figure supply_valid_us [expr {$valid * 1e6}]
+    figure bandgap_ok_us [expr {$bandgap_ok * 1e6}]
+    figure ready_us [expr {$ready * 1e6}]
+
+    # Settle each output on 1 us windows
+    set latest 0.0
+    foreach {output column} {unit 5 two_thirds 6 one_third 7} {
+        lassign [measure::window_means $times [measure::column $table $column] 1e-6 0.0 $stop] \
+            centres means
+        set settled [settled_at $centres $means 0.0 0.03 20e-6]
+        figure ${output}_settled_us [expr {$settled * 1e6}]
+        set latest [expr {max($latest, $settled)}]
+    }
+    figure margin_us [expr {($ready - $latest) * 1e6}]
+}
+
+# Measure recovery from a clock gap and from a 2 to 20 MHz step
+proc post::recovery {bench} {
+    set log [measure::read_log [run_file run.log]]
+    set gap_end [measure::log_value $log gap_end]
+    set step [measure::log_value $log step]
+    set stop [measure::log_value $log stop]
+    set table [table recovery.dat 5 time]
+    set times [measure::column $table 0]
+    if {[lindex $times end] < $stop * 0.999} {
+        error "recovery.dat ends at [lindex $times end] s, before the stop at $stop s"
+    }
+
+    # Average every output over 1 us windows, two 2 MHz periods
+    foreach {output column} {unit 2 two_thirds 3 one_third 4} {
+        set values [measure::column $table $column]
+        foreach {name t0 t1} [list gap $gap_end $step rate $step $stop] {
+            lassign [measure::window_means $times $values 1e-6 $t0 $t1] centres means
+            figure ${output}_${name}_final_ua [expr {[lindex $means end] * 1e6}]
+            foreach tolerance {0.03 0.01} {
+                set settled [settled_at $centres $means $t0 $tolerance 10e-6]
+                set label [expr {round($tolerance * 100)}]
+                figure ${output}_${name}_${label}pct_us [expr {($settled - $t0) * 1e6}]
+            }
+        }
+    }
 }
 
 # Dispatch one bench

@@ -122,8 +122,64 @@ proc match_2mhz {args} {
     write_record match_2mhz $kept
 }
 
+# Run the function bench at tt with the controller as transistors
+# The copy under build/sweeps swaps the co-simulated controller of the
+# function bench for the whole circuit hohscal, whose bias_ctrl is the
+# transistor netlist of cells/bias_ctrl.spice.
+proc function_transistors {args} {
+    global project_root
+    set copy [file join $project_root build sweeps function_transistors]
+    file delete -force $copy
+    file mkdir [file join $copy build]
+    foreach item {cells benches rtl scripts signoff} {
+        file copy [file join $project_root $item] $copy
+    }
+    file copy [file join $project_root build layout] [file join $copy build]
+
+    # swap the controller
+    set path [file join $copy benches function.sp]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[regsub -line {^(xdut .*) hohscal_cosim$} $text {\1 hohscal} text] != 1} {
+        error "function_transistors: no hohscal_cosim instance in benches/function.sp"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+
+    # allow the run 150 minutes, past signoff's 30
+    set path [file join $copy signoff hohscal.toml]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pattern {deck = "benches/function.sp"}
+    if {[string first $pattern $text] < 0} {
+        error "function_transistors: no function deck in signoff/hohscal.toml"
+    }
+    set text [string map [list $pattern "$pattern\nminutes = 150"] $text]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+
+    cd $copy
+    set lines [run_sim signoff/hohscal.toml function tt ""]
+    cd $project_root
+    write_record function_transistors $lines
+}
+
+# Run the 1 ms ramp at 20 MHz and check ready against the outputs
+proc ready_run {args} {
+    write_record ready_run [run_sim sweeps/records.toml ready tt ""]
+}
+
+# Run the clock gap and the 2 to 20 MHz step
+proc recovery_run {args} {
+    write_record recovery_run [run_sim sweeps/records.toml recovery tt ""]
+}
+
 set sweep_failed 0
-set sweeps {crossed switch_width match_2mhz}
+set sweeps {crossed switch_width match_2mhz function_transistors ready_run recovery_run}
 if {[llength $argv] < 1 || [lindex $argv 0] ni $sweeps} {
     puts stderr "usage: tclsh sweeps/sweep.tcl [join $sweeps |] ?BENCH ...?"
     exit 2

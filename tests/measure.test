@@ -674,4 +674,76 @@ test role-devices-1.3 {fails for a role that matches no device} -body {
 } -returnCodes error -match glob -result {*no MOSFET with gate 'cascode' on 'iout_missing'*}
 
 
+puts "measure.test: window_means and first_rise"
+
+# Build a 2 MHz square wave from 0 to 2 on a 10 ns grid, with 1 ns edges
+proc square_wave {stop_us} {
+    set times {}
+    set values {}
+    set time 0.0
+    for {set step 0} {$step <= round($stop_us * 100)} {incr step} {
+        set time [expr {$step * 1e-8}]
+        set phase [expr {fmod($time, 5e-7)}]
+        lappend times $time
+        lappend values [expr {$phase < 2.5e-7 ? 2.0 : 0.0}]
+    }
+    return [list $times $values]
+}
+
+test measure-window-means-1.1 {averages a square wave over whole periods} -body {
+    lassign [square_wave 10] times values
+    lassign [measure::window_means $times $values 1e-6 0.0 1e-5] centres means
+    list [llength $means] [near [lindex $centres 0] 5e-7 1e-12] \
+        [near [tcl::mathfunc::min {*}$means] 1.0 0.03] [near [tcl::mathfunc::max {*}$means] 1.0 0.03]
+} -result {10 ok ok ok}
+
+test measure-window-means-1.2 {follows a ramp window by window} -body {
+    lassign [wave_us {0 0 10 10}] times values
+    lassign [measure::window_means $times $values 2e-6 0.0 [lindex $times end]] centres means
+    list [near [lindex $means 0] 1.0 1e-9] [near [lindex $means end] 9.0 1e-9]
+} -result {ok ok}
+
+test measure-window-means-1.3 {fails for a span outside the data} -body {
+    lassign [wave_us {0 0 10 10}] times values
+    measure::window_means $times $values 1e-6 0.0 20e-6
+} -returnCodes error -match glob -result {*outside data*}
+
+test measure-window-means-1.4 {fails for a garbled value} -body {
+    measure::window_means {0 1e-6 2e-6} {0 one 2} 1e-6 0.0 2e-6
+} -returnCodes error -match glob -result {*one*}
+
+test measure-first-rise-1.1 {finds a rise through half the reference} -body {
+    lassign [wave_us {0 0 10 0 11 1.8 20 1.8}] times values
+    near [measure::first_rise $times $values {1.8 1.8 1.8 1.8} 0.5] 10.5e-6 1e-12
+} -result ok
+
+test measure-first-rise-1.2 {ignores a falling edge} -body {
+    lassign [wave_us {0 1.8 1 0 10 0 12 1.8}] times values
+    near [measure::first_rise $times $values {1.8 1.8 1.8 1.8} 0.5] 11e-6 1e-12
+} -result ok
+
+test measure-first-rise-1.3 {fails for a waveform that never rises} -body {
+    lassign [wave_us {0 0 10 0.5}] times values
+    measure::first_rise $times $values {1.8 1.8} 0.5
+} -returnCodes error -match glob -result {*never rises*}
+
+puts "measure.test: net_capacitance and spice_value"
+
+test measure-spice-value-1.1 {reads plain and suffixed values} -body {
+    list [measure::spice_value 8e-16 v] [format %.3g [measure::spice_value 0.2f v]] \
+        [format %.3g [measure::spice_value 2.5Meg v]] [format %.3g [measure::spice_value 3m v]]
+} -result {8e-16 2e-16 2.5e+06 0.003}
+
+test measure-net-capacitance-1.1 {sums the capacitors on one net of one subcircuit} -body {
+    format %.4g [measure::net_capacitance [file join $cases netlist_top_plate.spice] core xsc_top]
+} -result 3.1e-14
+
+test measure-net-capacitance-1.2 {fails for a garbled value} -body {
+    measure::net_capacitance [file join $cases netlist_top_plate_garbled.spice] core xsc_top
+} -returnCodes error -match glob -result {*two*}
+
+test measure-net-capacitance-1.3 {fails for a missing subcircuit} -body {
+    measure::net_capacitance [file join $cases netlist_top_plate.spice] sc_resistor xsc_top
+} -returnCodes error -match glob -result {*no subcircuit sc_resistor*}
+
 cleanupTests

@@ -18,7 +18,7 @@ if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
 }
 
 # Run post.tcl on a run folder made from case files
-proc run_post {bench files} {
+proc run_post {bench files {made {}}} {
     global cases post_script project_root scratch_root run_count env
 
     # Copy case files under their run names
@@ -28,6 +28,13 @@ proc run_post {bench files} {
     file mkdir $folder
     foreach {source target} $files {
         file copy [file join $cases $source] [file join $folder $target]
+    }
+
+    # Write files made by the test itself
+    foreach {target text} $made {
+        set channel [open [file join $folder $target] w]
+        puts -nonewline $channel $text
+        close $channel
     }
 
     # Run from the project root as signoff does
@@ -153,7 +160,7 @@ test post-loop-1.3 {reads the file named after its own bench} -body {
 
 test post-loop-1.4 {fails for columns that are not complex pairs} -body {
     failure [run_post bandgap_loop {post_loop_real.dat bandgap_loop.dat}]
-} -match glob -result {*not two complex vectors*}
+} -match glob -result {*not a frequency and two complex vectors*}
 
 test post-loop-1.5 {fails for a deck C_B unlike the netlist's} -body {
     failure [run_post loop {post_loop.dat loop.dat post_loop_run_other_cb.log run.log post_cells.spice cells.spice}]
@@ -249,8 +256,13 @@ test post-power-1.1 {prints power less the delivered outputs} -body {
     set values [figures [run_post power {post_power.log run.log post_cells.spice cells.spice}]]
     list [figure_near $values supply_ua 60.0 1e-6] \
         [figure_near $values internal_ua 40.0 1e-6] \
-        [figure_near $values power_uw 72.0 1e-6]
-} -result {ok ok ok}
+        [figure_near $values power_uw 72.0 1e-6] \
+        [figure_near $values supply_bounce_mv 0.2 1e-9]
+} -result {ok ok ok ok}
+
+test post-power-1.3 {fails when the outputs never ran} -body {
+    failure [run_post power {post_power_dead.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*did not run*}
 
 test post-power-1.2 {fails for a reversed supply meter} -body {
     failure [run_post power {post_power_reversed.log run.log post_cells.spice cells.spice}]
@@ -275,6 +287,118 @@ test post-ripple-1.1 {prints ripple against the mean} -body {
 test post-ripple-1.2 {fails for an output with no current} -body {
     failure [run_post ripple {post_ripple_dead.log run.log post_cells.spice cells.spice}]
 } -match glob -result {*not positive*}
+
+puts "post.test: ready"
+
+# Write a ready.dat with first-order outputs from run_at
+# The unit, two-thirds and one-third outputs settle with the time constants
+# given, and ready and bandgap_ok step to the supply at their times (us).
+proc ready_table {ready_at bandgap_at run_at taus} {
+    set text "time v(vdd) v(ready) v(xdut.bandgap_ok) v(xdut.run) i(vmeter_unit) i(vmeter_two_thirds) i(vmeter_one_third)\n"
+    for {set step 0} {$step <= 6000} {incr step} {
+        set time [expr {$step * 0.05}]
+        set supply [expr {min(1.8, 1.8 * $time / 200.0)}]
+        set ready [expr {$time >= $ready_at ? $supply : 0.0}]
+        set bandgap [expr {$time >= $bandgap_at ? $supply : 0.0}]
+        set run [expr {$time >= $run_at ? $supply : 0.0}]
+        set outputs {}
+        foreach tau $taus full {10e-6 6.666667e-6 3.333333e-6} {
+            set current [expr {$time <= $run_at ? 0.0 : $full * (1.0 - exp(-($time - $run_at) / $tau))}]
+            lappend outputs $current
+        }
+        append text [format "%.6e %g %g %g %g %.6e %.6e %.6e\n" [expr {$time * 1e-6}] \
+            $supply $ready $bandgap $run {*}$outputs]
+    }
+    return $text
+}
+
+set ready_log "source_ramp = 0.0002\nclock_hz = 2e+07\n"
+
+# Expect the two-thirds output last, 20 ln(1/0.03) = 70.13 us after run at 160 us
+test post-ready-1.1 {prints the margin of ready over the slowest output} -body {
+    set values [figures [run_post ready {} [list run.log $ready_log \
+        ready.dat [ready_table 250 150 160 {10 20 5}]]]]
+    list [figure_near $values supply_valid_us 180 0.06] \
+        [figure_near $values bandgap_ok_us 150 0.06] \
+        [figure_near $values ready_us 250 0.06] \
+        [figure_near $values unit_settled_us 195.07 1.0] \
+        [figure_near $values two_thirds_settled_us 230.13 1.0] \
+        [figure_near $values margin_us 19.87 1.0]
+} -result {ok ok ok ok ok ok}
+
+test post-ready-1.2 {finds the slowest output when it is the unit} -body {
+    set values [figures [run_post ready {} [list run.log $ready_log \
+        ready.dat [ready_table 250 150 160 {20 10 5}]]]]
+    figure_near $values margin_us 19.87 1.0
+} -result ok
+
+test post-ready-1.3 {prints a negative margin for an early ready} -body {
+    set values [figures [run_post ready {} [list run.log $ready_log \
+        ready.dat [ready_table 220 150 160 {10 20 5}]]]]
+    figure_near $values margin_us -10.13 1.0
+} -result ok
+
+test post-ready-1.4 {fails when ready never rises} -body {
+    failure [run_post ready {} [list run.log $ready_log \
+        ready.dat [ready_table 400 150 160 {10 20 5}]]]
+} -match glob -result {*never rises*}
+
+test post-ready-1.5 {fails for a missing ready.dat} -body {
+    failure [run_post ready {} [list run.log $ready_log]]
+} -match glob -result {*ready.dat not found*}
+
+test post-ready-1.6 {fails for a garbled line} -body {
+    set table [ready_table 250 150 160 {10 20 5}]
+    set table [string map {"1.000000e-04 0.9 " "1.000000e-04 zero "} $table]
+    failure [run_post ready {} [list run.log $ready_log ready.dat $table]]
+} -match glob -result {*zero*}
+
+puts "post.test: recovery"
+
+# Write a recovery.dat whose outputs drop to half in the gap and step tenfold
+# From gap_end the outputs recover from half with 5 us, and from the step they
+# rise from 10 to 100 (in uA for the unit) with 8 us.
+proc recovery_table {} {
+    set text "time v(clk) i(vmeter_unit) i(vmeter_two_thirds) i(vmeter_one_third)\n"
+    for {set step 0} {$step <= 7200} {incr step} {
+        set time [expr {$step * 0.05}]
+        if {$time < 170.3} {
+            set level 10.0
+        } elseif {$time < 300.28} {
+            set level [expr {10.0 * (1.0 - 0.5 * exp(-($time - 170.3) / 5.0))}]
+        } else {
+            set level [expr {100.0 - 90.0 * exp(-($time - 300.28) / 8.0)}]
+        }
+        set unit [expr {$level * 1e-6}]
+        append text [format "%.6e 0 %.6e %.6e %.6e\n" [expr {$time * 1e-6}] \
+            $unit [expr {$unit * 2.0 / 3.0}] [expr {$unit / 3.0}]]
+    }
+    return $text
+}
+
+set recovery_log "gap_start = 0.0001503\ngap_end = 0.0001703\nstep = 0.00030028\nstop = 0.00036\n"
+
+# Expect 5 ln(0.5/0.03) = 14.07 us and 8 ln(90/3) = 27.21 us, 8 ln 90 = 36.0 us
+test post-recovery-1.1 {prints recovery from the gap and the step} -body {
+    set values [figures [run_post recovery {} [list run.log $recovery_log \
+        recovery.dat [recovery_table]]]]
+    list [figure_near $values unit_gap_final_ua 10.0 0.01] \
+        [figure_near $values unit_gap_3pct_us 14.07 1.0] \
+        [figure_near $values unit_rate_final_ua 100.0 0.1] \
+        [figure_near $values unit_rate_3pct_us 27.21 1.0] \
+        [figure_near $values unit_rate_1pct_us 36.0 1.0] \
+        [figure_near $values one_third_rate_3pct_us 27.21 1.0]
+} -result {ok ok ok ok ok ok}
+
+test post-recovery-1.2 {fails for a record that stops early} -body {
+    set table [join [lrange [split [recovery_table] \n] 0 6000] \n]
+    failure [run_post recovery {} [list run.log $recovery_log recovery.dat $table]]
+} -match glob -result {*before the stop*}
+
+test post-recovery-1.3 {fails for a log without the step time} -body {
+    failure [run_post recovery {} [list run.log "gap_end = 0.0001703\nstop = 0.00036\n" \
+        recovery.dat [recovery_table]]]
+} -match glob -result {*step*}
 
 puts "post.test: dispatcher"
 

@@ -1,0 +1,136 @@
+# Hohscal model runner tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+# Find the project from the tests
+set test_folder [file dirname [file normalize [info script]]]
+set project_root [file dirname $test_folder]
+set cases [file join $test_folder cases]
+set runner_script [file join $project_root scripts model_run.tcl]
+source $runner_script
+
+# Pick a scratch root outside the project
+if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
+    set scratch_root $env(TMPDIR)
+} else {
+    set scratch_root /tmp
+}
+set scratch [file join $scratch_root hohscal_model_test_[pid]]
+
+# Compare a number within a relative tolerance
+proc near_relative {value expected fraction} {
+    if {abs($value - $expected) <= abs($expected) * $fraction} {
+        return ok
+    }
+    return "$value not within [expr {$fraction * 100}] % of $expected"
+}
+
+# Compile a case's parameters and run one scenario
+proc run_case {name words} {
+    set folder [file join $::scratch $name]
+    set program [model_run::compile [model_run::read_parameters [file join $::cases $name]] $folder]
+    return [model_run::simulate $program $words $folder]
+}
+
+# Read a case file
+proc case_text {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+puts "model.test: read_parameters"
+
+test model-parameters-1.1 {reads every parameter under its model name} -body {
+    model_run::read_parameters [file join $cases model_nominal.txt]
+} -result {CB_FARAD 2e-12 VBIAS_VOLT 0.5 GAIN_UNIT 1.0 GAIN_TWO_THIRDS 0.666666666667 GAIN_ONE_THIRD 0.333333333333 TAU_SECOND 2e-6 STARTUP_SECOND 30e-6}
+
+test model-parameters-1.2 {fails for a missing file} -body {
+    model_run::read_parameters [file join $cases model_no_such.txt]
+} -returnCodes error -match glob -result {parameter file '*model_no_such.txt' not found}
+
+test model-parameters-1.3 {fails for a missing name} -body {
+    model_run::read_parameters [file join $cases model_missing_name.txt]
+} -returnCodes error -match glob -result {*no value for 'vbias_volt'}
+
+test model-parameters-1.4 {fails for a value that is not a number} -body {
+    model_run::read_parameters [file join $cases model_not_a_number.txt]
+} -returnCodes error -match glob -result {*line 3: gain_unit 'one' is not a number}
+
+test model-parameters-1.5 {fails for a line with a unit after the value} -body {
+    model_run::read_parameters [file join $cases model_garbled_line.txt]
+} -returnCodes error -match glob -result {*line 6: 'tau_second = 2 us' is not of the form name = value}
+
+test model-parameters-1.6 {fails for a name given twice} -body {
+    model_run::read_parameters [file join $cases model_duplicate_name.txt]
+} -returnCodes error -match glob -result {*line 8: 'cb_farad' given twice}
+
+puts "model.test: scenario_plusargs and read_figures"
+
+test model-scenario-1.1 {turns each scenario into its plusargs} -body {
+    list [model_run::scenario_plusargs {steady 10e6}] \
+        [model_run::scenario_plusargs {step 2e6 20e6}] \
+        [model_run::scenario_plusargs {stop 10e6 20e-6}]
+} -result {+first_hz=10e6 {+first_hz=2e6 +second_hz=20e6} {+first_hz=10e6 +second_hz=10e6 +gap_second=20e-6}}
+
+test model-scenario-1.2 {fails for a rate that is not a number} -body {
+    model_run::scenario_plusargs {steady 10MHz}
+} -returnCodes error -match glob -result {scenario steady: fclk_hz '10MHz' is not a positive number}
+
+test model-scenario-1.3 {fails for a missing value} -body {
+    model_run::scenario_plusargs {step 2e6}
+} -returnCodes error -match glob -result {scenario step needs 2 values*}
+
+test model-scenario-1.4 {fails for an unknown scenario} -body {
+    model_run::scenario_plusargs {ramp 2e6}
+} -returnCodes error -match glob -result {unknown scenario 'ramp 2e6'*}
+
+test model-figures-1.1 {fails for a figure that is not a number} -body {
+    model_run::read_figures [case_text model_garbled_figures.txt]
+} -returnCodes error -match glob -result {garbled figure line 'model.two_thirds_ua = nan'}
+
+puts "model.test: known-answer runs"
+
+# Expect 2 pF x 10 MHz x 0.5 V = 10 uA and the mirror ratios
+test model-run-1.1 {gives 10 uA at 2 pF, 0.5 V and 10 MHz} -body {
+    set figures [run_case model_nominal.txt {steady 10e6}]
+    list [near_relative [dict get $figures unit_ua] 10.0 0.001] \
+        [near_relative [dict get $figures two_thirds_ua] [expr {20.0 / 3.0}] 0.001] \
+        [near_relative [dict get $figures one_third_ua] [expr {10.0 / 3.0}] 0.001]
+} -result {ok ok ok}
+
+test model-run-1.2 {doubles the output with the clock rate} -body {
+    near_relative [dict get [run_case model_nominal.txt {steady 20e6}] unit_ua] 20.0 0.001
+} -result ok
+
+test model-run-1.3 {doubles the output with C_B} -body {
+    near_relative [dict get [run_case model_double_cb.txt {steady 10e6}] unit_ua] 20.0 0.001
+} -result ok
+
+# Expect 2 us x ln(18 / 0.2) = 9.0 us to come within 1 % after a 2 to 20 MHz step
+test model-run-1.4 {settles a rate step with the loop's time constant} -body {
+    set figures [run_case model_nominal.txt {step 2e6 20e6}]
+    list [near_relative [dict get $figures before_unit_ua] 2.0 0.001] \
+        [near_relative [dict get $figures unit_ua] 20.0 0.001] \
+        [near_relative [dict get $figures unit_settle_1pct_us] 9.0 0.03]
+} -result {ok ok ok}
+
+test model-run-1.5 {fails from the command line for a missing file} -body {
+    set code [catch {exec [info nameofexecutable] $runner_script \
+        [file join $cases model_no_such.txt] steady 10e6 [file join $scratch cli] 2>@1} output]
+    list $code [lindex [split $output \n] 0]
+} -match glob -result {1 {model_run.tcl: parameter file '*model_no_such.txt' not found}}
+
+test model-run-1.6 {fails for a failed compile} -body {
+    set saved_root $model_run::project_root
+    set model_run::project_root [file join $scratch no_project]
+    model_run::compile [model_run::read_parameters [file join $cases model_nominal.txt]] \
+        [file join $scratch broken]
+} -cleanup {
+    set model_run::project_root $saved_root
+} -returnCodes error -match glob -result {compile failed*}
+
+file delete -force $scratch
+cleanupTests

@@ -12,7 +12,7 @@ and the other two outputs are 2/3 and 1/3 of it.
 
 The technique is the switched-capacitor bias current circuit of *A 12-bit,
 110 MS/s pipeline ADC in 0.18 um digital CMOS*, section 3 (its Fig. 3 and
-equation 1), ported to SKY130 as described in [What the port changed](#what-the-port-changed).
+equation 1), ported to SKY130 as doc/datasheet.rst describes in its section What the port changed.
 
 ```
             +-----------+ V_BIAS 0.5 V  +--------------------------- core ---------------------------+
@@ -21,7 +21,8 @@ equation 1), ported to SKY130 as described in [What the port changed](#what-the-
             | start-up  |--bandgap_ok   |      |                                 +-R_F--> mirror gates |--> iout_unit       (3 cells)
             +-----------+               |   sc_resistor: C_B (4 MIM units) + switches, C_H = 20 pF   |--> iout_two_thirds  (2 cells)
  clk (2-20 MHz) -> clock_gen -phi1/phi2->                                                             |--> iout_one_third   (1 cell)
- run ------------^                      +-------------------------------------------------------------+
+ rst_n, en -> bias_ctrl -run-^          +-------------------------------------------------------------+
+              (bandgap_ok in, ready out)
 ```
 
 ## Results
@@ -101,8 +102,11 @@ signoff/pending.
 
 ## Getting started
 
-You need the sign-off command `signoff`, ngspice, Magic, netgen, KLayout,
-the sky130A kit under $PDK_ROOT, tclsh with tcllib, and make. `signoff` is a tool that the project
+You need the sign-off command `signoff`, ngspice (with its d_cosim code
+model and Icarus Verilog's ivlng library), Magic, netgen, KLayout, yosys,
+Icarus Verilog 13 (iverilog and vvp), OpenROAD with the stock flow in
+$FLOW_HOME, the sky130A kit under $PDK_ROOT, tclsh with tcllib, gnuplot and
+make. `signoff` is a tool that the project
 needs. It judges every figure against the specification, and only its last
 line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list in signoff/pending, which `make test` prints.
@@ -113,10 +117,14 @@ make test    # everything that CI runs: sign-off, bench times, pending list, tes
 ```
 
 `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner.
-`make test` draws the core first (`make layout`) and then runs
+`make test` draws the core first (`make layout`), synthesises the
+controller into build/logic/bias_ctrl.spice (`make logic`, which signoff
+compares with the committed cells/bias_ctrl.spice) and then runs
 `signoff run` on both configurations in signoff/: core.toml judges the
 drawn core alone (DRC, LVS, extraction and its loop margin), and
-hohscal.toml judges the whole circuit with the extracted core.
+hohscal.toml judges the whole circuit with the extracted core, the model,
+the controller's logic benches and its OpenROAD flow (`make flow` runs the
+flow alone).
 
 These targets run outside CI, and their recorded results are in
 doc/design_notes.rst:
@@ -127,6 +135,12 @@ doc/design_notes.rst:
 | `make switch-sweep` | the unit bench at slow_cold, 20 MHz, with both switch widths scaled by 0.5 to 2 |
 | `make match-2mhz` | the match bench at 2 MHz with 30 samples |
 | `make picture` | doc/core_layout.png from the drawn core |
+| `make plots` | the datasheet's curves, doc/unit_vs_clock.png, doc/startup.png and doc/loop_gain.png |
+| `make noise` | the .noise estimate of the output noise |
+| `make model-sweep` | the model over 2 to 20 MHz, a 20 us clock stop and rate steps, with MODEL_PARAMETERS from a model bench run |
+| `make function-transistors` | the function bench at tt with the controller as its transistor netlist |
+| `make ready-run` | a 1 ms supply ramp at 20 MHz, ready against the outputs (sweeps/records.toml) |
+| `make recovery-run` | a 20 us clock gap and a 2 to 20 MHz step (sweeps/records.toml) |
 
 ## Signals
 
@@ -134,8 +148,9 @@ doc/design_notes.rst:
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -20 to 85 C |
 | clk | input | conversion clock, 2 to 20 MHz, CMOS levels, duty 45 to 55 % |
-| run | input | high lets the clock through, and low holds phi1 low and phi2 high so that the outputs fall to zero |
-| bandgap_ok | output | high once the reference core carries current |
+| rst_n | input | asynchronous reset, active low, held low by the chip's power-on reset until vdd is valid |
+| en | input | enable, the outputs fall to zero while it is low |
+| ready | output | high 4096 clk cycles after rst_n, en and bandgap_ok are all high, low at once when any of them falls |
 | iout_unit | output | sources C_B * f_CLK * V_BIAS (10 uA at 10 MHz) |
 | iout_two_thirds | output | sources 2/3 of the unit output |
 | iout_one_third | output | sources 1/3 of the unit output |
@@ -146,12 +161,23 @@ when phi1 opens. You must therefore supply a clock whose duty lies between
 45 and 55 %. The unit output is held to its 3 % limit at both ends of that
 range.
 
-The controller (bias_ctrl, with ports rst_n, en and ready) is not built yet,
-so run and bandgap_ok are ports of the top level for now. When it is built,
-en low and bandgap_ok low will clear its synchronisers and its settle counter
-at once, en low will also clear run, and only the release will be
-synchronised, so that an en pulse while clk is stopped still restarts the
-count of 4096 cycles before ready.
+The controller bias_ctrl (rtl/bias_ctrl.sv) sequences the outputs. Each of
+rst_n, en and the bandgap's internal bandgap_ok passes a two-flop
+synchroniser that is cleared at once when its input falls, so only the
+release is synchronised.
+
+| rule | behaviour |
+|---|---|
+| en rises | run rises on the second clk edge, and the phases start |
+| en falls | run and ready fall at once, the phases hold phi1 low and phi2 high, and the outputs fall to zero |
+| bandgap_ok falls | ready falls at once and the count restarts, run stays |
+| rst_n falls | every flop clears at once |
+| all three high | a 12-bit counter raises ready on the 4096th clk edge (205 us at 20 MHz, 2 ms at 2 MHz) |
+
+ready assumes a running clock. It stays high through a clock stop or a rate
+change, so your ADC controller must cycle en after either and wait for ready
+again. An en pulse while clk is stopped clears run and the count at once,
+and the count starts again when the clock returns.
 
 ## How it works
 
@@ -197,7 +223,9 @@ bounce at each clock edge.
 | sc_resistor | cells/sc_resistor.spice | C_B and its two switches |
 | clock_gen | cells/clock_gen.spice | sky130_fd_sc_hd cells: buffer, run gate, NOR-latch non-overlap, drivers |
 | core | cells/core.spice, layout/core.tcl | ota, mirror_bank, sc_resistor and C_H, and the drawn core |
-| hohscal | cells/hohscal.spice | bandgap, clock_gen and core, and the clock generator's supply filter |
+| bias_ctrl | rtl/bias_ctrl.sv, cells/bias_ctrl.spice | synchronisers, run and the ready counter, and its sky130_fd_sc_hd transistor netlist generated by scripts/logic_netlist.tcl |
+| hohscal | cells/hohscal.spice | bias_ctrl and hohscal_analog (bandgap, clock_gen and core, and the clock generator's supply filter) |
+| model | model/hohscal_model.sv | timed real-number model of the analog part, run by Icarus Verilog |
 
 ## Drawn core
 
@@ -229,10 +257,5 @@ through KLayout) from build/layout/core.gds.
 
 ## What the port changed
 
-| published circuit | Hohscal | why |
-|---|---|---|
-| 0.18 um CMOS, bias for pipeline stages at 20 to 140 MS/s | SKY130, 2 to 20 MHz | the ADC of a wearable chip runs slower |
-| two-stage Miller OTA driving M0 | folded-cascode first stage with a PMOS pair of L = 0.5 um, well on the common source | a 0.5 V input common mode leaves no headroom for a long PMOS pair at 1.62 V and -20 C |
-| Miller capacitor | Cc from BIAS through Rz (pole at about 185 kHz) | keeps the clock ripple off the pass gate |
-| C_B of unspecified type | four cap_mim_m3_1 units of 15.66 um in a ring of dummies, bottom plate on vss | tracks the ADC's MIM sampling capacitors, and few large units carry little extracted top-plate wiring |
-| V_BIAS from the chip's bandgap | own current-mode bandgap with start-up | the IP stands alone |
+doc/datasheet.rst, section What the port changed, lists what the port from
+the published circuit changed and why.
