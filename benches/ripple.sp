@@ -14,7 +14,7 @@ rsupply supply vdd 10
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 rclock clock_source clk 50
 
-xdut vdd 0 clk run bandgap_ok iout_unit iout_two_thirds iout_one_third hohscal
+xdut vdd 0 clk run bandgap_ok iout_unit iout_two_thirds iout_one_third hohscal_analog
 
 * unit meter into the representative tails
 vmeter_unit iout_unit tail_unit 0

@@ -376,6 +376,18 @@ where flops cleared in the same time step from x to 0 were read before they
 settled. The checks now start 1 ps after reset, and the unknown-value check
 reads each change 1 ps later.
 
+Stretch row left unmeasured
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the top level gained its controller, the ripple bench was restored from
+an earlier version and still instantiated hohscal with the old ports.
+Every ripple run stopped with "Too few parameters for subcircuit type
+hohscal", and the CI run of commit af1e936 still ended SIGNOFF PASS, because
+output_ripple is a stretch row and gates nothing. The bench instantiates
+hohscal_analog again, and the rows ripple_on_extracted_core,
+line_on_extracted_core and noise_resistor_check now fail when those benches
+give no figure.
+
 Recorded runs
 -------------
 

@@ -34,11 +34,13 @@ made it. "extracted core" means that the core is the netlist extracted from
 its drawn layout, with its wiring capacitance, while the bandgap and the
 clock generator stay schematic in the same run. signoff's own table gives
 such rows the netlist "schematic", because of those two blocks, so the rows
-unit_on_extracted_core, loop_on_extracted_core and match_on_extracted_core
-show that the core in the runs was the extracted one. The model does not
-exist yet. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C,
-resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors
-and capacitors low).
+unit_on_extracted_core, loop_on_extracted_core, match_on_extracted_core
+and model_on_extracted_core show that the core in the runs was the
+extracted one. The function bench co-simulates the controller's RTL, and
+the power and control benches hold its transistor netlist. The corners are tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V,
+85 C, resistors and capacitors low). doc/datasheet.rst gives the same
+results with the recorded runs, the noise estimate and the plots.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
@@ -49,14 +51,17 @@ and capacitors low).
 | output_mismatch_one_third, sigma of 30 samples | at most 1.5 % | 0.77 |  |  | extracted core |
 | vbias_mismatch, sigma of 30 samples | at most 8 mV | 4.84 |  |  | schematic |
 | vbias_drift, -20 to 85 C | at most 70 ppm/C | 17.5 | 17.5 | 17.2 | schematic |
-| power, 10 MHz | at most 165 uW | 37.6 |  |  | extracted core |
+| power, 10 MHz | at most 165 uW | 42.2 |  |  | extracted core |
 | line_regulation (stretch) | at most 0.5 % | 0.0556 | 0.501 | 0.0944 | extracted core |
-| output_ripple, 2 MHz (stretch) | at most 1 % | 13.1 | 9.16 | 15.8 | extracted core |
+| output_ripple, 2 MHz (stretch) | at most 1 % |  |  |  | extracted core |
 | function_typical | at most 3 % | 1.55 |  |  | extracted core |
 | function | at most 3 % | 1.55 | 1.32 | 1.72 | extracted core |
 | bandgap_phase_margin | at least 50 deg | 65.5 | 67.5 | 63.4 | schematic |
-| model_agreement | at most 2 % | not built | | | |
-| logic_bench, logic_reset, logic_slack, logic_routing | 0 failures, 0 unknowns, 0 ns, 0 violations | not built | | | |
+| model_agreement, 10 MHz unit output | at most 2 % | 0.0212 | 0.164 | 0.0553 | model against extracted core |
+| logic_bench, failures | at most 0 | 0 |  |  | RTL in Icarus |
+| logic_reset, unknown outputs | at most 0 | 0 |  |  | RTL in Icarus |
+| logic_slack, slow and fast, 5 % derate | at least 0 ns | 0.155 |  |  | routed controller |
+| logic_routing, violations | at most 0 | 0 |  |  | routed controller |
 
 The two stretch rows are missed with the extracted core, and both stand in
 signoff/pending. In the CI run of the previous version (commit 1d3765f),
@@ -69,13 +74,13 @@ The project's own rows guard the benches, the operating point and the view.
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
 | bandgap_startup_level, final V_BIAS against 0.5 V | at most 5 % | 0.0211 | 0.0946 | 0.306 | schematic |
-| bandgap_startup_ready, bandgap_ok at the end | at least 1 | 1 | 1 | 1 | schematic |
+| bandgap_startup_ready, bandgap_ok at the end | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
 | unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0415 | 0.0819 | 0.0171 | extracted core |
 | unit_accuracy_duty, clk duty 45 and 55 % | at most 3 % | 2.10 | 1.94 | 2.26 | extracted core |
-| function_settled, 10 us before the end | at most 0.2 % | 9.85e-05 | 0.000263 | 4.49e-05 | extracted core |
+| function_settled, 10 us before the end | at most 0.2 % | 0 | 0.000263 | 5.61e-05 | extracted core |
 | clock_gap_max | at most 1 ns | 0.406 | 0.678 | 0.308 | schematic |
 | clock_gap_min | at least 0.2 ns | 0.405 | 0.678 | 0.307 | schematic |
-| clock_hold, run low | at least 1 | 1 | 1 | 1 | schematic |
+| clock_hold, run low | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
 | core_connected, lone nets of core | at most 0 | 0 |  |  | schematic |
 | cascode_saturation, 2, 10 and 20 MHz | at least 0 mV | 431 | 180 | 520 | extracted core |
 | source_saturation, 2, 10 and 20 MHz | at least 0 mV | 88.3 | 87.2 | 87.3 | extracted core |
@@ -84,9 +89,19 @@ The project's own rows guard the benches, the operating point and the view.
 | first_stage_tail, V_BIAS 3 sigma high | at least 120 mV | 451 | 156 | 767 | extracted core |
 | gate_above_floor, V_BIAS 3 sigma high | at least 100 mV | 428 | 178 | 693 | extracted core |
 | gate_below_ceiling, V_BIAS 3 sigma low | at least 100 mV | 712 | 888 | 518 | extracted core |
-| unit_on_extracted_core | at least 1 | 1 | 1 | 1 | extracted core |
-| loop_on_extracted_core | at least 1 | 1 | 1 | 1 | extracted core |
-| match_on_extracted_core, every sample | at least 1 | 1 |  |  | extracted core |
+| unit_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
+| loop_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
+| match_on_extracted_core, every sample | at least 1 | 1.00 |  |  | extracted core |
+| model_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
+| model_vbias_level, V_BIAS of the bandgap alone | at most 3 % | 0.0211 | 0.0946 | 0.306 | schematic |
+| model_gain_error, mirror gains | at most 3 % | 0.01 | 0.0171 | 0.00527 | extracted core |
+| control_run_edge, after the second edge | 0 to 5 ns | 0.355 | 0.573 | 0.279 | controller transistors |
+| control_run_edge_again | 0 to 5 ns | 0.359 | 0.575 | 0.281 | controller transistors |
+| control_run_clear | at most 5 ns | 0.392 | 0.545 | 0.306 | controller transistors |
+| control_run_through_dip, fraction of vdd | at least 0.9 | 0.995 | 0.997 | 0.993 | controller transistors |
+| control_ready_low, fraction of vdd | at most 0.1 | 0.000481 | 0.000358 | 0.000452 | controller transistors |
+| supply_bounce, 10 MHz | at most 1 mV | 0.701 |  |  | extracted core, controller transistors |
+| output_noise_estimate (stretch), rms over DC | none | 0.00077 | 0.000677 | 0.000899 | .noise, extracted core |
 
 signoff/core.toml judges the drawn core alone. In the same CI run it passed
 DRC (KLayout deck and Magic's rules), LVS and its planted layout fault, and
