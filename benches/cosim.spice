@@ -16,8 +16,10 @@ xanalog vdd vss clk run bandgap_ok iout_unit iout_two_thirds iout_one_third hohs
 cwire_run run vss 10f
 cwire_bandgap_ok bandgap_ok vss 10f
 
-* thresholds at 30 and 70 % of the final supply, edges as a sky130_fd_sc_hd flop's
-.model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+* one threshold at half the final supply, edges as a sky130_fd_sc_hd flop's
+* A band between two thresholds passes x to Icarus on each rising edge, and
+* 0 to x to 1 is two posedges there, so the ready count ran at twice the rate.
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model controller d_cosim simulation="ivlng" sim_args=["bias_ctrl.vvp"]
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .ends hohscal_cosim

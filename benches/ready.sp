@@ -2,7 +2,7 @@
 .include ../cells/hohscal.spice
 .include cosim.spice
 .include tails.spice
-.param fclk=20e6 ramp=1m stop=1.1m
+.param fclk=20e6 ramp=1m stop=1.06m
 .param period={1/fclk}
 .include parameters.spice
 
@@ -23,7 +23,7 @@ venable enable_source 0 pwl(0 0 {ramp} {vdd})
 renable enable_source en 50
 
 * whole circuit with the controller as its RTL in Icarus
-* This run lasts 22,000 clock cycles. The controller's 700 transistors take
+* This run lasts 21,200 clock cycles. The controller's 700 transistors take
 * about 1.5 s of CPU a cycle in the whole circuit, against 0.4 s for the
 * rest, so this record co-simulates rtl/bias_ctrl.sv.
 xdut vdd 0 clk rst_n en ready iout_unit iout_two_thirds iout_one_third hohscal_cosim

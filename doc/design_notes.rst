@@ -376,6 +376,17 @@ where flops cleared in the same time step from x to 0 were read before they
 settled. The checks now start 1 ps after reset, and the unknown-value check
 reads each change 1 ps later.
 
+Co-simulated clock counted twice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ready run raised ready 102.4 us after run rose at 20 MHz, which is
+2048 cycles, not 4098. The bridge into d_cosim had thresholds at 30 and 70 %
+of the supply, so every rising clock edge passed through x, and Icarus
+counts both 0 to x and x to 1 as a posedge. The bridge now has one threshold
+at half the supply. The function bench's run rose one cycle early for the
+same reason, which its figures at 145 to 150 us do not see, and the
+recovery run holds en high, so its times stand.
+
 Stretch row left unmeasured
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -358,15 +358,17 @@ two ripple decks at tt on the schematic core and worked the rest by hand.
      - Fixed. 0.021, 0.164 and 0.055 % at tt, slow_cold and fast_hot
        (``signoff sim`` of the model bench).
    * - 23
-     - The co-simulation bridges switch at 30 and 70 % of the final supply,
-       so during a ramp they see bandgap_ok later than the logic would, and
+     - The co-simulation bridges switched at 30 and 70 % of the final
+       supply, so during a ramp they saw bandgap_ok later than the logic
+       would, and
        the recovery run holds en high although the datasheet tells the ADC
        to cycle it.
      - minor
-     - None in the bridges. The benches release rst_n above 1.26 V, where
-       the bridge and the cells agree. The recovery run gives the circuit's
-       own recovery, and the datasheet adds the 4096 cycles of ready after
-       en returns.
+     - The bridge now switches at half the final supply, one threshold,
+       because the band between two thresholds also doubled the count (see
+       doc/design_notes.rst). The ready run releases rst_n at 1.4 V, above
+       that threshold. The recovery run gives the circuit's own recovery,
+       and the datasheet adds the 4096 cycles of ready after en returns.
      - The recovery and ready records.
      - Accepted, stated in the datasheet.
 
