@@ -14,11 +14,16 @@ extracted netlist, which runs about 1.6 times slower than the schematic
 The first CI run with the extracted core took 31 min, over the 30 min aim,
 so the unit runs went from 30 to 25 us and the match runs from 15 to 10 us.
 A cut of the unit runs to 20 us failed the pre-charge agreement row
-(0.208 % at slow_cold, 20 MHz) and was undone. The CI run of this version
-took 29 min 26 s, and its benches used 11476 s of run time in all. The
-three ``function`` runs took 2406 s, about 800 s each for 1500 clock
-cycles (0.53 s a cycle), and the longest single runs set the end of the CI
-run.
+(0.208 % at slow_cold, 20 MHz) and was undone.
+
+The controller's transistors cost far more than its size suggests (see
+Controller below), so only the power and control benches hold them in CI.
+The CI run of commit af1e936 took 24 min 31 s on an idle machine and used
+10951 s of bench time. The CI run of commit eb8ff90, whose benches differ
+only in the ripple bench (which had crashed at once in af1e936) and the
+co-simulation bridge, took 34 min 27 s and 14537 s, with the recorded ready
+run on one core beside it, which slowed every bench by about a quarter.
+The table gives that run's times.
 
 .. list-table::
    :header-rows: 1
@@ -29,29 +34,41 @@ run.
      - clock cycles
      - CI run time, all runs
    * - function
-     - 150 us at 10 MHz
+     - 150 us at 10 MHz, controller as RTL
      - 1500
-     - 2406 s, 3 runs
+     - 4400 s, 3 runs
    * - unit
      - two runs of 25 us
      - 100 at 2 MHz, 1000 at 20 MHz
-     - 5304 s, 18 runs
+     - 4916 s, 18 runs
    * - match
      - 10 us at 10 MHz, each of 30 samples
      - 100
-     - 1988 s, 30 runs
+     - 1628 s, 30 runs
    * - power
-     - 20 us at 10 MHz
+     - 20 us at 10 MHz, controller as transistors
      - 200
-     - 130 s, 1 run
+     - 844 s, 1 run
+   * - control
+     - 2 us at 20 MHz, controller as transistors
+     - 40
+     - 499 s, 3 runs
+   * - model
+     - a 25 us unit run at 10 MHz and block runs
+     - 250
+     - 454 s, 3 runs
    * - line
      - 60 us at 10 MHz
      - 600
-     - 1103 s, 3 runs
+     - 1046 s, 3 runs
    * - ripple
      - 30 us at 2 MHz
      - 60
-     - 284 s, 3 runs
+     - 267 s, 3 runs
+   * - flow
+     - the stock OpenROAD flow on 2 threads
+     -
+     - 148 s, 1 run
 
 The bandgap benches are unclocked and take seconds, and the operating
 bench runs operating points.

@@ -5,8 +5,10 @@ The plan was reviewed before design by reading it against the specification
 and working concrete cases by hand. This table keeps each finding, how the
 design answers it, and the run or test that covers it. Status describes the
 state of the repository, and a figure in it names the run that made it. "CI
-run" is ``make test`` on a clean clone of this version, where every bench
-that holds the core simulates its extracted layout.
+run", where no commit is named, is ``make test`` on a clean clone of commit
+eb8ff90, where every bench that holds the core simulates its extracted
+layout. Its figures for the benches that it shares with earlier versions
+are the same.
 
 Findings on the plan
 --------------------
@@ -119,9 +121,11 @@ Findings on the plan
        is unclocked, and run lengths are set from the measured cost.
      - The CI log prints each bench's run time, and doc/design_notes.rst
        records the seconds per clock cycle.
-     - The whole CI run took 29 min 26 s on eight cores, with the
-       extracted core (doc/design_notes.rst). The unit and match runs were
-       shortened to fit, under the pre-charge agreement row.
+     - The CI run of commit af1e936 took 24 min 31 s on eight cores of an
+       idle machine, and that of eb8ff90 34 min 27 s with a recorded run on
+       one core beside it (doc/design_notes.rst). The unit and match runs
+       were shortened to fit, under the pre-charge agreement row, and the
+       function bench co-simulates the controller's RTL.
    * - 10
      - The port table did not close.
      - minor
@@ -323,8 +327,8 @@ two ripple decks at tt on the schematic core and worked the rest by hand.
        minutes, and is not run.
      - Rows control_run_edge, control_run_edge_again, control_run_clear,
        control_run_through_dip and control_ready_low, and a post test.
-     - Partly fixed. At tt run rises 0.36 ns after the second edge and
-       clears 0.39 ns after en falls. ready on transistors stays in
+     - Partly fixed. In the CI run of eb8ff90 run rises 0.28 to 0.57 ns
+       after the second edge and clears 0.31 to 0.55 ns after en falls. ready on transistors stays in
        signoff/pending (ready_transistors).
    * - 20
      - bandgap_ok rises at about 1.08 V, before V_BIAS settles, so with
@@ -355,8 +359,8 @@ two ripple decks at tt on the schematic core and worked the rest by hand.
      - The model's C_B adds the extracted capacitance of the top plate net
        xsc_top (31.8 fF), a block figure and not the compared run.
      - Row model_agreement.
-     - Fixed. 0.021, 0.164 and 0.055 % at tt, slow_cold and fast_hot
-       (``signoff sim`` of the model bench).
+     - Fixed. 0.021, 0.164 and 0.055 % at tt, slow_cold and fast_hot in
+       the CI run of eb8ff90.
    * - 23
      - The co-simulation bridges switched at 30 and 70 % of the final
        supply, so during a ramp they saw bandgap_ok later than the logic
@@ -390,21 +394,26 @@ Its first lines say that it is a deliberate test bug.
      - The bandgap's start-up kick takes its gate from bandgap_ok instead of
        the sense node, so it holds the source gates low once the core runs.
      - Row bandgap_startup_level
-     - Caught in the CI run (faults check of signoff/hohscal.toml).
+     - Caught in the CI runs of af1e936 and eb8ff90 (faults check of
+       signoff/hohscal.toml).
    * - hold_capacitor_columns (signoff/core.toml)
      - layout/core.tcl draws the hold capacitor with three columns of units
        instead of four.
      - LVS of the drawn core
-     - Caught in the CI run (faults check of signoff/core.toml).
+     - Caught in the CI runs of af1e936 and eb8ff90 (faults check of
+       signoff/core.toml).
 
    * - bandgap_output_resistor (signoff/hohscal.toml)
      - The bandgap's output resistor R3 is typed as 1141 squares in place of
        1411. V_BIAS falls to 0.404 V, and with it the model's V_BIAS and all
        three of the model's outputs.
      - Row model_vbias_level (bench model_blocks)
-     - Caught in a patched copy by ``signoff sim`` of model_blocks at tt (V_BIAS 0.404 V, 19.1 % against 3 %).
+     - Caught in the CI run of eb8ff90 (faults check of
+       signoff/hohscal.toml). By hand, V_BIAS fell to 0.404 V at tt,
+       19.1 % against 3 %.
    * - bias_ctrl_ready_clear (signoff/hohscal.toml)
      - The controller's settle counter and ready are cleared by rst_n alone,
        so ready stays high when en or bandgap_ok falls.
      - Row logic_bench
-     - Caught in a patched copy by ``signoff sim`` of the logic bench (18 failures).
+     - Caught in the CI run of eb8ff90 (faults check of
+       signoff/hohscal.toml). By hand, the logic bench counted 18 failures.

@@ -1,0 +1,639 @@
+Hohscal datasheet
+=================
+
+Hohscal is a rate-scaled bias generator for the switched-capacitor ADC of a
+wearable biopotential chip, on SKY130 (sky130A). It sources three currents
+in the ratios 1 : 2/3 : 1/3 of a unit
+
+    I = C_B * f_CLK * V_BIAS = 2 pF * 10 MHz * 0.5 V = 10 uA
+
+that follow the ADC's conversion clock from 2 to 20 MHz and the chip's MIM
+capacitance, so the ADC's amplifiers draw only the current that their load
+and rate need. The technique is the switched-capacitor bias current circuit
+of *A 12-bit, 110 MS/s pipeline ADC in 0.18 um digital CMOS*, section 3.
+
+An OTA holds node BIAS at V_BIAS from the bandgap. C_B, four cap_mim_m3_1
+units, is charged from BIAS on phi1 and emptied to vss on phi2, so BIAS sees
+1/(f_CLK * C_B). The pass device M0 supplies that current, and a common
+centroid mirror bank copies it to the three outputs. A small controller
+sequences enable and ready.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, -20 to 85 C
+   * - clk
+     - input
+     - conversion clock, 2 to 20 MHz, CMOS levels, duty 45 to 55 %
+   * - rst_n
+     - input
+     - asynchronous reset, active low, from the chip's power-on reset
+   * - en
+     - input
+     - enable, the outputs fall to zero while it is low
+   * - ready
+     - output
+     - high 4096 clk cycles after rst_n, en and bandgap_ok are all high
+   * - iout_unit
+     - output
+     - sources C_B * f_CLK * V_BIAS
+   * - iout_two_thirds, iout_one_third
+     - output
+     - source 2/3 and 1/3 of the unit
+
+Each output must be held at or below vdd - 0.65 V (the compliance voltage)
+by its load. The benches load the outputs with diode-connected nfet_01v8
+tails, scaled 3 : 2 : 1, as the ADC's OTA tails would.
+
+Using the IP
+------------
+
+Power-up
+~~~~~~~~
+
+Hold rst_n low until vdd has reached 1.62 V, and start the clock. bandgap_ok
+rises early in the supply ramp, before V_BIAS has settled, so the ready
+count relies on rst_n for the supply, and its 4096 cycles then cover the
+settling of V_BIAS (at most 40 us after the supply passes 1.62 V) and of the
+outputs. Raise en. run rises
+on the second clk edge after en, the switched capacitor starts, and the
+outputs rise. The bandgap raises its internal bandgap_ok once its core
+carries current, and ready rises on the 4096th clk edge after rst_n, en and
+bandgap_ok are all high: 205 us at 20 MHz, 410 us at 10 MHz and 2 ms at
+2 MHz. Do not use the outputs before ready.
+
+Rate change and clock stop
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ready assumes a running clock. It does not fall when the clock stops or
+changes rate, while the outputs then take tens of microseconds to follow.
+After a clock stop or a rate change, your ADC controller must take en low
+for at least one clk cycle and wait for ready again. An en pulse while the
+clock is stopped clears run and the count at once, and the count starts
+again with the clock.
+
+Clock duty
+~~~~~~~~~~
+
+The OTA regulates the mean of BIAS, while the current follows the voltage on
+C_B when phi1 opens, so the output depends slightly on the duty of clk.
+Supply a duty between 45 and 55 %. The unit output is held to its 3 % limit
+at both ends of that range.
+
+Results
+-------
+
+Every figure is the worst of its runs at each corner, from the CI run of
+commit eb8ff90 (``make test`` on a clean clone with an empty HOME, which runs
+``signoff run`` on signoff/core.toml and signoff/hohscal.toml). The corners
+are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors
+high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The
+view names the netlist. "extracted core" is the netlist extracted from the
+drawn core, with its wiring capacitance, beside the schematic bandgap and
+clock generator. "controller transistors" is the transistor netlist of the
+controller's sky130_fd_sc_hd cells. The function bench co-simulates the
+controller's RTL. The first table holds the specification's rows, the second
+the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 22
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - View
+   * - unit_accuracy, 2 and 20 MHz
+     - at most 3 %
+     - 1.63
+     - 1.47
+     - 1.79
+     - extracted core
+   * - bandgap_startup, 10 us and 1 ms ramps
+     - at most 50 us
+     - 32.4
+     - 39.7
+     - 17.1
+     - schematic
+   * - ota_phase_margin, 2 and 20 MHz
+     - at least 50 deg
+     - 72.7
+     - 79.4
+     - 65.6
+     - extracted core
+   * - output_mismatch_two_thirds, sigma of 30 samples
+     - at most 1.5 %
+     - 0.571
+     - 
+     - 
+     - extracted core
+   * - output_mismatch_one_third, sigma of 30 samples
+     - at most 1.5 %
+     - 0.77
+     - 
+     - 
+     - extracted core
+   * - vbias_mismatch, sigma of 30 samples
+     - at most 8 mV
+     - 4.84
+     - 
+     - 
+     - schematic
+   * - vbias_drift, -20 to 85 C
+     - at most 70 ppm/C
+     - 17.5
+     - 17.5
+     - 17.2
+     - schematic
+   * - power, 10 MHz
+     - at most 165 uW
+     - 42.2
+     - 
+     - 
+     - extracted core
+   * - line_regulation (stretch)
+     - at most 0.5 %
+     - 0.0556
+     - 0.501
+     - 0.0944
+     - extracted core
+   * - output_ripple, 2 MHz (stretch)
+     - at most 1 %
+     - 13.1
+     - 9.16
+     - 15.8
+     - extracted core
+   * - function_typical
+     - at most 3 %
+     - 1.55
+     - 
+     - 
+     - extracted core
+   * - function
+     - at most 3 %
+     - 1.55
+     - 1.32
+     - 1.72
+     - extracted core
+   * - bandgap_phase_margin
+     - at least 50 deg
+     - 65.5
+     - 67.5
+     - 63.4
+     - schematic
+   * - model_agreement, 10 MHz unit output
+     - at most 2 %
+     - 0.0212
+     - 0.164
+     - 0.0553
+     - model against extracted core
+   * - logic_bench, failures
+     - at most 0
+     - 0
+     - 
+     - 
+     - RTL in Icarus
+   * - logic_reset, unknown outputs
+     - at most 0
+     - 0
+     - 
+     - 
+     - RTL in Icarus
+   * - logic_slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - 0.155
+     - 
+     - 
+     - routed controller
+   * - logic_routing, violations
+     - at most 0
+     - 0
+     - 
+     - 
+     - routed controller
+   * - bandgap_startup_level, final V_BIAS against 0.5 V
+     - at most 5 %
+     - 0.0211
+     - 0.0946
+     - 0.306
+     - schematic
+   * - bandgap_startup_ready, bandgap_ok at the end
+     - at least 1
+     - 1.00
+     - 1.00
+     - 1.00
+     - schematic
+   * - unit_precharge_agreement, gate pre-charged 2 mV low and high
+     - at most 0.2 %
+     - 0.0415
+     - 0.0819
+     - 0.0171
+     - extracted core
+   * - unit_accuracy_duty, clk duty 45 and 55 %
+     - at most 3 %
+     - 2.10
+     - 1.94
+     - 2.26
+     - extracted core
+   * - function_settled, 10 us before the end
+     - at most 0.2 %
+     - 0
+     - 0.000263
+     - 5.61e-05
+     - extracted core
+   * - clock_gap_max
+     - at most 1 ns
+     - 0.406
+     - 0.678
+     - 0.308
+     - schematic
+   * - clock_gap_min
+     - at least 0.2 ns
+     - 0.405
+     - 0.678
+     - 0.307
+     - schematic
+   * - clock_hold, run low
+     - at least 1
+     - 1.00
+     - 1.00
+     - 1.00
+     - schematic
+   * - core_connected, lone nets of core
+     - at most 0
+     - 0
+     - 
+     - 
+     - schematic
+   * - cascode_saturation, 2, 10 and 20 MHz
+     - at least 0 mV
+     - 431
+     - 180
+     - 520
+     - extracted core
+   * - source_saturation, 2, 10 and 20 MHz
+     - at least 0 mV
+     - 88.3
+     - 87.2
+     - 87.3
+     - extracted core
+   * - cascode_saturation_vbias_high
+     - at least 0 mV
+     - 428
+     - 178
+     - 522
+     - extracted core
+   * - source_saturation_vbias_high
+     - at least 0 mV
+     - 88.3
+     - 72.9
+     - 87.3
+     - extracted core
+   * - first_stage_tail, V_BIAS 3 sigma high
+     - at least 120 mV
+     - 451
+     - 156
+     - 767
+     - extracted core
+   * - gate_above_floor, V_BIAS 3 sigma high
+     - at least 100 mV
+     - 428
+     - 178
+     - 693
+     - extracted core
+   * - gate_below_ceiling, V_BIAS 3 sigma low
+     - at least 100 mV
+     - 712
+     - 888
+     - 518
+     - extracted core
+   * - unit_on_extracted_core
+     - at least 1
+     - 1.00
+     - 1.00
+     - 1.00
+     - extracted core
+   * - loop_on_extracted_core
+     - at least 1
+     - 1.00
+     - 1.00
+     - 1.00
+     - extracted core
+   * - match_on_extracted_core, every sample
+     - at least 1
+     - 1.00
+     - 
+     - 
+     - extracted core
+   * - model_on_extracted_core
+     - at least 1
+     - 1.00
+     - 1.00
+     - 1.00
+     - extracted core
+   * - model_vbias_level, V_BIAS of the bandgap alone
+     - at most 3 %
+     - 0.0211
+     - 0.0946
+     - 0.306
+     - schematic
+   * - model_gain_error, mirror gains
+     - at most 3 %
+     - 0.01
+     - 0.0171
+     - 0.00527
+     - extracted core
+   * - control_run_edge, after the second edge
+     - 0 to 5 ns
+     - 0.355
+     - 0.573
+     - 0.279
+     - controller transistors
+   * - control_run_edge_again
+     - 0 to 5 ns
+     - 0.359
+     - 0.575
+     - 0.281
+     - controller transistors
+   * - control_run_clear
+     - at most 5 ns
+     - 0.392
+     - 0.545
+     - 0.306
+     - controller transistors
+   * - control_run_through_dip, fraction of vdd
+     - at least 0.9
+     - 0.995
+     - 0.997
+     - 0.993
+     - controller transistors
+   * - control_ready_low, fraction of vdd
+     - at most 0.1
+     - 0.000481
+     - 0.000358
+     - 0.000452
+     - controller transistors
+   * - supply_bounce, 10 MHz
+     - at most 1 mV
+     - 0.701
+     - 
+     - 
+     - extracted core, controller transistors
+   * - output_noise_estimate (stretch), rms over DC
+     - none
+     - 0.00077
+     - 0.000677
+     - 0.000899
+     - .noise, extracted core
+
+Both configurations ended SIGNOFF PASS in that run, and all four planted
+faults were caught. The stretch rows output_ripple and line_regulation are
+missed with the extracted core, and stand with their causes in
+signoff/pending. signoff/core.toml judges the drawn core alone: zero DRC
+errors, an LVS match, and an OTA loop margin of at least 65.6 deg (fast_hot,
+2 MHz) on its extracted netlist.
+
+At 10 MHz the function run's unit output is 10.15 uA at tt, 11.42 uA at
+slow_cold and 8.92 uA at fast_hot, because C_B follows the MIM corner
+(2.000, 2.256 and 1.758 pF). The extracted wiring on C_B's top plate, about
+32 fF, adds about 1.5 % to every unit figure.
+
+The nominal-seed accuracy rows do not see random mismatch. The review of
+the plan estimated the short PMOS input pair's offset at about 1 % of the
+output per sigma, which no run of this version measures. The V_BIAS spread
+(sigma 4.84 mV, about 1 %) adds to it, and the mirror cells give the two
+smaller outputs 0.57 and 0.77 % sigma against the unit (30 samples each).
+
+Recovery and ready
+------------------
+
+Two whole-circuit runs outside CI give the times for the rules above. Both
+simulate the schematic core, whose extracted wiring only offsets the outputs
+by about 1.5 %, and co-simulate the controller's RTL through d_cosim. Their
+records are in doc/design_notes.rst, section Recorded runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Event at tt (``make recovery-run``)
+     - Within 3 %
+     - Within 1 %
+     - Settled value
+   * - clock restarts at 2 MHz after a 20 us gap
+     - 31.7 us
+     - 34.8 us
+     - 2.00 uA
+   * - clock steps from 2 to 20 MHz
+     - 19.6 us
+     - 24.5 us
+     - 19.94 uA
+
+All three outputs recover together, since they share the pass gate. The
+ready count after en returns, 4096 cycles, is longer than either time at
+every rate (205 us at 20 MHz).
+
+``make ready-run`` checks ready on a 1 ms supply ramp at 20 MHz at tt, with
+rst_n released as the supply passes 1.4 V, earlier than the 1.62 V to which
+you must hold it. Its record is not in yet (signoff/pending, ready_run). A
+first run counted each clock edge twice in the co-simulation bridge, so its
+ready time does not stand. In that run the outputs were within 3 % of their
+final values at 799.5 us, about 22 us after run rose at about 778 us, well
+ahead of the 4098 edges (204.9 us) of the correct count.
+
+Output noise
+------------
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so the output noise is an estimate from ``.noise`` of the
+linearised circuit: the bandgap and the core with C_B replaced by its mean
+resistance 1/(f_CLK * C_B) at 10 MHz (benches/noise.sp, ``make noise``, which
+runs ``signoff sim`` of the noise bench at tt on the extracted core). The
+estimate leaves out the sampled kT/C noise of C_B and the folding of noise by
+the clock, so treat it as a lower bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure at tt, 10 MHz
+     - Value
+     - Against the 9.995 uA output
+   * - iout_unit noise density at 1 kHz
+     - 38.4 pA/sqrt(Hz)
+     - 3.85e-6 /sqrt(Hz)
+   * - iout_unit noise density at 100 kHz
+     - 14.7 pA/sqrt(Hz)
+     - 1.47e-6 /sqrt(Hz)
+   * - iout_unit rms noise, 1 kHz to 1 MHz
+     - 7.70 nA
+     - 0.077 %
+
+At 1 kHz about 60 % of the noise power comes from the bandgap (its
+amplifier, resistor chains and the pnps' flicker noise), and at 1 MHz
+nearly all of it from the core's output mirror cells and resistors. The
+stretch row output_noise_estimate prints the rms fraction at every corner
+in CI.
+
+Real-number model
+-----------------
+
+model/hohscal_model.sv is a timed real-number model of the analog part for
+chip-level simulation in Icarus Verilog (``iverilog -g2012``). It measures
+the clock period, forms each output as g_k * C_B * f_CLK * V_BIAS and
+follows a rate change or a clock stop as a first-order step with the loop's
+time constant. It holds the outputs at zero while run is low, and raises
+bandgap_ok after the bandgap's start-up time.
+
+The model bench (``model`` in signoff/hohscal.toml) takes the parameters
+from block runs at each corner. C_B comes from the kit's MIM parameters and
+the four drawn units, V_BIAS from the bandgap alone, the gains from the
+extracted core's operating point with C_B replaced by 1/(f_CLK * C_B), and
+the time constant from that loop's crossover at 10 MHz. The extracted
+wiring on C_B's switched top plate is charged and emptied with C_B, so the
+model counts it in C_B. The bench then compares the model's 10 MHz unit
+output with the whole circuit's extracted core (row model_agreement). The
+table gives the parameters that it wrote in the CI run of commit 48d547a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Parameter or figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - C_B of the four MIM units (pF)
+     - 1.9996
+     - 2.2565
+     - 1.7584
+   * - extracted wiring on the top plate (fF)
+     - 31.78
+     - 31.78
+     - 31.78
+   * - V_BIAS of the bandgap alone (V)
+     - 0.4999
+     - 0.4995
+     - 0.4985
+   * - gain of iout_unit
+     - 0.9999
+     - 0.9998
+     - 0.9999
+   * - gain of iout_two_thirds
+     - 0.6666
+     - 0.6666
+     - 0.6666
+   * - gain of iout_one_third
+     - 0.3333
+     - 0.3333
+     - 0.3333
+   * - loop time constant at 10 MHz (us)
+     - 2.1328
+     - 2.2827
+     - 1.9186
+   * - bandgap_ok delay after 1.62 V (us)
+     - 0
+     - 0
+     - 0
+   * - model unit output at 10 MHz (uA)
+     - 10.15
+     - 11.43
+     - 8.9228
+   * - extracted core unit output at 10 MHz (uA)
+     - 10.15
+     - 11.41
+     - 8.9179
+   * - model against core (%)
+     - 0.02125
+     - 0.1641
+     - 0.05531
+
+``make model-sweep MODEL_PARAMETERS=FILE`` runs the model over 2 to 20 MHz,
+a 20 us clock stop at 10 MHz and rate steps, with a parameter file that the
+model bench wrote. With the tt parameters the unit output was 2.031 uA at
+2 MHz, 10.154 uA at 10 MHz and 20.308 uA at 20 MHz, within 0.16 % of the
+unit bench on the extracted core (``make plots``). The model settles to 3 %
+in 7.3 to 12.2 us after a clock stop or a rate step, which is the loop's
+small-signal settling. The whole circuit takes 20 to 32 us (``make
+recovery-run``), because the pass gate slews, and 60 to 90 us from a cold
+start. The model leaves both out, so do not use it for start-up or recovery
+times.
+
+What the port changed
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Published circuit
+     - Hohscal
+     - Why
+   * - 0.18 um CMOS, bias for pipeline stages at 20 to 140 MS/s
+     - SKY130, 2 to 20 MHz
+     - the ADC of a wearable chip runs slower
+   * - two-stage Miller OTA driving M0
+     - folded-cascode first stage with a PMOS pair of L = 0.5 um, its well on
+       the common source
+     - a 0.5 V input common mode leaves no headroom for a long PMOS pair at
+       1.62 V and -20 C
+   * - Miller capacitor
+     - Cc from BIAS through Rz (pole at about 185 kHz)
+     - keeps the clock ripple off the pass gate, which M0 would rectify into
+       a current that the filtered mirrors do not copy
+   * - unfiltered mirror gates
+     - R_F and C_F between the pass gate and the mirror gates (about 46 kHz)
+     - the outputs see the mean of the gate, not its ripple
+   * - C_B of unspecified type
+     - four cap_mim_m3_1 units of 15.66 um in a ring of dummies, bottom plate
+       on vss
+     - tracks the ADC's MIM sampling capacitors, and few large units carry
+       little extracted top-plate wiring
+   * - V_BIAS from the chip's bandgap
+     - own current-mode Banba bandgap with start-up and bandgap_ok
+     - the IP stands alone
+   * - bias always on
+     - controller with en, synchronisers and a 4096-cycle ready
+     - the ADC can stop the bias, and knows when the outputs are valid
+
+Plots
+-----
+
+.. figure:: unit_vs_clock.png
+
+   Unit output against f_CLK at tt, slow_cold and fast_hot, each with its
+   ideal line C_B * f_CLK * V_BIAS from the run's own C_B and V_BIAS.
+   ``make plots``: unit bench, duty 50 %, extracted core with the schematic
+   bandgap and clock generator, mean of the two pre-charged runs.
+
+.. figure:: startup.png
+
+   V_BIAS and bandgap_ok after a 10 us supply ramp at the three corners.
+   ``make plots``: start-up bench, schematic bandgap alone. bandgap_ok
+   rises while the supply ramps, before V_BIAS settles.
+
+.. figure:: loop_gain.png
+
+   OTA loop gain at tt for 2 and 20 MHz, with the crossover and phase
+   margin marked. ``make plots``: loop bench, C_B replaced by
+   1/(f_CLK * C_B), extracted core with the schematic bandgap.
+
+.. figure:: core_layout.png
+
+   The drawn core, 277.8 x 242.5 um. ``make picture`` renders
+   build/layout/core.gds through KLayout.
+
+The curves were drawn by ``make plots`` from runs of the unit, start-up and
+loop benches, whose circuits this version leaves as they were when the
+plots were made.

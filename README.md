@@ -28,8 +28,8 @@ equation 1), ported to SKY130 as doc/datasheet.rst describes in its section What
 ## Results
 
 Every figure below is the worst of its runs at each corner, from the CI run
-of this version (`make test` on a clean clone, which runs `signoff run` on
-signoff/core.toml and signoff/hohscal.toml). The view says which netlist
+of commit eb8ff90 (`make test` on a clean clone with an empty HOME, which
+runs `signoff run` on signoff/core.toml and signoff/hohscal.toml). The view says which netlist
 made it. "extracted core" means that the core is the netlist extracted from
 its drawn layout, with its wiring capacitance, while the bandgap and the
 clock generator stay schematic in the same run. signoff's own table gives
@@ -53,7 +53,7 @@ results with the recorded runs, the noise estimate and the plots.
 | vbias_drift, -20 to 85 C | at most 70 ppm/C | 17.5 | 17.5 | 17.2 | schematic |
 | power, 10 MHz | at most 165 uW | 42.2 |  |  | extracted core |
 | line_regulation (stretch) | at most 0.5 % | 0.0556 | 0.501 | 0.0944 | extracted core |
-| output_ripple, 2 MHz (stretch) | at most 1 % |  |  |  | extracted core |
+| output_ripple, 2 MHz (stretch) | at most 1 % | 13.1 | 9.16 | 15.8 | extracted core |
 | function_typical | at most 3 % | 1.55 |  |  | extracted core |
 | function | at most 3 % | 1.55 | 1.32 | 1.72 | extracted core |
 | bandgap_phase_margin | at least 50 deg | 65.5 | 67.5 | 63.4 | schematic |
@@ -69,7 +69,16 @@ which simulated the schematic core, the ripple was 0.36 to 0.89 % and the
 line regulation 0.023 % at most. doc/design_notes.rst tells what is known of the
 cause.
 
-The project's own rows guard the benches, the operating point and the view.
+The two signoff configurations ended SIGNOFF PASS in that run, with all 47
+row items of signoff/hohscal.toml and all four planted faults caught, and
+the 288 measurement tests passed. The run took 34 min 27 s, while a 1.06 ms
+recorded ready run used one of the eight cores beside it. The CI run of
+commit af1e936, with the same benches on an idle machine, took 24 min 31 s.
+SIGNOFF PASS leaves the two missed stretch rows and the items of
+signoff/pending open.
+
+The project's own rows guard the benches, the operating point, the view,
+the model's parameters and the controller's transistor netlist.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
