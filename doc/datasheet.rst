@@ -446,11 +446,10 @@ every rate (205 us at 20 MHz).
 
 ``make ready-run`` checks ready on a 1 ms supply ramp at 20 MHz at tt, with
 rst_n released as the supply passes 1.4 V, earlier than the 1.62 V to which
-you must hold it. Its record is not in yet (signoff/pending, ready_run). A
-first run counted each clock edge twice in the co-simulation bridge, so its
-ready time does not stand. In that run the outputs were within 3 % of their
-final values at 799.5 us, about 22 us after run rose at about 778 us, well
-ahead of the 4098 edges (204.9 us) of the correct count.
+you must hold it. bandgap_ok rose at 412.9 us, run at about 778 us,
+and every output was within 3 % of its final value from 799.5 us on.
+ready rose at 982.7 us, 183.2 us after the last output had
+settled, and the supply passed 1.62 V at 900.4 us.
 
 Output noise
 ------------

@@ -573,3 +573,23 @@ Model sweep (``make model-sweep``)
    2 MHz in 12.2 us. These times are the loop's small-signal settling. The
    whole circuit takes 20 to 32 us (above) because the pass gate slews,
    which the model leaves out (signoff/pending, model_cold_start).
+
+Function run with the controller as transistors (``make function-transistors``)
+   The function bench at tt with hohscal, whose controller is the
+   transistor netlist of cells/bias_ctrl.spice, in place of the co-simulated
+   RTL, on the extracted core. The run did not finish: signoff stopped it at
+   its 150 minute limit, after about 80 CPU minutes, since the run had been
+   held for 36 minutes while CI ran. A first try had stopped at signoff's
+   default 30 minutes. No figure came out, and the record stays open in
+   signoff/pending.
+
+Ready on a 1 ms supply ramp (``make ready-run``)
+   The whole circuit at tt on the schematic core, with the controller's RTL
+   co-simulated, a 1 ms supply ramp, clk at 20 MHz from the start, rst_n
+   released as the supply passed 1.4 V and en following the supply. Each
+   output was averaged over 1 us windows and judged within 3 % of its last
+   window. bandgap_ok rose at 412.9 us, the outputs were within 3 % from
+   799.5 us on, ready rose at 982.7 us (183.2 us later, row
+   ready_after_settling met), and the supply passed 1.62 V at 900.4 us. A
+   first run, before the bridge fix, raised ready after 2048 cycles.
+

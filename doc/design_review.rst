@@ -59,8 +59,9 @@ Findings on the plan
        once and synchronises only the release. The logic bench (row
        logic_bench) checks ready on the 4098th edge after all three inputs,
        with every model output within 3 %, and the control bench checks run
-       on the transistor netlist at every corner. ``make ready-run`` records
-       the 1 ms ramp at tt (doc/design_notes.rst, Recorded runs).
+       on the transistor netlist at every corner. ``make ready-run`` at tt
+       raised ready 183.2 us after every output was within 3 %
+       (doc/design_notes.rst, Recorded runs).
    * - 4
      - ready stays high through a clock stop or a rate step.
      - serious

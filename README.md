@@ -172,7 +172,7 @@ doc/design_notes.rst:
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -20 to 85 C |
 | clk | input | conversion clock, 2 to 20 MHz, CMOS levels, duty 45 to 55 % |
-| rst_n | input | asynchronous reset, active low, held low by the chip's power-on reset until vdd is valid |
+| rst_n | input | asynchronous reset, active low, held low by the chip's power-on reset until vdd reaches 1.62 V |
 | en | input | enable, the outputs fall to zero while it is low |
 | ready | output | high 4096 clk cycles after rst_n, en and bandgap_ok are all high, low at once when any of them falls |
 | iout_unit | output | sources C_B * f_CLK * V_BIAS (10 uA at 10 MHz) |
