@@ -503,7 +503,7 @@ the time constant from that loop's crossover at 10 MHz. The extracted
 wiring on C_B's switched top plate is charged and emptied with C_B, so the
 model counts it in C_B. The bench then compares the model's 10 MHz unit
 output with the whole circuit's extracted core (row model_agreement). The
-table gives the parameters that it wrote in the CI run of commit 48d547a.
+table gives the parameters that it wrote in the CI run of commit eb8ff90.
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +560,8 @@ table gives the parameters that it wrote in the CI run of commit 48d547a.
 
 ``make model-sweep MODEL_PARAMETERS=FILE`` runs the model over 2 to 20 MHz,
 a 20 us clock stop at 10 MHz and rate steps, with a parameter file that the
-model bench wrote. With the tt parameters the unit output was 2.031 uA at
+model bench wrote. With the tt parameters of a ``signoff sim`` run of the
+model bench, equal to those of the CI run, the unit output was 2.031 uA at
 2 MHz, 10.154 uA at 10 MHz and 20.308 uA at 20 MHz, within 0.16 % of the
 unit bench on the extracted core (``make plots``). The model settles to 3 %
 in 7.3 to 12.2 us after a clock stop or a rate step, which is the loop's

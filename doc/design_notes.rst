@@ -326,7 +326,8 @@ The controller synthesises to 53 sky130_fd_sc_hd cells (19 dfrtp_1 flops),
 about 700 transistors, against about 270 in the bandgap, the clock generator
 and the core together. With the controller's transistor netlist in the
 function bench, 26 us of the run at tt took 402 s against 57 s without it
-(ngspice ``rusage``, 63491 against 52685 iterations). The controller adds
+(ngspice ``rusage`` on copies of the function deck that signoff had
+assembled, extracted core, 63491 against 52685 iterations). The controller adds
 about 4 ms to every Newton iteration of the whole circuit, so the 150 us
 function run would take about 80 minutes at tt and longer at slow_cold,
 which no 30 minute CI run can hold. ``option bypass=1`` saved 12 %. The run
@@ -339,6 +340,31 @@ with bridges at 30 and 70 % of the supply. The power bench simulates the
 transistor netlist of cells/bias_ctrl.spice, so that the controller's own
 current is counted, and ``make function-transistors`` records the function
 run at tt with that netlist.
+
+Controller clock edges on the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The controller first drew its current from vdd directly. A ripple deck with
+its transistor netlist at tt, 2 MHz, on the schematic core (a reviewer's
+run) showed 13.6 mV of vdd bounce behind the bench's 10 Ohm and 429 %
+peak-to-peak ripple on the unit output, against 0.60 % without the
+controller, with the mean unchanged. The flops' clock-edge currents reached
+the mirror bank through the shared supply, as the clock generator's had
+before its filter. The controller now has the same filter, about 500 Ohm
+and 10 pF of gate decoupling. The ripple bench with the controller then
+gave 13.45 % at tt on the extracted core, against 13.1 % without it
+(``signoff sim`` of a copy), and the power bench's row supply_bounce reads
+0.70 mV in the CI run of eb8ff90.
+
+Model without the top plate's wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's first C_B was the four MIM units alone, and its gains come out
+as 1 by construction, so it left out the 31.8 fF that the extracted wiring
+puts on C_B's switched top plate. model_agreement read 1.53, 1.20 and
+1.72 % at tt, slow_cold and fast_hot (``signoff sim``), close to the 2 %
+limit. The model bench now adds the capacitance of the extracted net
+xsc_top to C_B, and the agreement reads 0.021, 0.164 and 0.055 %.
 
 Slow rise of the outputs after run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
