@@ -7,7 +7,7 @@ SIM := build/signoff/hohscal.sim
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: sim test unit-tests signoff bench layout logic flow picture plots noise crossed switch-sweep match-2mhz function-transistors ready-run recovery-run model-sweep clean
+.PHONY: sim test unit-tests signoff bench layout logic flow picture plots noise crossed switch-sweep match-2mhz function-transistors ready-run ready-transistors recovery-run model-sweep clean
 
 # Run the function bench at tt and print the output currents
 sim:
@@ -83,8 +83,14 @@ function-transistors: layout
 	tclsh sweeps/sweep.tcl function_transistors
 
 # Check ready on a 1 ms supply ramp at 20 MHz, outside CI
+# Name more corners with READY_CORNERS="tt slow_cold fast_hot".
+READY_CORNERS ?= tt
 ready-run: layout
-	tclsh sweeps/sweep.tcl ready_run
+	tclsh sweeps/sweep.tcl ready_run $(READY_CORNERS)
+
+# Check ready at tt with the controller as transistors, outside CI
+ready-transistors: layout
+	tclsh sweeps/sweep.tcl ready_transistors
 
 # Record recovery from a clock gap and a rate step, outside CI
 recovery-run: layout

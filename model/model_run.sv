@@ -9,7 +9,17 @@ module model_run #(
     parameter real GAIN_TWO_THIRDS = 2.0/3.0,
     parameter real GAIN_ONE_THIRD = 1.0/3.0,
     parameter real TAU_SECOND = 2.0e-6,
-    parameter real STARTUP_SECOND = 30.0e-6
+    parameter real STARTUP_SECOND = 30.0e-6,
+    parameter real HOLD_FARAD = 20.0e-12,
+    parameter real PASS_GATE_VOLT = 0.69,
+    parameter real PASS_CURRENT_AMPERE = 10.0e-6,
+    parameter real PASS_SLOPE_VOLT = 0.066,
+    parameter real GATE_STOPPED_VOLT = 1.8,
+    parameter real BIAS_STOPPED_VOLT = 1.6,
+    parameter real SLEW_UP_VOLT_PER_SECOND = 17.0e3,
+    parameter real SLEW_DOWN_VOLT_PER_SECOND = 17.0e3,
+    parameter real GATE_COUPLING = 0.35,
+    parameter real FILTER_SECOND = 3.5e-6
 );
 
     localparam real SECOND_IN_NS = 1.0e9;
@@ -45,7 +55,17 @@ module model_run #(
         .GAIN_TWO_THIRDS(GAIN_TWO_THIRDS),
         .GAIN_ONE_THIRD(GAIN_ONE_THIRD),
         .TAU_SECOND(TAU_SECOND),
-        .STARTUP_SECOND(STARTUP_SECOND)
+        .STARTUP_SECOND(STARTUP_SECOND),
+        .HOLD_FARAD(HOLD_FARAD),
+        .PASS_GATE_VOLT(PASS_GATE_VOLT),
+        .PASS_CURRENT_AMPERE(PASS_CURRENT_AMPERE),
+        .PASS_SLOPE_VOLT(PASS_SLOPE_VOLT),
+        .GATE_STOPPED_VOLT(GATE_STOPPED_VOLT),
+        .BIAS_STOPPED_VOLT(BIAS_STOPPED_VOLT),
+        .SLEW_UP_VOLT_PER_SECOND(SLEW_UP_VOLT_PER_SECOND),
+        .SLEW_DOWN_VOLT_PER_SECOND(SLEW_DOWN_VOLT_PER_SECOND),
+        .GATE_COUPLING(GATE_COUPLING),
+        .FILTER_SECOND(FILTER_SECOND)
     ) model (
         .power(power),
         .clk(clk),
@@ -81,6 +101,33 @@ module model_run #(
     function automatic longint cycles_for(input real hz, input real span_second);
         return longint'($ceil(hz * span_second));
     endfunction
+
+    // Bound the time to settle at a rate from the stopped state
+    // It covers C_B emptying the hold node from its stopped level, a gate
+    // slew over its whole range, and the loop and the gate filter settling.
+    function automatic real settle_second(input real hz);
+        real discharge_second;
+        discharge_second = 0.0;
+        if (BIAS_STOPPED_VOLT > VBIAS_VOLT)
+            discharge_second = HOLD_FARAD / (hz * CB_FARAD) * $ln(BIAS_STOPPED_VOLT / VBIAS_VOLT);
+        return discharge_second + GATE_STOPPED_VOLT / SLEW_DOWN_VOLT_PER_SECOND
+            + SETTLE_TAUS * (TAU_SECOND + FILTER_SECOND) + WINDOW_SECOND;
+    endfunction
+
+    // Write the recorded outputs to a file, one row a sample
+    task automatic write_trace(input string path);
+        int channel;
+        channel = $fopen(path, "w");
+        if (channel == 0) begin
+            $display("model_run: cannot write the trace file %s", path);
+            $finish;
+        end
+        $fdisplay(channel, "time unit two_thirds one_third");
+        for (int i = 0; i < samples; i++)
+            $fdisplay(channel, "%.9e %.9e %.9e %.9e", sample_ns(i) / SECOND_IN_NS,
+                      unit_trace[i], two_thirds_trace[i], one_third_trace[i]);
+        $fclose(channel);
+    endtask
 
     // Record the outputs
     initial begin
@@ -152,6 +199,7 @@ module model_run #(
         real final_value;
         real settle;
         logic settled;
+        string trace_path;
 
         // Read the scenario
         if (!$value$plusargs("first_hz=%f", first_hz) || first_hz <= 0.0) begin
@@ -160,11 +208,12 @@ module model_run #(
         end
         if (!$value$plusargs("second_hz=%f", second_hz)) second_hz = 0.0;
         if (!$value$plusargs("gap_second=%f", gap_second)) gap_second = 0.0;
+        if (!$value$plusargs("trace_file=%s", trace_path)) trace_path = "";
 
         // Size the run by clock cycles
-        first_cycles = cycles_for(first_hz, STARTUP_SECOND + SETTLE_TAUS * TAU_SECOND + WINDOW_SECOND);
+        first_cycles = cycles_for(first_hz, STARTUP_SECOND + settle_second(first_hz));
         second_cycles = 0;
-        if (second_hz > 0.0) second_cycles = cycles_for(second_hz, SETTLE_TAUS * TAU_SECOND + WINDOW_SECOND);
+        if (second_hz > 0.0) second_cycles = cycles_for(second_hz, settle_second(second_hz));
         end_ns = first_cycles / first_hz * SECOND_IN_NS + gap_second * SECOND_IN_NS;
         if (second_hz > 0.0) end_ns += second_cycles / second_hz * SECOND_IN_NS;
         unit_trace = new[int'(end_ns / SAMPLE_NS) + 2];
@@ -209,6 +258,11 @@ module model_run #(
             else settled = 1'b0;
         end
         if (!settled) $display("model_run: an output ends outside its band, so its settling time is left out");
+        figure("event_us", event_ns / 1.0e3);
+        if (trace_path != "") begin
+            write_trace(trace_path);
+            $display("model_run: wrote %s", trace_path);
+        end
         $display("model_run: done at %.3f us", $realtime / 1.0e3);
         $finish;
     end

@@ -20,6 +20,19 @@ proc measure::fail {message} {
     return -code error -level 2 $message
 }
 
+# Read a whole file, naming the caller in the error
+proc measure::read_text {caller what path} {
+    if {![file isfile $path]} {
+        fail "$caller: $what '$path' not found"
+    }
+    if {[catch {open $path r} channel]} {
+        fail "$caller: cannot read $what '$path': $channel"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Test one field for a plain number
 proc measure::is_number {text} {
     variable number_pattern
@@ -140,15 +153,7 @@ proc measure::window {times values t_start t_end what} {
 proc measure::read_log {path} {
     variable number_pattern
 
-    # Open the log
-    if {![file isfile $path]} {
-        fail "read_log: log file '$path' not found"
-    }
-    if {[catch {open $path r} channel]} {
-        fail "read_log: cannot read log file '$path': $channel"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_text read_log "log file" $path]
 
     # Take the first number after the sign
     set pattern "^\\s*(\\w+)\\s*=\\s*(${number_pattern})(?:\\s|\$)"
@@ -190,14 +195,7 @@ proc measure::log_value {logdict name} {
 
 # Read a wrdata table with a header line
 proc measure::read_table {path} {
-    if {![file isfile $path]} {
-        fail "read_table: table file '$path' not found"
-    }
-    if {[catch {open $path r} channel]} {
-        fail "read_table: cannot read table file '$path': $channel"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_text read_table "table file" $path]
 
     set names {}
     set rows {}
@@ -285,12 +283,7 @@ proc measure::mim_capacitance {ca dw width length count} {
 # only units whose first terminal (the top plate) is that net count, which
 # finds C_B in the flat netlist of the extracted core.
 proc measure::netlist_mim_units {path subckt {top_net ""}} {
-    if {![file isfile $path]} {
-        fail "netlist_mim_units: netlist '$path' not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text netlist_mim_units netlist $path]
 
     # Join continuation lines
     regsub -all {\n\+} $text { } text
@@ -365,12 +358,7 @@ proc measure::units_capacitance {ca dw units} {
 # Read the subcircuits of a netlist as name -> {ports instances}
 # Each instance is its list of nets; kit devices and elements count as leaves.
 proc measure::read_subcircuits {path} {
-    if {![file isfile $path]} {
-        fail "read_subcircuits: netlist '$path' not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text read_subcircuits netlist $path]
     regsub -all {\n\+} $text { } text
 
     set subcircuits [dict create]
@@ -681,12 +669,7 @@ proc measure::spice_value {text what} {
 # Sum the plain capacitors on one net of a subcircuit
 # Only C elements count, so the MIM devices of C_B itself are left out.
 proc measure::net_capacitance {path subckt net} {
-    if {![file isfile $path]} {
-        fail "net_capacitance: netlist '$path' not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text net_capacitance netlist $path]
 
     set inside 0
     set found 0

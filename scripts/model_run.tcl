@@ -14,6 +14,16 @@ namespace eval model_run {
         gain_one_third  GAIN_ONE_THIRD
         tau_second      TAU_SECOND
         startup_second  STARTUP_SECOND
+        hold_farad      HOLD_FARAD
+        pass_gate_volt  PASS_GATE_VOLT
+        pass_current_ampere PASS_CURRENT_AMPERE
+        pass_slope_volt PASS_SLOPE_VOLT
+        gate_stopped_volt GATE_STOPPED_VOLT
+        bias_stopped_volt BIAS_STOPPED_VOLT
+        slew_up_volt_per_second SLEW_UP_VOLT_PER_SECOND
+        slew_down_volt_per_second SLEW_DOWN_VOLT_PER_SECOND
+        gate_coupling   GATE_COUPLING
+        filter_second   FILTER_SECOND
     }
 
     # Scenarios and their words after the name
@@ -70,14 +80,16 @@ proc model_run::read_parameters {path} {
     }
 
     # Check that every name is there and in range
-    # Only the start-up time may be zero.
+    # Only the start-up time and the gate coupling may be zero, and the
+    # coupling, a capacitive divider, stays below 1.
     set result {}
     dict for {name parameter} $parameters {
         if {![dict exists $values $name]} {
             error "$path: no value for '$name'"
         }
         set value [dict get $values $name]
-        if {$value < 0.0 || ($value == 0.0 && $name ne "startup_second")} {
+        if {$value < 0.0 || ($value == 0.0 && $name ni {startup_second gate_coupling})
+                || ($name eq "gate_coupling" && $value >= 1.0)} {
             error "$path: $name $value is out of range"
         }
         dict set result $parameter $value
@@ -150,9 +162,13 @@ proc model_run::read_figures {text} {
 }
 
 # Run one scenario and return its figures
-proc model_run::simulate {program words folder} {
+# A trace path makes the runner write every output sample there.
+proc model_run::simulate {program words folder {trace ""}} {
     variable outputs
     set plusargs [scenario_plusargs $words]
+    if {$trace ne ""} {
+        lappend plusargs +trace_file=$trace
+    }
     set log [file join $folder model_run.[join $words _].log]
     set status [catch {exec vvp -n $program {*}$plusargs 2>@1} output]
     set channel [open $log w]
@@ -164,7 +180,7 @@ proc model_run::simulate {program words folder} {
     set figures [read_figures $output]
 
     # Check that every figure is there
-    set needed {}
+    set needed {event_us}
     foreach output $outputs {
         lappend needed ${output}_ua ${output}_settle_3pct_us ${output}_settle_1pct_us
         if {[lindex $words 0] ne "steady"} {

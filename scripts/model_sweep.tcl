@@ -6,7 +6,10 @@ source [file join [file dirname [file normalize [info script]]] model_run.tcl]
 namespace eval model_sweep {
     variable rates {2e6 3e6 5e6 7e6 10e6 13e6 17e6 20e6}
     variable changes {
+        {stop 2e6 20e-6}
         {stop 10e6 20e-6}
+        {stop 20e6 20e-6}
+        {stop 2e6 200e-6}
         {step 2e6 20e6}
         {step 20e6 2e6}
     }
@@ -69,7 +72,8 @@ proc model_sweep::main {arguments} {
     set table [file join $folder model_sweep.txt]
     set channel [open $table w]
     puts $channel "# Model sweep with $path"
-    puts $channel "# Settling times are the latest of the three outputs, in us after the clock change (after power-up for steady)."
+    puts $channel "# Settling times are the latest of the three outputs, in us after the clock change."
+    puts $channel "# For steady they count from power-up with run high, so they hold the start-up from the stopped gate."
     foreach row $rows {
         puts $channel [format "%-20s %14s %10s %14s %13s %14s %14s" {*}$row]
     }

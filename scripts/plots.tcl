@@ -28,23 +28,12 @@ proc plots::fail {message} {
     return -code error -level 2 $message
 }
 
-# Read a whole file
-proc plots::read_text {path} {
-    if {![file isfile $path]} {
-        fail "file '$path' not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Read named figures of a log, refusing garbled and repeated lines
 # measure::read_log passes over a line whose value is not a number, so a
 # garbled figure would read as a missing one. Each line that starts with a
 # wanted name and an equals sign must therefore hold a plain number.
 proc plots::log_figures {path names} {
-    set text [read_text $path]
+    set text [measure::read_text plots file $path]
     set figures [dict create]
     set line_number 0
     foreach line [split $text \n] {
@@ -76,7 +65,7 @@ proc plots::log_figures {path names} {
 
 # Read the process, supply and temperature from the header of a run.sp
 proc plots::run_header {path} {
-    set text [read_text $path]
+    set text [measure::read_text plots file $path]
     set first [lindex [split $text \n] 0]
     if {![regexp {^\* run at (\w+), ([-+0-9.eE]+) V, ([-+0-9.eE]+) C} $first -> process vdd temp]} {
         fail "'$path': first line '$first' is not a run header"
@@ -86,7 +75,7 @@ proc plots::run_header {path} {
 
 # Read the corners of a limits file as name -> {process vdd temp}
 proc plots::corner_table {path} {
-    set text [read_text $path]
+    set text [measure::read_text plots file $path]
     set table [dict create]
     set blocks [lrange [split [string map {[[corner]] \x01} $text] \x01] 1 end]
     foreach block $blocks {
@@ -258,6 +247,16 @@ proc plots::write_data {path blocks} {
     close $channel
 }
 
+# Write curves and their marks under build/plots/data, returning both paths
+proc plots::write_curves {name blocks marks} {
+    variable out
+    set data [file join $out data $name.dat]
+    set mark_data [file join $out data ${name}_marks.dat]
+    write_data $data $blocks
+    write_data $mark_data [lmap mark $marks {list $mark}]
+    return [list $data $mark_data]
+}
+
 # Run one bench through signoff sim into build/plots
 proc plots::simulate {name bench corners at} {
     variable config
@@ -425,10 +424,7 @@ proc plots::draw_startup {} {
         lappend labels [format "%s, settled %.1f us" $corner [dict get $wave settle_us]]
         say [format "  %-9s settled %.2f us after the supply crossed 1.62 V" $corner [dict get $wave settle_us]]
     }
-    set data [file join $out data startup.dat]
-    set mark_data [file join $out data startup_marks.dat]
-    write_data $data $blocks
-    write_data $mark_data [lmap mark $marks {list $mark}]
+    lassign [write_curves startup $blocks $marks] data mark_data
     set notes [list \
         "signoff sim, startup bench at [join $corners {, }], [format %g [expr {$ramp * 1e6}]] us supply ramp, schematic bandgap alone" \
         "settled within 0.5 % of the final V_BIAS, counted from the supply crossing 1.62 V, $out/startup_*"]
@@ -469,10 +465,7 @@ proc plots::draw_loop {} {
         say [format "  %g MHz  crossover %.2f kHz  phase margin %.2f deg" [expr {$rate / 1e6}] \
             [expr {[dict get $curve crossover_hz] / 1e3}] [dict get $curve margin_deg]]
     }
-    set data [file join $out data loop.dat]
-    set mark_data [file join $out data loop_marks.dat]
-    write_data $data $blocks
-    write_data $mark_data [lmap mark $marks {list $mark}]
+    lassign [write_curves loop $blocks $marks] data mark_data
     set notes [list \
         "signoff sim, loop bench at tt, C_B replaced by 1/(f_CLK * C_B), [view_text $views] with schematic bandgap" \
         "double-injection probe at BIAS, crossover and phase margin marked, $out/loop_tt"]

@@ -122,45 +122,42 @@ proc match_2mhz {args} {
     write_record match_2mhz $kept
 }
 
-# Run the function bench at tt with the controller as transistors
-# The copy under build/sweeps swaps the co-simulated controller of the
-# function bench for the whole circuit hohscal, whose bias_ctrl is the
-# transistor netlist of cells/bias_ctrl.spice.
-proc function_transistors {args} {
+# Copy the project into build/sweeps for a changed run
+proc project_copy {name} {
     global project_root
-    set copy [file join $project_root build sweeps function_transistors]
+    set copy [file join $project_root build sweeps $name]
     file delete -force $copy
     file mkdir [file join $copy build]
-    foreach item {cells benches rtl scripts signoff} {
+    foreach item {cells benches rtl scripts signoff sweeps} {
         file copy [file join $project_root $item] $copy
     }
     file copy [file join $project_root build layout] [file join $copy build]
+    return $copy
+}
 
-    # swap the controller
-    set path [file join $copy benches function.sp]
+# Replace one pattern in a file of the copy, exactly once
+proc edit_copy {path pattern replacement what} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    if {[regsub -line {^(xdut .*) hohscal_cosim$} $text {\1 hohscal} text] != 1} {
-        error "function_transistors: no hohscal_cosim instance in benches/function.sp"
+    if {[regsub -line $pattern $text $replacement text] != 1} {
+        error "$what: no single match of '$pattern' in $path"
     }
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
 
-    # allow the run 150 minutes, past signoff's 30
-    set path [file join $copy signoff hohscal.toml]
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set pattern {deck = "benches/function.sp"}
-    if {[string first $pattern $text] < 0} {
-        error "function_transistors: no function deck in signoff/hohscal.toml"
-    }
-    set text [string map [list $pattern "$pattern\nminutes = 150"] $text]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+# Run the function bench at tt with the controller as transistors
+# The copy swaps the co-simulated controller of the function bench for the
+# whole circuit hohscal, whose bias_ctrl is the transistor netlist of
+# cells/bias_ctrl.spice. The run takes hours of one core, so it may last
+# 400 minutes, past signoff's 30.
+proc function_transistors {args} {
+    global project_root
+    set copy [project_copy function_transistors]
+    edit_copy [file join $copy benches function.sp] {^(xdut .*) hohscal_cosim$} {\1 hohscal} function_transistors
+    edit_copy [file join $copy signoff hohscal.toml] {^deck = "benches/function.sp"$} "&\nminutes = 400" function_transistors
 
     cd $copy
     set lines [run_sim signoff/hohscal.toml function tt ""]
@@ -169,8 +166,31 @@ proc function_transistors {args} {
 }
 
 # Run the 1 ms ramp at 20 MHz and check ready against the outputs
+# Each corner named on the command line writes a record of its own.
 proc ready_run {args} {
-    write_record ready_run [run_sim sweeps/records.toml ready tt ""]
+    if {[llength $args] == 0} {
+        set args tt
+    }
+    foreach corner $args {
+        write_record ready_run_$corner [run_sim sweeps/records.toml ready $corner ""]
+    }
+}
+
+# Run the ready bench at tt with the controller as transistors
+# The copy swaps the co-simulated controller for the transistor netlist and
+# shortens the supply ramp to 10 us, so that the run holds the 4096 counted
+# edges and little else. It still lasts about 5,000 clock cycles.
+proc ready_transistors {args} {
+    global project_root
+    set copy [project_copy ready_transistors]
+    set deck [file join $copy benches ready.sp]
+    edit_copy $deck {^(xdut .*) hohscal_cosim$} {\1 hohscal} ready_transistors
+    edit_copy $deck {^\.param fclk=20e6 ramp=1m stop=1.06m$} {.param fclk=20e6 ramp=10u stop=260u} ready_transistors
+
+    cd $copy
+    set lines [run_sim sweeps/records.toml ready tt ""]
+    cd $project_root
+    write_record ready_transistors $lines
 }
 
 # Run the clock gap and the 2 to 20 MHz step
@@ -179,7 +199,7 @@ proc recovery_run {args} {
 }
 
 set sweep_failed 0
-set sweeps {crossed switch_width match_2mhz function_transistors ready_run recovery_run}
+set sweeps {crossed switch_width match_2mhz function_transistors ready_run ready_transistors recovery_run}
 if {[llength $argv] < 1 || [lindex $argv 0] ni $sweeps} {
     puts stderr "usage: tclsh sweeps/sweep.tcl [join $sweeps |] ?BENCH ...?"
     exit 2

@@ -45,7 +45,7 @@ puts "model.test: read_parameters"
 
 test model-parameters-1.1 {reads every parameter under its model name} -body {
     model_run::read_parameters [file join $cases model_nominal.txt]
-} -result {CB_FARAD 2e-12 VBIAS_VOLT 0.5 GAIN_UNIT 1.0 GAIN_TWO_THIRDS 0.666666666667 GAIN_ONE_THIRD 0.333333333333 TAU_SECOND 2e-6 STARTUP_SECOND 30e-6}
+} -result {CB_FARAD 2e-12 VBIAS_VOLT 0.5 GAIN_UNIT 1.0 GAIN_TWO_THIRDS 0.666666666667 GAIN_ONE_THIRD 0.333333333333 TAU_SECOND 2e-6 STARTUP_SECOND 30e-6 HOLD_FARAD 1e-15 PASS_GATE_VOLT 0.7 PASS_CURRENT_AMPERE 10e-6 PASS_SLOPE_VOLT 0.066 GATE_STOPPED_VOLT 1.8 BIAS_STOPPED_VOLT 0.5 SLEW_UP_VOLT_PER_SECOND 1e9 SLEW_DOWN_VOLT_PER_SECOND 1e9 GATE_COUPLING 0 FILTER_SECOND 1e-9}
 
 test model-parameters-1.2 {fails for a missing file} -body {
     model_run::read_parameters [file join $cases model_no_such.txt]
@@ -65,7 +65,19 @@ test model-parameters-1.5 {fails for a line with a unit after the value} -body {
 
 test model-parameters-1.6 {fails for a name given twice} -body {
     model_run::read_parameters [file join $cases model_duplicate_name.txt]
-} -returnCodes error -match glob -result {*line 8: 'cb_farad' given twice}
+} -returnCodes error -match glob -result {*line 18: 'cb_farad' given twice}
+
+test model-parameters-1.7 {fails for a missing start-up name} -body {
+    model_run::read_parameters [file join $cases model_missing_slew.txt]
+} -returnCodes error -match glob -result {*no value for 'slew_down_volt_per_second'}
+
+test model-parameters-1.8 {fails for a coupling that is not a number} -body {
+    model_run::read_parameters [file join $cases model_coupling_not_a_number.txt]
+} -returnCodes error -match glob -result {*line 16: gate_coupling '0.3x' is not a number}
+
+test model-parameters-1.9 {fails for a coupling of 1 or more} -body {
+    model_run::read_parameters [file join $cases model_coupling_above_one.txt]
+} -returnCodes error -match glob -result {*gate_coupling 1.2 is out of range}
 
 puts "model.test: scenario_plusargs and read_figures"
 
@@ -109,13 +121,67 @@ test model-run-1.3 {doubles the output with C_B} -body {
     near_relative [dict get [run_case model_double_cb.txt {steady 10e6}] unit_ua] 20.0 0.001
 } -result ok
 
-# Expect 2 us x ln(18 / 0.2) = 9.0 us to come within 1 % after a 2 to 20 MHz step
+# Expect the logistic rise of an exponential pass device in an integrating loop
+# With no hold node, slew limit, coupling or filter, I' = (I / tau) (1 - I / I_final),
+# so a 2 to 20 MHz step comes within 1 % at 2 us x ln(9 x 99) = 13.58 us.
 test model-run-1.4 {settles a rate step with the loop's time constant} -body {
     set figures [run_case model_nominal.txt {step 2e6 20e6}]
     list [near_relative [dict get $figures before_unit_ua] 2.0 0.001] \
         [near_relative [dict get $figures unit_ua] 20.0 0.001] \
-        [near_relative [dict get $figures unit_settle_1pct_us] 9.0 0.03]
+        [near_relative [dict get $figures unit_settle_1pct_us] [expr {2.0 * log(9.0 * 99.0)}] 0.03]
 } -result {ok ok ok}
+
+# Expect a start-up slew from the stopped gate, 1.8 V, to 3 % of 10 uA at
+# 0.7 V + 66 mV x ln(1 / 0.97), at 10 mV/us: (1.1 V - 2.01 mV) / 10 mV/us = 109.80 us
+test model-run-2.1 {slews the gate down from its stopped level at power-up} -body {
+    set figures [run_case model_slew.txt {steady 10e6}]
+    list [near_relative [dict get $figures unit_ua] 10.0 0.001] \
+        [near_relative [dict get $figures unit_settle_3pct_us] \
+            [expr {(1.1 - 0.066 * log(1.0 / 0.97)) / 0.01}] 0.01]
+} -result {ok ok}
+
+# Expect the gate to slew up at 20 mV/us through a 20 us stop, 0.4 V, and
+# back down at 10 mV/us to 3 %: (0.4 V - 2.01 mV) / 10 mV/us = 39.80 us
+test model-run-2.2 {slews the gate up through a clock stop and down after it} -body {
+    set figures [run_case model_slew.txt {stop 10e6 20e-6}]
+    list [near_relative [dict get $figures before_unit_ua] 10.0 0.001] \
+        [near_relative [dict get $figures unit_settle_3pct_us] \
+            [expr {(0.4 - 0.066 * log(1.0 / 0.97)) / 0.01}] 0.01]
+} -result {ok ok}
+
+# Expect BIAS to fall from its stopped 1.6 V to nothing at once and pull the
+# gate down by half of it, 0.8 V. With H = V_G - 0.5 V_B falling at 10 mV/us,
+# 3 % is reached at (1.0 V - (0.70201 V - 0.5 x 0.485 V)) / 10 mV/us = 54.05 us.
+test model-run-2.3 {couples the move of BIAS onto the gate} -body {
+    set figures [run_case model_coupling.txt {steady 10e6}]
+    list [near_relative [dict get $figures unit_ua] 10.0 0.001] \
+        [near_relative [dict get $figures unit_settle_3pct_us] \
+            [expr {(1.0 - (0.7 + 0.066 * log(1.0 / 0.97) - 0.5 * 0.97 * 0.5)) / 0.01}] 0.01]
+} -result {ok ok}
+
+# Expect the output cells to follow the gate through the 8 us filter. The gate
+# falls 66 mV x ln(10) at once, so the output is 20 uA x exp(-ln(10) exp(-t / 8 us))
+# and comes within 3 % at 8 us x ln(ln(10) / ln(1 / 0.97)) = 34.60 us.
+test model-run-2.4 {filters the gate for the output cells} -body {
+    set figures [run_case model_filter.txt {step 2e6 20e6}]
+    list [near_relative [dict get $figures unit_ua] 20.0 0.001] \
+        [near_relative [dict get $figures unit_settle_3pct_us] \
+            [expr {8.0 * log(log(10.0) / log(1.0 / 0.97))}] 0.02]
+} -result {ok ok}
+
+# Expect every output sample in the trace file, with its time in seconds
+test model-run-2.5 {writes the outputs to a trace file} -body {
+    set folder [file join $scratch trace]
+    set program [model_run::compile [model_run::read_parameters [file join $cases model_nominal.txt]] $folder]
+    set trace [file join $folder trace.dat]
+    set figures [model_run::simulate $program {steady 10e6} $folder $trace]
+    set channel [open $trace]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    lassign [lindex $lines end] time unit two_thirds one_third
+    list [lindex $lines 0] [near_relative $unit 10e-6 0.001] [near_relative $one_third [expr {10e-6 / 3.0}] 0.001] \
+        [expr {$time > 1e-5 && $time < 1e-3}] [dict get $figures event_us]
+} -result {{time unit two_thirds one_third} ok ok 1 0}
 
 test model-run-1.5 {fails from the command line for a missing file} -body {
     set code [catch {exec [info nameofexecutable] $runner_script \

@@ -90,12 +90,16 @@ test model-bench-runner-1.3 {fails for a garbled figure} -body {
 test model-bench-parameters-1.1 {writes every parameter the runner reads} -body {
     set path [file join $scratch parameters.txt]
     model::write_parameters $path {cb_farad 2e-12 vbias_volt 0.5 gain_unit 1.0
-        gain_two_thirds 0.6667 gain_one_third 0.3333 tau_second 2e-6 startup_second 0}
+        gain_two_thirds 0.6667 gain_one_third 0.3333 tau_second 2e-6 startup_second 0
+        hold_farad 20e-12 pass_gate_volt 0.69 pass_current_ampere 10e-6 pass_slope_volt 0.066
+        gate_stopped_volt 1.8 bias_stopped_volt 1.6 slew_up_volt_per_second 17e3
+        slew_down_volt_per_second 17e3 gate_coupling 0.33 filter_second 3.5e-6}
     set channel [open $path]
     set text [read $channel]
     close $channel
-    list [llength [split [string trim $text] \n]] [string match "*cb_farad = 2e-12*" $text]
-} -result {7 1}
+    list [llength [split [string trim $text] \n]] [string match "*cb_farad = 2e-12*" $text] \
+        [string match "*gate_coupling = 0.33\n*" $text] [llength [dict keys [model_run::read_parameters $path]]]
+} -result {17 1 1 17}
 
 test model-bench-parameters-1.2 {fails for a missing parameter} -body {
     model::write_parameters [file join $scratch missing.txt] {cb_farad 2e-12}
@@ -134,6 +138,143 @@ test model-bench-tau-1.1 {takes 1/(2 pi f) of the crossover} -body {
 test model-bench-tau-1.2 {fails for a crossover that is not a number} -body {
     model::time_constant none
 } -returnCodes error -match glob -result {*none*}
+
+puts "model_bench.test: pass device, filter and hold node"
+
+test model-bench-pass-1.1 {takes the gate volts for each e-fold of the pass current} -body {
+    format %.5f [model::pass_slope 0.79 2e-6 0.636 20e-6]
+} -result [format %.5f [expr {0.154 / log(10.0)}]]
+
+test model-bench-pass-1.2 {fails for currents given in the wrong order} -body {
+    model::pass_slope 0.636 20e-6 0.79 2e-6
+} -returnCodes error -match glob -result {*do not rise*}
+
+test model-bench-pass-1.3 {fails for a gate that rises with its current} -body {
+    model::pass_slope 0.636 2e-6 0.79 20e-6
+} -returnCodes error -match glob -result {*does not fall*}
+
+# Sample a first-order low-pass with its pole at 46 kHz, 40 points a decade
+proc low_pass {pole} {
+    set frequencies {}
+    set gains {}
+    for {set index 0} {$index <= 200} {incr index} {
+        set frequency [expr {100.0 * pow(10.0, $index / 40.0)}]
+        lappend frequencies $frequency
+        lappend gains [expr {1.0 / sqrt(1.0 + pow($frequency / $pole, 2))}]
+    }
+    return [list $frequencies $gains]
+}
+
+test model-bench-filter-1.1 {takes the time constant of the -3 dB frequency} -body {
+    lassign [low_pass 46e3] frequencies gains
+    set expected [expr {1.0 / (2.0 * acos(-1.0) * 46e3)}]
+    expr {abs([model::filter_time_constant $frequencies $gains] / $expected - 1.0) < 0.005}
+} -result 1
+
+test model-bench-filter-1.2 {fails for a curve that never reaches -3 dB} -body {
+    lassign [low_pass 46e9] frequencies gains
+    model::filter_time_constant $frequencies $gains
+} -returnCodes error -match glob -result {*never falls below -3 dB*}
+
+test model-bench-filter-1.3 {fails for a curve that starts below -3 dB} -body {
+    lassign [low_pass 10.0] frequencies gains
+    model::filter_time_constant $frequencies $gains
+} -returnCodes error -match glob -result {*already below -3 dB*}
+
+test model-bench-filter-1.4 {names the filter net of a flat or a hierarchical core} -body {
+    set flat [template flat.spice ".subckt core a b\nX16 d xmirror_filtered vdd vdd sky130_fd_pr__pfet_01v8\n.ends\n"]
+    set hierarchical [template hierarchical.spice ".subckt mirror_bank a b\nxu1 d filtered vdd vdd sky130_fd_pr__pfet_01v8\n.ends\n"]
+    list [model::filter_node $flat] [model::filter_node $hierarchical]
+} -result {xcore.xmirror_filtered xcore.xmirror.filtered}
+
+test model-bench-hold-1.1 {counts the MIM units and the wiring on BIAS} -body {
+    set netlist [template hold.spice ".subckt core vdd vss bias gate\nX1 bias vss sky130_fd_pr__cap_mim_m3_1 l=28.75 w=28.75\nX2 bias vss sky130_fd_pr__cap_mim_m3_1 l=28.75 w=28.75\nX3 gate vdd sky130_fd_pr__cap_mim_m3_1 l=30 w=30\nCw0 bias gate 1e-12\nCw1 gate vdd 5e-12\n.ends core\n"]
+    set expected [expr {2 * 2e-15 * 28.9 * 28.9 + 1e-12}]
+    expr {abs([model::hold_capacitance $netlist 2e-15 0.15e-6] / $expected - 1.0) < 1e-9}
+} -result 1
+
+puts "model_bench.test: slew and coupling"
+
+# Write a gate that rises at 17 mV/us from 0.79 V after 1 us, jumps by
+# -0.07 V at 26 us, and falls at 10 mV/us after 34 us
+proc slewed_gate {} {
+    set times {}
+    set gate {}
+    set bias {}
+    for {set index 0} {$index <= 9000} {incr index} {
+        set time [expr {$index * 10e-9}]
+        set value 0.79
+        if {$time > 1e-6} {
+            set value [expr {0.79 + 17e3 * (min($time, 34e-6) - 1e-6)}]
+        }
+        if {$time > 26e-6} {
+            set value [expr {$value - 0.07 * (1.0 - exp(-($time - 26e-6) / 0.6e-6))}]
+        }
+        if {$time > 34e-6} {
+            set value [expr {$value - 10e3 * ($time - 34e-6)}]
+        }
+        lappend times $time
+        lappend gate $value
+        lappend bias [expr {$time > 26e-6 ? 0.3 : 0.5}]
+    }
+    return [list $times $gate $bias]
+}
+
+test model-bench-slew-1.1 {takes the rise and the fall through a band} -body {
+    lassign [slewed_gate] times gate
+    list [format %.0f [model::slew_rate $times $gate 0.84 1.09 rising 1e-6]] \
+        [format %.0f [model::slew_rate $times $gate 0.84 1.09 falling 34e-6]]
+} -result {17000 10000}
+
+test model-bench-slew-1.2 {fails for a band that the waveform never leaves} -body {
+    lassign [slewed_gate] times gate
+    model::slew_rate $times $gate 0.84 2.5 rising 1e-6
+} -returnCodes error -match glob -result {*never crosses 2.5 (rising)*}
+
+test model-bench-slew-1.3 {takes the jump across an event from lines on each side} -body {
+    lassign [slewed_gate] times gate bias
+    set gate_jump [model::jump_at $times $gate 26e-6 22e-6 25.5e-6 29e-6 33.5e-6]
+    set bias_jump [model::jump_at $times $bias 26e-6 22e-6 25.5e-6 29e-6 33.5e-6]
+    list [expr {abs($gate_jump / -0.07 - 1.0) < 0.02}] [format %.3f $bias_jump] \
+        [expr {abs($gate_jump / $bias_jump / 0.35 - 1.0) < 0.02}]
+} -result {1 -0.200 1}
+
+puts "model_bench.test: recovery"
+
+# Write a first-order rise to 2 uA from t0 with a 5 us time constant, under
+# a 2 MHz ripple of 10 % that 1 us windows remove
+proc recovering {t0 stop} {
+    set times {}
+    set values {}
+    for {set index 0} {$index * 10e-9 <= $stop} {incr index} {
+        set time [expr {$index * 10e-9}]
+        set value 0.0
+        if {$time > $t0} {
+            set value [expr {2e-6 * (1.0 - exp(-($time - $t0) / 5e-6))}]
+        }
+        set ripple [expr {0.2e-6 * sin(2.0 * acos(-1.0) * 2e6 * $time)}]
+        lappend times $time
+        lappend values [expr {$value + $ripple}]
+    }
+    return [list $times $values]
+}
+
+# Expect the window means to enter the 3 % band at t0 + 5 us x ln(10 sinh(0.1) / 0.03)
+test model-bench-recovery-1.1 {takes the 3 % settling time of window means} -body {
+    lassign [recovering 4e-6 80e-6] times values
+    lassign [model::recovery $times $values 4e-6 80e-6] settle final
+    set expected [expr {5e-6 * log(10.0 * sinh(0.1) / 0.03)}]
+    list [expr {abs($settle / $expected - 1.0) < 0.01}] [format %.4f [expr {$final * 1e6}]]
+} -result {1 2.0000}
+
+test model-bench-recovery-1.2 {fails for a record that ends before it settles} -body {
+    lassign [recovering 4e-6 20e-6] times values
+    model::recovery $times $values 4e-6 20e-6
+} -returnCodes error -match glob -result {*not settled*}
+
+test model-bench-agreement-1.1 {gives the same error for a long and a short model} -body {
+    list [model::agreement_pct 34.0 32.0] [model::agreement_pct 30.0 32.0]
+} -result {6.25 6.25}
 
 file delete -force $scratch
 cleanupTests

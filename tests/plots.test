@@ -221,4 +221,22 @@ test write_data-1.1 {separates blocks by two blank lines} -setup {
     file delete -force $folder
 } -result "1 2\n3 4\n\n\n5 6\n"
 
+test write_curves-1.1 {writes curves and marks under the output folder} -setup {
+    set folder [scratch_folder curves]
+    set saved_out $plots::out
+    set plots::out $folder
+} -body {
+    lassign [plots::write_curves loop {{{1 2}} {{3 4}}} {{10 -120} {20 -110}}] data marks
+    set texts {}
+    foreach path [list $data $marks] {
+        set channel [open $path]
+        lappend texts [file tail $path] [read $channel]
+        close $channel
+    }
+    set texts
+} -cleanup {
+    set plots::out $saved_out
+    file delete -force $folder
+} -result [list loop.dat "1 2\n\n\n3 4\n" loop_marks.dat "10 -120\n\n\n20 -110\n"]
+
 cleanupTests

@@ -163,7 +163,8 @@ doc/design_notes.rst:
 | `make noise` | the .noise estimate of the output noise |
 | `make model-sweep` | the model over 2 to 20 MHz, a 20 us clock stop and rate steps, with MODEL_PARAMETERS from a model bench run |
 | `make function-transistors` | the function bench at tt with the controller as its transistor netlist |
-| `make ready-run` | a 1 ms supply ramp at 20 MHz, ready against the outputs (sweeps/records.toml) |
+| `make ready-run` | a 1 ms supply ramp at 20 MHz, ready against the outputs (sweeps/records.toml), at the corners in READY_CORNERS (default tt) |
+| `make ready-transistors` | the ready bench at tt on a 10 us ramp with the controller as its transistor netlist |
 | `make recovery-run` | a 20 us clock gap and a 2 to 20 MHz step (sweeps/records.toml) |
 
 ## Signals
