@@ -8,7 +8,11 @@
 .include parameters.spice
 
 * supply held at the low end, then stepped in 1 us, through 10 Ohm
-vsupply supply 0 pwl(0 {supply_low} 20u {supply_low} 21u {supply_high})
+* The hold and the run are long enough for both windows to settle. At
+* slow_cold the unit output recovers from the pre-charge with a time constant
+* near 5 us, and from the step, which throws V_BIAS more than 0.1 V off,
+* to within 0.01 % in 45 us.
+vsupply supply 0 pwl(0 {supply_low} 40u {supply_low} 41u {supply_high})
 rsupply supply vdd 10
 
 * clock through 50 Ohm with 100 ps edges, at the low supply level
@@ -41,12 +45,12 @@ alterparam gate_start = $gate_expected
 alterparam bias_start = $bias_expected
 reset
 save v(vdd) i(vmeter_unit)
-tran 2n 60u
+tran 2n 90u
 
-* unit output before the step, and 35 us after it once both loops have recovered
-meas tran supply_before avg v(vdd) from=15u to=20u
-meas tran unit_before avg i(vmeter_unit) from=15u to=20u
-meas tran supply_after avg v(vdd) from=55u to=60u
-meas tran unit_after avg i(vmeter_unit) from=55u to=60u
+* unit output before the step, and 44 us after it once both loops have recovered
+meas tran supply_before avg v(vdd) from=35u to=40u
+meas tran unit_before avg i(vmeter_unit) from=35u to=40u
+meas tran supply_after avg v(vdd) from=85u to=90u
+meas tran unit_after avg i(vmeter_unit) from=85u to=90u
 .endc
 .end

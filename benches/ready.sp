@@ -2,9 +2,12 @@
 .include ../cells/hohscal.spice
 .include cosim.spice
 .include tails.spice
-.param fclk=20e6 ramp=1m stop=1.06m
+.param fclk=20e6 ramp=1m
 .param period={1/fclk}
 .include parameters.spice
+
+* stop 4400 cycles after the rst_n release, which comes later at a low supply
+.param stop={ramp*1.4/vdd + 4400*period}
 
 * supply ramp through 10 Ohm
 vsupply supply 0 pwl(0 0 {ramp} {vdd})

@@ -140,9 +140,10 @@ proc core::claim {net x1 y1 x2 y2} {
     lappend runs [list $net $x1 $y1 $x2 $y2]
 }
 
-# Join a pin to its net's track in the channel
+# Join a pin to its net's track
 # Pins on a bottom or top edge run straight to the track. Pins on the right
-# edge of the mirror bank run out into the gap beside it to a riser of their own.
+# edge of the mirror bank run out into the gap beside it to a riser of their
+# own, which climbs to a track above the bank or drops to one in the channel.
 proc core::join_pin {cell port net} {
     variable track
     variable riser
@@ -160,11 +161,12 @@ proc core::join_pin {cell port net} {
         }
         right {
             set x $riser($net)
-            set y [expr {($y1 + $y2) / 2.0}]
+            set low [expr {min($y1, $track_y - 0.25)}]
+            set high [expr {max($y2, $track_y + 0.25)}]
             claim $net $x2 $y1 [expr {$x + 0.5}] $y2
             layout::rect metal2 $x2 $y1 [expr {$x + 0.5}] $y2
-            claim $net [expr {$x - 0.5}] [expr {$track_y - 0.25}] [expr {$x + 0.5}] $y2
-            layout::rect metal2 [expr {$x - 0.5}] [expr {$track_y - 0.25}] [expr {$x + 0.5}] $y2
+            claim $net [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
+            layout::rect metal2 [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
             layout::via via2 $x $track_y
             return $x
         }
@@ -197,16 +199,26 @@ proc core::draw {} {
     }
 
     # order the channel's tracks, top first
-    set nets {vdd iout_unit ibias_casc iout_two_thirds ibias_ota iout_one_third vbias gate sense bias vss phi1 phi2}
+    # The outputs stay out of the channel, where BIAS would cross them on its
+    # way down, and run on tracks above the mirror bank instead.
+    set nets {vdd ibias_casc ibias_ota vbias gate sense bias vss phi1 phi2}
+    set outputs {iout_unit iout_two_thirds iout_one_third}
     set wide {vdd vss}
 
-    # order the mirror bank's right-edge pins, lowest nearest the bank
-    set right_pins {}
+    # order the mirror bank's right-edge pins
+    # Pins that drop to the channel go lowest nearest the bank, and the
+    # outputs that climb follow, highest nearest, so that no stub meets a riser.
+    set down_pins {}
+    set up_pins {}
     foreach {port net} {bias bias gate gate iout_unit iout_unit iout_two_thirds iout_two_thirds iout_one_third iout_one_third} {
         lassign $::pin(mirror_bank,$port) layer x1 y1 x2 y2
-        lappend right_pins [list $y1 $port $net]
+        if {$net in $outputs} {
+            lappend up_pins [list $y1 $port $net]
+        } else {
+            lappend down_pins [list $y1 $port $net]
+        }
     }
-    set right_pins [lsort -real -index 0 $right_pins]
+    set right_pins [concat [lsort -real -index 0 $down_pins] [lsort -real -decreasing -index 0 $up_pins]]
 
     # size the rows, the channel and the gap beside the mirror bank
     set margin 3.0
@@ -230,10 +242,16 @@ proc core::draw {} {
     place hold_capacitor $left_channel 0
     place sc_resistor [expr {$left_channel + $hold_width + 6.0}] 0
 
-    # place the tracks
+    # place the tracks, the outputs above the mirror bank, nearest riser lowest
     set index 0
     foreach net $nets {
         set track($net) [expr {$channel_top - $margin - $index * $track_pitch}]
+        incr index
+    }
+    set index 0
+    foreach entry [lsort -real -decreasing -index 0 $up_pins] {
+        lassign $entry y port net
+        set track($net) [expr {$channel_top + $mirror_height + $margin + $index * $track_pitch}]
         incr index
     }
 
@@ -272,7 +290,7 @@ proc core::draw {} {
     dict lappend reach vdd $x
 
     # draw the tracks, each from the core's left edge to its last pin
-    foreach net $nets {
+    foreach net [concat $nets $outputs] {
         set half [expr {$net in $wide ? 0.75 : 0.4}]
         set xs [dict get $reach $net]
         set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.5, 1.0)}]

@@ -10,9 +10,11 @@ namespace eval mirror_bank {
     variable pitch 10.0
 
     # Map each group to its gate net, drain track and output
+    # M's cascodes stand apart at the right, so only the outputs have tracks.
     variable gate_net  {M gate U filtered T filtered O filtered}
     variable drain_net {M 0 U 1 T 2 O 3}
     variable names     {M bias U iout_unit T iout_two_thirds O iout_one_third}
+    variable outputs   {U T O}
 }
 
 # Paint one rectangle in um
@@ -116,6 +118,7 @@ proc mirror_bank::draw {} {
     variable gate_net
     variable drain_net
     variable names
+    variable outputs
 
     # Draw into a draft cell, flattened into mirror_bank at the end
     # Magic drops the poly resistor's RPM implant from a generator cell that
@@ -144,21 +147,35 @@ proc mirror_bank::draw {} {
     set y_ring_bottom 3.4
     set y_ring_top 59.61
     set x_connect [expr {$x_ring_right + 2.0}]
-    set width [expr {$x_connect + 17.0}]
+
+    # Set M's cascode group right of the output joins, in a well of its own
+    # Three devices of 10 um fingers sit at a pitch of 2.8 um, with their gates
+    # joined below, their sources above and their drains (BIAS) across the middle.
+    set x_group [expr {$x_connect + 17.4}]
+    set group_pitch 2.8
+    set o_g 16.5
+    set group_ring [list [expr {$x_group - 1.915}] 9.0 \
+        [expr {$x_group + 2 * $group_pitch + 1.915}] 23.91]
+    set width [expr {[lindex $group_ring 2] + 1.3}]
     set height 61.8
     puts "mirror_bank: drawing $columns columns, outline $width x $height um"
 
     # Place the PMOS array
+    # M's columns get no cascode here, since BIAS must stay away from the outputs.
     for {set column 0} {$column < $columns} {incr column} {
         set centre [expr {$x_array + ($column + 0.5) * $pitch}]
-        device sky130_fd_pr__pfet_01v8 cascode_a_$column $centre $o_a {1.115 2.82} \
-            {w 5 l 0.5 nf 2 guard 0 topc 0 botc 1}
+        if {[lindex $lower $column] ne "M"} {
+            device sky130_fd_pr__pfet_01v8 cascode_a_$column $centre $o_a {1.115 2.82} \
+                {w 5 l 0.5 nf 2 guard 0 topc 0 botc 1}
+        }
         device sky130_fd_pr__pfet_01v8 cell_b_$column $centre $o_b {4.615 5.49} \
             {w 10 l 4 nf 2 guard 0 topc 1 botc 0}
         device sky130_fd_pr__pfet_01v8 cell_c_$column $centre $o_c {4.615 5.32} \
             {w 10 l 4 nf 2 guard 0 topc 0 botc 1}
-        device sky130_fd_pr__pfet_01v8 cascode_d_$column $centre $o_d {1.115 2.99} \
-            {w 5 l 0.5 nf 2 guard 0 topc 1 botc 0}
+        if {[lindex $upper $column] ne "M"} {
+            device sky130_fd_pr__pfet_01v8 cascode_d_$column $centre $o_d {1.115 2.99} \
+                {w 5 l 0.5 nf 2 guard 0 topc 1 botc 0}
+        }
     }
 
     # Draw the well, its ring and a tap row between the cell rows
@@ -197,17 +214,21 @@ proc mirror_bank::draw {} {
     }
 
     # Draw the output tracks and cascode bars on metal1, below and above
-    set y_out_lower {}
-    set y_out_upper {}
-    for {set k 0} {$k < 4} {incr k} {
-        lappend y_out_lower [expr {7.3 - $k}]
-        lappend y_out_upper [expr {55.2 + $k}]
-    }
+    # A vss track shields the outputs from the cascode bar, whose ripple
+    # follows BIAS through the pass cascodes, and its riser takes the free
+    # join position between them. vss is the quiet rail here: a vdd shield
+    # passed the supply's bounce on to the outputs instead.
+    set y_out_lower {U 6.3 T 5.3 O 4.3}
+    set y_out_upper {U 56.2 T 57.2 O 58.2}
     set y_bar_lower 8.3
     set y_bar_upper 54.2
-    set joins [list $cascode_connect $y_bar_lower $y_bar_upper]
-    for {set k 0} {$k < 4} {incr k} {
-        lappend joins [lindex $output_connect $k] [lindex $y_out_lower $k] [lindex $y_out_upper $k]
+    set y_shield_lower 7.3
+    set y_shield_upper 55.2
+    set shield_connect [lindex $output_connect 0]
+    set joins [list $cascode_connect $y_bar_lower $y_bar_upper $shield_connect $y_shield_lower $y_shield_upper]
+    foreach group $outputs {
+        set k [dict get $drain_net $group]
+        lappend joins [lindex $output_connect $k] [dict get $y_out_lower $group] [dict get $y_out_upper $group]
     }
     foreach {xc y1 y2} $joins {
         set xr [expr {$xc + 0.4}]
@@ -287,10 +308,17 @@ proc mirror_bank::draw {} {
             }
 
             # Join the cascode's gate straps
-            rect metal1 [expr {$centre - 0.625}] $cascode_gate_bottom [expr {$centre + 0.625}] $cascode_gate_top
+            if {$group ne "M"} {
+                rect metal1 [expr {$centre - 0.625}] $cascode_gate_bottom [expr {$centre + 0.625}] $cascode_gate_top
+            }
 
             # Join drain and cascode source along the column
-            if {$pair eq "lower"} {
+            # An M cell has no cascode here, so its drain reaches only its track.
+            if {$group eq "M" && $pair eq "lower"} {
+                rect metal1 [expr {$centre - 0.15}] [lindex $y_drains 0] [expr {$centre + 0.15}] [expr {$strip_bottom + 0.2}]
+            } elseif {$group eq "M"} {
+                rect metal1 [expr {$centre - 0.15}] [expr {$strip_top - 0.2}] [expr {$centre + 0.15}] [expr {[lindex $y_drains 0] + 0.5}]
+            } elseif {$pair eq "lower"} {
                 rect metal1 [expr {$centre - 0.15}] [expr {$cascode_top - 0.2}] [expr {$centre + 0.15}] [expr {$strip_bottom + 0.2}]
             } else {
                 rect metal1 [expr {$centre - 0.15}] [expr {$strip_top - 0.2}] [expr {$centre + 0.15}] [expr {$cascode_bottom + 0.2}]
@@ -333,6 +361,9 @@ proc mirror_bank::draw {} {
             # Take the drain to its track
             set k [dict get $drain_net $group]
             via1 $centre [expr {[lindex $y_drains $k] + 0.25}]
+            if {$group eq "M"} {
+                continue
+            }
 
             # Take the cascode gate to its bar
             if {$pair eq "lower"} {
@@ -347,7 +378,7 @@ proc mirror_bank::draw {} {
             foreach x [list [expr {$centre - 0.79}] [expr {$centre + 0.79}]] {
                 via1 $x $y_join
             }
-            set y_out [lindex $y_outs [lsearch {M U T O} $group]]
+            set y_out [dict get $y_outs $group]
             set x_drop [expr {$centre - 0.79}]
             if {$pair eq "lower"} {
                 rect metal2 [expr {$x_drop - 0.2}] $y_out [expr {$x_drop + 0.2}] $y_join
@@ -400,6 +431,12 @@ proc mirror_bank::draw {} {
     tie 14.205 2.805
     via1 14.205 2.805
     rect metal2 14.0 0 14.4 3.0
+
+    # Bring vss along the bottom edge on metal3 to the shield's riser
+    set x_shield [expr {$shield_connect + 0.4}]
+    rect metal3 13.8 0.2 $x_shield 1.0
+    via2 14.2 0.6
+    rect metal3 [expr {$x_shield - 0.7}] 0.2 $x_shield [expr {$y_shield_lower - 0.1}]
 
     # Place R_F as twelve pieces in series
     # The pieces join alternately at the bottom and the top.
@@ -455,14 +492,65 @@ proc mirror_bank::draw {} {
     via2 125.25 54.45
     via1 125.25 54.45
 
-    # Draw the supply rail and the pin stubs
+    # Place M's cascodes xc0a-c in their own well right of the output joins
+    # BIAS then lies only here, 4 um or more from every output wire, and runs
+    # straight to its pin on the right edge.
+    lassign $group_ring gx1 gy1 gx2 gy2
+    rect nwell [expr {$gx1 - 0.3}] [expr {$gy1 - 0.3}] [expr {$gx2 + 0.3}] [expr {$gy2 + 0.3}]
+    ring nsd nsc $gx1 $gy1 $gx2 $gy2
+    set group_centres {}
+    for {set k 0} {$k < 3} {incr k} {
+        set centre [expr {$x_group + $k * $group_pitch}]
+        lappend group_centres $centre
+        device sky130_fd_pr__pfet_01v8 pass_cascode_$k $centre $o_g {1.115 5.32} \
+            {w 10 l 0.5 nf 2 guard 0 topc 0 botc 1}
+    }
+    set x_last [lindex $group_centres end]
+
+    # Join the group's gates below it and bring the cascode bias across on metal2
+    rect metal1 [expr {$x_group - 0.625}] [expr {$o_g - 5.255}] [expr {$x_last + 0.625}] [expr {$o_g - 5.025}]
+    rect metal1 [expr {$x_group - 0.25}] [expr {$o_g - 6.2}] [expr {$x_group + 0.25}] [expr {$o_g - 5.025}]
+    via1 $x_group [expr {$o_g - 5.9}]
+    rect metal2 [expr {$cascode_connect - 0.3}] [expr {$o_g - 6.15}] [expr {$x_group + 0.2}] [expr {$o_g - 5.65}]
+    via2 [expr {$cascode_connect + 0.05}] [expr {$o_g - 5.9}]
+
+    # Join the group's sources above it and bring drain0 across on metal2
+    set y_source [expr {$o_g + 5.73}]
+    rect metal1 [expr {$x_group - 0.15}] [expr {$y_source - 0.25}] [expr {$x_last + 0.15}] [expr {$y_source + 0.25}]
+    foreach centre $group_centres {
+        rect metal1 [expr {$centre - 0.15}] [expr {$o_g + 4.98}] [expr {$centre + 0.15}] $y_source
+    }
+    via1 $x_group $y_source
+    set x_drain0 [expr {[lindex $drain_connect 0] + 0.05}]
+    rect metal2 [expr {$x_drain0 - 0.35}] [expr {$y_source - 0.25}] [expr {$x_group + 0.2}] [expr {$y_source + 0.25}]
+    via2 $x_drain0 $y_source
+
+    # Join the group's drains across the middle into the bias pin
+    set y_bias [expr {$o_g + 0.18}]
+    rect metal2 [expr {$x_group - 1.0}] [expr {$y_bias - 0.5}] $width [expr {$y_bias + 0.5}]
+    foreach centre $group_centres {
+        foreach x [list [expr {$centre - 0.79}] [expr {$centre + 0.79}]] {
+            via1 $x $y_bias
+        }
+    }
+
+    # Tie the group's ring to the first supply strap
+    foreach x [list [expr {$gx1 + 1.0}] [expr {($gx1 + $gx2) / 2.0}] [expr {$gx2 - 1.0}]] {
+        tie $x [expr {$gy2 - 0.205}]
+        via1 $x [expr {$gy2 - 0.205}]
+    }
+    rect metal2 [expr {$vdd_connect + 0.4}] [lindex $straps 0] [expr {$gx2 + 0.2}] [lindex $straps 1]
+
+    # Draw the supply rail and the output pin stubs
+    # The outputs leave above the gate pin, the highest nearest the bank, so
+    # that core.tcl takes them up and BIAS and the gate down without a crossing.
     rect metal2 0 [expr {$height - 1.2}] $width $height
     rect metal3 [expr {$vdd_connect - 0.4}] [expr {$o_b - 1.5}] [expr {$vdd_connect + 0.4}] $height
     via2 $vdd_connect [expr {$height - 0.6}]
-    set pin_y {20.29 21.79 27.5 33.5}
-    foreach k {0 1 2 3} {
-        set xc [expr {[lindex $output_connect $k] + 0.05}]
-        set y [lindex $pin_y $k]
+    set pin_y [dict create M [expr {$y_bias - 0.5}] U 40.2 T 43.4 O 46.6]
+    foreach group $outputs {
+        set xc [expr {[lindex $output_connect [dict get $drain_net $group]] + 0.05}]
+        set y [dict get $pin_y $group]
         rect metal2 [expr {$xc - 0.4}] $y $width [expr {$y + 1.0}]
         via2 $xc [expr {$y + 0.5}]
     }
@@ -483,8 +571,8 @@ proc mirror_bank::draw {} {
     pin ibias_casc 4 15.3 0 16.5 1.2
 
     set number 5
-    foreach group {M U T O} k {0 1 2 3} {
-        set y [lindex $pin_y $k]
+    foreach group {M U T O} {
+        set y [dict get $pin_y $group]
         pin [dict get $names $group] $number [expr {$width - 1.2}] $y $width [expr {$y + 1.0}]
         incr number
     }

@@ -291,7 +291,11 @@ proc post::ready {bench} {
     set stop [lindex $times end]
 
     # Find the supply, bandgap_ok and ready edges
-    set valid [measure::first_rise $times $supply [lrepeat [llength $times] 1.62] 1.0]
+    # The supply counts as valid at 1.62 V, or at 99.9 % of its final level
+    # where that is lower. A 1.62 V corner would otherwise never reach it
+    # through the bench's source resistance.
+    set valid_level [expr {min(1.62, 0.999 * [lindex $supply end])}]
+    set valid [measure::first_rise $times $supply [lrepeat [llength $times] $valid_level] 1.0]
     set bandgap_ok [measure::first_rise $times [measure::column $table 3] $supply 0.5]
     set ready [measure::first_rise $times [measure::column $table 2] $supply 0.5]
     figure supply_valid_us [expr {$valid * 1e6}]

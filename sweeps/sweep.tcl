@@ -185,7 +185,7 @@ proc ready_transistors {args} {
     set copy [project_copy ready_transistors]
     set deck [file join $copy benches ready.sp]
     edit_copy $deck {^(xdut .*) hohscal_cosim$} {\1 hohscal} ready_transistors
-    edit_copy $deck {^\.param fclk=20e6 ramp=1m stop=1.06m$} {.param fclk=20e6 ramp=10u stop=260u} ready_transistors
+    edit_copy $deck {^\.param fclk=20e6 ramp=1m$} {.param fclk=20e6 ramp=10u} ready_transistors
 
     cd $copy
     set lines [run_sim sweeps/records.toml ready tt ""]

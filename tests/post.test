@@ -293,11 +293,11 @@ puts "post.test: ready"
 # Write a ready.dat with first-order outputs from run_at
 # The unit, two-thirds and one-third outputs settle with the time constants
 # given, and ready and bandgap_ok step to the supply at their times (us).
-proc ready_table {ready_at bandgap_at run_at taus} {
+proc ready_table {ready_at bandgap_at run_at taus {final_supply 1.8}} {
     set text "time v(vdd) v(ready) v(xdut.bandgap_ok) v(xdut.run) i(vmeter_unit) i(vmeter_two_thirds) i(vmeter_one_third)\n"
     for {set step 0} {$step <= 6000} {incr step} {
         set time [expr {$step * 0.05}]
-        set supply [expr {min(1.8, 1.8 * $time / 200.0)}]
+        set supply [expr {min($final_supply, $final_supply * $time / 200.0)}]
         set ready [expr {$time >= $ready_at ? $supply : 0.0}]
         set bandgap [expr {$time >= $bandgap_at ? $supply : 0.0}]
         set run [expr {$time >= $run_at ? $supply : 0.0}]
@@ -337,6 +337,14 @@ test post-ready-1.3 {prints a negative margin for an early ready} -body {
         ready.dat [ready_table 220 150 160 {10 20 5}]]]]
     figure_near $values margin_us -10.13 1.0
 } -result ok
+
+# Expect a 1.62 V supply to count as valid at 99.9 % of its ramp, 199.8 us
+test post-ready-1.7 {takes a supply that ends at 1.62 V as valid near its end} -body {
+    set values [figures [run_post ready {} [list run.log $ready_log \
+        ready.dat [ready_table 250 150 160 {10 20 5} 1.62]]]]
+    list [figure_near $values supply_valid_us 199.8 0.06] \
+        [figure_near $values margin_us 19.87 1.0]
+} -result {ok ok}
 
 test post-ready-1.4 {fails when ready never rises} -body {
     failure [run_post ready {} [list run.log $ready_log \
