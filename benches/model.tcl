@@ -2,8 +2,8 @@
 # signoff runs this once for each corner. It simulates the blocks that give
 # the real-number model its parameters. With the argument agreement it
 # compares the model's 10 MHz unit output with the whole circuit's extracted
-# core, and with the argument start it compares their recovery from a clock
-# gap and from a rate step.
+# core, and with the argument start it compares their start from cold and
+# their recovery from a clock gap and from a rate step.
 #
 # Usage: tclsh benches/model.tcl parameters|agreement|start
 
@@ -19,7 +19,11 @@ namespace eval model {
     variable parameter_names {cb_farad vbias_volt gain_unit gain_two_thirds
         gain_one_third tau_second startup_second hold_farad pass_gate_volt
         pass_current_ampere pass_slope_volt gate_stopped_volt bias_stopped_volt
-        slew_up_volt_per_second slew_down_volt_per_second gate_coupling filter_second}
+        slew_up_volt_per_second slew_down_volt_per_second gate_coupling filter_second
+        reference_delay_second gate_cold_volt}
+
+    # Supply ramp from cold of the bandgap, pass and start runs
+    variable ramp_second 10e-6
 
     # Rate of the slew run and of the gap in the start run
     variable slow_hz 2e6
@@ -157,21 +161,54 @@ proc model::switched_units {netlist} {
     error "model: no C_B in $netlist: [join $reasons {; }]"
 }
 
-# Take V_BIAS and the start-up time from the bandgap alone
+# Return the delay of the step of V_BIAS that has the same area as its start-up
+# T_R is the integral of 1 - v / v_final from the origin to the last sample,
+# which is v_final. An overshoot counts against the shortfall, and a start-up
+# whose overshoot outweighs its shortfall gives zero.
+proc model::reference_delay {times values origin} {
+    lassign [measure::check_scale $times $values reference_delay] times values
+    set origin [measure::to_double $origin "reference_delay origin"]
+    set final [lindex $values end]
+    if {$final <= 0.0} {
+        error "model: the start-up ends at $final V, not above zero"
+    }
+    if {$origin < [lindex $times 0] || $origin >= [lindex $times end]} {
+        error "model: the origin $origin s lies outside the start-up from [lindex $times 0] to [lindex $times end] s"
+    }
+
+    # Integrate by trapezoids from the origin
+    set area 0.0
+    set previous_time $origin
+    set previous_value [measure::value_at $times $values $origin]
+    foreach time $times value $values {
+        if {$time <= $origin} {
+            continue
+        }
+        set mean [expr {($previous_value + $value) / 2.0}]
+        set area [expr {$area + ($time - $previous_time) * (1.0 - $mean / $final)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    return [expr {max(0.0, $area)}]
+}
+
+# Take V_BIAS, its start-up delay and the start-up time from the bandgap alone
 proc model::bandgap {} {
     global env
-    set log [simulate bandgap startup.sp {ramp 1e-5}]
+    variable ramp_second
+    set log [simulate bandgap startup.sp [list ramp $ramp_second]]
     set table [measure::read_table [file join $env(SIGNOFF_DIR) bandgap startup.dat]]
     set times [measure::column $table 0]
-    set vbias [lindex [measure::column $table 1] end]
+    set vbias [measure::column $table 1]
     set ramp [measure::log_value $log source_ramp]
     set vdd [measure::log_value $log source_vdd]
 
-    # bandgap_ok counts from the supply's crossing of 1.62 V
+    # bandgap_ok and V_BIAS's delay count from the supply's crossing of 1.62 V
     set origin [measure::startup_origin $ramp $vdd]
     set ok [measure::first_rise $times [measure::column $table 2] \
         [lrepeat [llength $times] $vdd] 0.5]
-    return [dict create vbias_volt $vbias startup_second [expr {max(0.0, $ok - $origin)}]]
+    return [dict create vbias_volt [lindex $vbias end] startup_second [expr {max(0.0, $ok - $origin)}] \
+        reference_delay_second [reference_delay $times $vbias $origin]]
 }
 
 # Return each output over C_B * f_CLK * V_BIAS of the loop bench's log
@@ -352,11 +389,12 @@ proc model::jump_at {times values event before_start before_end after_start afte
         - [line_at $times $values $before_start $before_end $event]}]
 }
 
-# Take the pass device's law, the stopped levels and the gate filter from the core
+# Take the pass device's law, the stopped and cold levels and the gate filter from the core
 proc model::pass {netlist} {
     global env
     variable clock_hz
-    set log [simulate pass model_pass.sp [list fclk $clock_hz] "" \
+    variable ramp_second
+    set log [simulate pass model_pass.sp [list fclk $clock_hz ramp $ramp_second] "" \
         [list FILTER_NODE [filter_node $netlist]]]
     set result [dict create]
     dict set result pass_gate_volt [measure::log_value $log pass_gate]
@@ -367,6 +405,13 @@ proc model::pass {netlist} {
     dict set result gate_stopped_volt [measure::log_value $log stopped_gate]
     dict set result bias_stopped_volt [measure::log_value $log stopped_bias]
     dict set result pass_deck_cb [measure::log_value $log deck_cb]
+
+    # Gate at the end of the supply ramp from cold
+    set ramp [measure::log_value $log cold_ramp]
+    if {abs($ramp - $ramp_second) > 1e-3 * $ramp_second} {
+        error "model: the pass run ramped the supply over $ramp s, not $ramp_second s"
+    }
+    dict set result gate_cold_volt [measure::log_value $log cold_gate]
 
     # Gate filter at the nominal rate
     set table [measure::read_table [file join $env(SIGNOFF_DIR) pass model_filter.dat]]
@@ -502,6 +547,8 @@ proc model::parameters {} {
     figure slew_down_mv_per_us [expr {[dict get $parameters slew_down_volt_per_second] * 1e-3}]
     figure gate_coupling [dict get $parameters gate_coupling]
     figure filter_us [expr {[dict get $parameters filter_second] * 1e6}]
+    figure reference_delay_us [expr {[dict get $parameters reference_delay_second] * 1e6}]
+    figure gate_cold_v [dict get $parameters gate_cold_volt]
     return $path
 }
 
@@ -530,13 +577,30 @@ proc model::agreement {path} {
     figure agreement_pct [agreement_pct $model_unit $core_unit]
 }
 
-# Compare the model's recovery from a clock gap and a rate step with the extracted core's
+# Return the model's settling time and final value after an event, from its trace
+# The trace starts half a sample after time zero, so a start from cold at
+# time zero is measured from the first sample and counted from zero.
+proc model::trace_recovery {trace event_time span} {
+    set table [measure::read_table $trace]
+    set times [measure::column $table 0]
+    set start [expr {max($event_time, [lindex $times 0])}]
+    lassign [recovery $times [measure::column $table 1] $start [expr {$event_time + $span}]] settle final
+    return [list [expr {$settle + $start - $event_time}] $final]
+}
+
+# Compare the model's start from cold and its recovery from a clock gap and a rate step with the extracted core's
 proc model::start {path} {
     global env
     variable slow_hz
+    variable ramp_second
 
-    # Run the extracted core through the gap and the step from a 2 MHz pre-charge
-    set log [simulate start model_start.sp [list fclk $slow_hz]]
+    # Run the extracted core from cold through the gap and the step
+    set log [simulate start model_start.sp [list fclk $slow_hz ramp $ramp_second]]
+    set origin [measure::startup_origin [measure::log_value $log ramp] [measure::log_value $log vdd]]
+    set run_at [measure::log_value $log run_at]
+    if {abs($run_at - $origin) > 1e-9} {
+        error "model: run rises at $run_at s in the start run, not at the supply's crossing of 1.62 V at $origin s"
+    }
     set gap_start [measure::log_value $log gap_start]
     set gap_end [measure::log_value $log gap_end]
     set step [measure::log_value $log step]
@@ -549,28 +613,28 @@ proc model::start {path} {
     }
     set unit [measure::column $table 1]
     set core [dict create]
+    dict set core cold [recovery $times $unit $origin $gap_start]
     dict set core gap [recovery $times $unit $gap_end $step]
     dict set core step [recovery $times $unit $step $stop]
 
     # Run the model through the same events, each over the core's span after it
+    # The model's power turns valid at its time zero, as the supply crosses 1.62 V.
     puts stderr "model: running the real-number model"
     set folder [file join $env(SIGNOFF_DIR) runner]
     set program [model_run::compile [model_run::read_parameters $path] $folder]
-    set scenarios [list gap [list stop $slow_hz [expr {$gap_end - $gap_start}]] [expr {$step - $gap_end}] \
+    set scenarios [list cold [list steady $slow_hz] [expr {$gap_start - $origin}] \
+        gap [list stop $slow_hz [expr {$gap_end - $gap_start}]] [expr {$step - $gap_end}] \
         step [list step $slow_hz $fast_hz] [expr {$stop - $step}]]
     set model [dict create]
     foreach {event words span} $scenarios {
         set trace [file join $folder trace_$event.dat]
         set figures [model_run::simulate $program $words $folder $trace]
-        set event_time [expr {[dict get $figures event_us] * 1e-6}]
-        set trace_table [measure::read_table $trace]
-        dict set model $event [recovery [measure::column $trace_table 0] \
-            [measure::column $trace_table 1] $event_time [expr {$event_time + $span}]]
+        dict set model $event [trace_recovery $trace [expr {[dict get $figures event_us] * 1e-6}] $span]
     }
 
     # Print both and their agreement
     set errors {}
-    foreach event {gap step} {
+    foreach event {cold gap step} {
         lassign [dict get $core $event] core_settle core_final
         lassign [dict get $model $event] model_settle model_final
         figure core_${event}_final_ua [expr {$core_final * 1e6}]

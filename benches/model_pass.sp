@@ -1,15 +1,18 @@
-* Hohscal model pass bench, pass device law, stopped levels and gate filter
+* Hohscal model pass bench, pass device law, stopped and cold levels and gate filter
 .include ../cells/hohscal.spice
 .include tails.spice
 .param fclk=10e6 slow=2e6 fast=20e6
+.param ramp=10u
 * point 0 is the nominal rate, 1 the slowest, 2 the fastest and 3 the stopped clock
 .param point=0
 .param rate={point == 1 ? slow : point == 2 ? fast : point == 3 ? 1e-3 : fclk}
 .param cb_units=4 cb_side=15.66
 .param cb={cb_units*sw_cap_mim_ca*(cb_side+sw_cap_mim_dw*1e6)*(cb_side+sw_cap_mim_dw*1e6)}
 
-* supply through 10 Ohm
-vsupply supply 0 {vdd}
+* supply through 10 Ohm, with a ramp from cold for the transient
+* The operating points take the dc value, and the transient starts from the
+* ramp's zero.
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 10
 
 * reference and the core, switches open on BIAS
@@ -18,7 +21,7 @@ rsupply supply vdd 10
 * resistor below stands in for C_B at the rate that the control section sets.
 xbandgap vdd 0 vbias ibias_ota ibias_casc bandgap_ok bandgap
 vphase1 phi1 0 0
-vphase2 phi2 0 {vdd}
+vphase2 phi2 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 xcore vdd 0 vbias ibias_ota ibias_casc phi1 phi2 bias bias iout_unit iout_two_thirds iout_one_third core
 
 * outputs into the representative tails
@@ -41,6 +44,7 @@ iprobe 0 bias dc 0 ac 1n
 vparameter_cb parameter_cb 0 {cb}
 vparameter_slow parameter_slow 0 {slow}
 vparameter_fast parameter_fast 0 {fast}
+vparameter_ramp parameter_ramp 0 {ramp}
 
 .control
 set num_threads=1
@@ -86,5 +90,15 @@ reset
 op
 echo "stopped_gate = $&v(xcore.gate)"
 echo "stopped_bias = $&v(bias)"
+
+* gate and BIAS at the end of the supply ramp from cold, clock stopped
+let ramp_end = v(parameter_ramp)
+echo "cold_ramp = $&ramp_end"
+save v(xcore.gate) v(bias)
+tran 5n $&ramp_end
+let cold_gate = v(xcore.gate)[length(v(xcore.gate)) - 1]
+let cold_bias = v(bias)[length(v(bias)) - 1]
+echo "cold_gate = $&cold_gate"
+echo "cold_bias = $&cold_bias"
 .endc
 .end

@@ -444,12 +444,39 @@ All three outputs recover together, since they share the pass gate. The
 ready count after en returns, 4096 cycles, is longer than either time at
 every rate (205 us at 20 MHz).
 
-``make ready-run`` checks ready on a 1 ms supply ramp at 20 MHz at tt, with
+``make ready-run`` checks ready on a 1 ms supply ramp at 20 MHz, with
 rst_n released as the supply passes 1.4 V, earlier than the 1.62 V to which
-you must hold it. bandgap_ok rose at 412.9 us, run at about 778 us,
-and every output was within 3 % of its final value from 799.5 us on.
-ready rose at 982.7 us, 183.2 us after the last output had
-settled, and the supply passed 1.62 V at 900.4 us.
+you must hold it. ready rose after every output was within 3 % of its final
+value at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Event on a 1 ms ramp (us)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - bandgap_ok rises
+     - 412.9
+     - 582.6
+     - 246.3
+   * - every output within 3 %
+     - 799.5
+     - 921.5
+     - 751.4
+   * - supply valid
+     - 900.4
+     - 999.0
+     - 818.5
+   * - ready rises
+     - 982.7
+     - 1069.1
+     - 912.0
+   * - margin of ready over the outputs
+     - 183.2
+     - 147.7
+     - 160.6
 
 Output noise
 ------------

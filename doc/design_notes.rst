@@ -160,10 +160,42 @@ Clock edges on the output tracks
    channel now carries phi1 and phi2 below the vss track, and a quiet bias
    track lies between each pair of outputs, which took the ripple to 13.1 %
    at tt and 15.8 % at fast_hot (``signoff sim``, ripple bench). The rest
-   comes through the mirror bank, where the interleaved cascodes couple
-   BIAS to iout_unit by 20 fF and the two-thirds output to the unit output
-   by 22 fF, so the 23 mV step of BIAS at each phi1 rise still reaches the
-   output. The ripple row is a stretch row and stays unmet (signoff/pending).
+   came through the mirror bank (next note).
+
+BIAS beside the outputs in the mirror bank
+   M0's cascodes were interleaved with the output cascodes, so the BIAS
+   track ran 0.5 um beside iout_unit and beside the cascode gate bar, with
+   20 fF to each in the extraction. BIAS steps by 45 mV at each phi1 rise at
+   2 MHz, which is C_B / (C_B + C_H) of 0.5 V, and the step gave 13.1 %
+   ripple at tt. Copies of the ripple deck with chosen capacitors removed
+   from the extracted netlist gave 1.21 % without the BIAS to iout_unit
+   coupling and 0.62 % without the cascode bar's as well. Three layouts
+   were tried, each with ``signoff sim`` of the ripple bench:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 25 25
+
+      * - layout
+        - tt
+        - fast_hot
+      * - M0's cascodes in a well of their own, outputs out of the channel
+        - 0.686 %
+        - 1.053 %
+      * - and a vdd track between the cascode bar and the unit track
+        - not run
+        - 1.007 %
+      * - the shield track on vss in place of vdd
+        - 0.525 %
+        - 0.794 %
+
+   The first layout put the unit track beside the cascode bar (19 fF),
+   which carries about 0.6 mV of BIAS ripple through M0's cascodes. The vdd
+   shield cut that coupling but added 17 fF to vdd, which bounces 0.3 mV
+   behind the bench's 10 Ohm. The third layout stands. BIAS now couples
+   0.003 fF to iout_unit and 2.5 fF to the cascode bar, and the ripple is
+   0.309 % at slow_cold. signoff/core.toml passed DRC and LVS on it with no
+   change of the schematic.
 
 Resistor extracted as the wrong device
    Magic left out the RPM implant of a res_high_po generator cell where
@@ -306,6 +338,28 @@ Line bench measured the recovery, not the regulation
    after the step, where the change is 0.026 %. The bench now runs for
    60 us and reads the output at 55 to 60 us.
 
+Line bench windows not settled at slow_cold
+   The bench above read 0.501 % at slow_cold on the extracted core, against
+   the 0.5 % stretch limit. Removing every coupling capacitor from the
+   extracted netlist moved it only to 0.47 %, so it was not the layout. The
+   pre-charge assumes the nominal 2 pF, against 2.29 pF effective at
+   slow_cold, and the output recovers from it with a time constant near
+   5 us, so the 15 to 20 us window sat 0.49 % low. The supply step throws
+   V_BIAS more than 0.1 V off, and the 55 to 60 us window was still 0.1 %
+   high. A 160 us run gave a settled change of 0.075 % on that layout. The
+   bench now steps the supply at 40 us and reads 35 to 40 us and 85 to
+   90 us, each within 0.01 % of the settled values, and gives 0.026 % at
+   slow_cold.
+
+Ready run stopped before ready at slow_cold
+   The ready bench ran for a fixed 1.06 ms. rst_n is released as the ramp
+   passes 1.4 V, which comes at 864 us on a 1.62 V ramp against 778 us at
+   1.8 V, so at slow_cold the run ended before the 4096 counted edges and
+   ready never rose. Its post also judged the supply valid at 1.62 V, which a
+   1.62 V supply behind the bench's 10 Ohm never reaches. The bench now stops
+   4400 clock periods after the release, and the post takes the supply as
+   valid at 1.62 V or at 99.9 % of its final level, whichever is lower.
+
 String comparison in a control section
    ``if $side eq below`` does not compare strings in ngspice control
    blocks, so the unit bench's two pre-charge runs are written out in turn
@@ -365,6 +419,56 @@ puts on C_B's switched top plate. model_agreement read 1.53, 1.20 and
 1.72 % at tt, slow_cold and fast_hot (``signoff sim``), close to the 2 %
 limit. The model bench now adds the capacitance of the extracted net
 xsc_top to C_B, and the agreement reads 0.021, 0.164 and 0.055 %.
+
+Model recovery misread as a pass-gate slew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model followed every change with one first-order lag of 2.13 us
+and came within 3 % 7.3 to 12.2 us after a clock stop or a rate step, while
+the whole circuit took 20 to 32 us. The cause was taken to be the pass gate
+slewing. A hand-assembled run of the extracted core at tt (2 MHz, a 20 us
+clock stop, then a step to 20 MHz) showed more. During the stop C_B draws
+nothing, so M0 keeps charging C_H and BIAS rises from 0.500 to 0.739 V,
+while the OTA slews the gate up at about 18.5 mV/us, from 0.789 to 1.192 V.
+After the stop C_B pulls BIAS back through V_BIAS in about 2 us, and with M0
+still off BIAS falls on to 0.135 V. Cc drags the gate down with BIAS by
+about a third of its move, the pair slews the rest, and the charge lost
+from C_H makes the output overshoot by 12 %. At the rate step there is no
+dead time, but BIAS falls by 0.27 V within 1 us and the gate filter adds a
+second lag of 3.5 us.
+
+The model now carries the hold node, M0's exponential law, the OTA as an
+integrator with slew limits and the coupling through Cc, and the gate
+filter, each parameter taken from a block run at the same corner. Leaving
+out the coupling made the model 81 % slow on the gap at tt, and leaving out
+the gate filter 53 % fast on the step. The model_start bench compares it
+with the extracted core (row model_start_agreement).
+
+Model held at its stopped BIAS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast_hot, leakage holds the loop in regulation with the clock stopped
+(BIAS 0.4987 V, gate 1.669 V). A clamp of BIAS at its stopped level kept
+the model's gate from slewing, and the model recovered in 9.7 us against
+the core's 32.6 us. A leakage conductance taken from the stopped operating
+point, I_P(V_G,stop) / V_B,stop, replaced the clamp, and the model gives
+31.2 us.
+
+Model step that rang
+~~~~~~~~~~~~~~~~~~~~
+
+With a small C_H the explicit update of the gate was unstable, because the
+product alpha V_B / S of one 10 ns step reached 3.8 in a test case. The step is now
+implicit in the gate, with the pass current linearised about its present
+value.
+
+Parameter change by a vector in a control section
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``alterparam`` with a value substituted from a vector (``$&v(...)``)
+followed by ``reset`` stopped ngspice with "circuit not parsed". The model
+decks now select their runs with a literal parameter in a .param
+expression.
 
 Slow rise of the outputs after run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -603,19 +707,54 @@ Model sweep (``make model-sweep``)
 Function run with the controller as transistors (``make function-transistors``)
    The function bench at tt with hohscal, whose controller is the
    transistor netlist of cells/bias_ctrl.spice, in place of the co-simulated
-   RTL, on the extracted core. The run did not finish: signoff stopped it at
-   its 150 minute limit, after about 80 CPU minutes, since the run had been
-   held for 36 minutes while CI ran. A first try had stopped at signoff's
-   default 30 minutes. No figure came out, and the record stays open in
-   signoff/pending.
+   RTL, on the extracted core as drawn at commit 53ef9f4, before M0's
+   cascodes left the output rows. ngspice took 5265 s of one core. The worst
+   output error was 1.548 % (rows function_typical and function met), against
+   1.55 % with the co-simulated RTL in the CI run of eb8ff90, and the last
+   two windows differed by 0.0001 % (row function_settled met). Two earlier
+   tries stopped at signoff's limits of 30 and 150 minutes without a figure,
+   the second after it had been held for 36 minutes while CI ran. The sweep
+   now allows 400 minutes.
 
-Ready on a 1 ms supply ramp (``make ready-run``)
-   The whole circuit at tt on the schematic core, with the controller's RTL
+Ready on a 1 ms supply ramp (``make ready-run READY_CORNERS="tt slow_cold fast_hot"``)
+   The whole circuit on the schematic core, with the controller's RTL
    co-simulated, a 1 ms supply ramp, clk at 20 MHz from the start, rst_n
    released as the supply passed 1.4 V and en following the supply. Each
    output was averaged over 1 us windows and judged within 3 % of its last
-   window. bandgap_ok rose at 412.9 us, the outputs were within 3 % from
-   799.5 us on, ready rose at 982.7 us (183.2 us later, row
-   ready_after_settling met), and the supply passed 1.62 V at 900.4 us. A
-   first run, before the bridge fix, raised ready after 2048 cycles.
+   window. The tt and fast_hot runs stopped at 1.06 ms, and the slow_cold
+   run ran with the later stop described under Benches. Row
+   ready_after_settling was met at every corner.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 36 21 21 22
+
+      * - event (us)
+        - tt
+        - slow_cold
+        - fast_hot
+      * - bandgap_ok rises
+        - 412.9
+        - 582.6
+        - 246.3
+      * - supply valid
+        - 900.4
+        - 999.0
+        - 818.5
+      * - every output within 3 %
+        - 799.5
+        - 921.5
+        - 751.4
+      * - ready rises
+        - 982.7
+        - 1069.1
+        - 912.0
+      * - margin of ready
+        - 183.2
+        - 147.7
+        - 160.6
+
+   At slow_cold the supply ends at 1.62 V, so it counts as valid at 99.9 %
+   of its final level. A first run, before the bridge fix, raised ready
+   after 2048 cycles, and a first slow_cold run stopped before ready.
 

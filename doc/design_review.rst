@@ -342,7 +342,9 @@ two ripple decks at tt on the schematic core and worked the rest by hand.
        V_BIAS settling within 40 us. The datasheet says so.
      - ``make ready-run`` with rst_n at 1.4 V, at tt, slow_cold and
        fast_hot.
-     - Open for slow_cold and fast_hot (signoff/pending, ready_run_corners).
+     - Fixed. ready rose 183.2, 147.7 and 160.6 us after every output was
+       within 3 % at tt, slow_cold and fast_hot (doc/design_notes.rst,
+       Recorded runs).
    * - 21
      - The model reaches 3 % in 7.5 us after run, while the transistors
        take 60 to 90 us from a cold start, and the model ignores V_BIAS

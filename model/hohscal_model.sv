@@ -6,10 +6,11 @@
 //
 //   hold node    C_H dV_B/dt = I_P - (f_CLK C_B + G_LEAK) V_B   (f_CLK is 0 while the
 //                                                clock is stopped or run is low)
-//   pass device  I_P = I_REF exp((V_REF - V_G) / S)
-//   pass gate    dV_G/dt = clip(K (V_B - V_BIAS), -SLEW_DOWN, +SLEW_UP) + alpha dV_B/dt
+//   pass device  I_P = I_ON exp((V_ON - V_G) / S)
+//   reference    V_R = 0 until T_R after power is valid, V_BIAS from then on
+//   pass gate    dV_G/dt = clip(K (V_B - V_R), -SLEW_DOWN, +SLEW_UP) + alpha dV_B/dt
 //   gate filter  tau_F dV_F/dt = V_G - V_F
-//   outputs      I_k = g_k I_REF exp((V_REF - V_F) / S)
+//   outputs      I_k = g_k I_ON exp((V_ON - V_F) / S)
 //
 // The OTA integrates the error of BIAS into the pass gate at K and slews at
 // its full tail current once the error steers its pair. Cc couples a part
@@ -21,6 +22,14 @@
 // holds the operating point with the clock stopped, I_P(V_G,stop) / V_B,stop,
 // which is the leakage of the switch and the cascodes where it matters at
 // fast_hot. The gate stays between 0 and its stopped level.
+//
+// While power is low the loop is cold. BIAS is empty, and the gate and its
+// filter sit at V_G,cold, the share of the supply that the gate's
+// capacitances give it on a ramp from cold. The bandgap's start-up reaches
+// the loop as a step of its reference at T_R, the delay of the step with the
+// same area as V_BIAS's start-up from the supply's crossing of 1.62 V,
+// T_R = integral of (1 - V_BIAS(t) / V_BIAS) dt. The OTA integrates its
+// error, so once V_BIAS has settled that step has given it the same charge.
 module hohscal_model #(
     parameter real CB_FARAD = 2.0e-12,        // C_B at this corner
     parameter real VBIAS_VOLT = 0.5,          // V_BIAS of the bandgap alone
@@ -30,8 +39,8 @@ module hohscal_model #(
     parameter real TAU_SECOND = 2.0e-6,       // loop settling time constant
     parameter real STARTUP_SECOND = 30.0e-6,  // bandgap start-up time
     parameter real HOLD_FARAD = 20.0e-12,     // C_H on BIAS
-    parameter real PASS_GATE_VOLT = 0.69,     // V_REF, pass gate at I_REF
-    parameter real PASS_CURRENT_AMPERE = 10.0e-6,  // I_REF
+    parameter real PASS_GATE_VOLT = 0.69,     // V_ON, pass gate at I_ON
+    parameter real PASS_CURRENT_AMPERE = 10.0e-6,  // I_ON
     parameter real PASS_SLOPE_VOLT = 0.066,   // S, gate volts for each e-fold of I_P
     parameter real GATE_STOPPED_VOLT = 1.8,   // pass gate with the clock stopped
     parameter real BIAS_STOPPED_VOLT = 1.6,   // BIAS with the clock stopped
@@ -39,6 +48,8 @@ module hohscal_model #(
     parameter real SLEW_DOWN_VOLT_PER_SECOND = 17.0e3,  // gate slew, M0 turning on
     parameter real GATE_COUPLING = 0.35,      // alpha, gate move for each volt of BIAS
     parameter real FILTER_SECOND = 3.5e-6,    // tau_F of the mirror gate filter
+    parameter real REFERENCE_DELAY_SECOND = 7.0e-6,  // T_R, delay of V_BIAS after power
+    parameter real GATE_COLD_VOLT = 1.25,     // V_G,cold, pass gate after a ramp from cold
     parameter real STEP_SECOND = 10.0e-9      // update step of the outputs
 ) (
     input  logic power,       // 1 while the supply is valid
@@ -54,6 +65,7 @@ module hohscal_model #(
     localparam real SECOND_IN_NS = 1.0e9;
     localparam real STEP_NS = STEP_SECOND * SECOND_IN_NS;
     localparam real STARTUP_NS = STARTUP_SECOND * SECOND_IN_NS;
+    localparam real REFERENCE_DELAY_NS = REFERENCE_DELAY_SECOND * SECOND_IN_NS;
 
     // Form the OTA's integrator gain from the loop's crossover
     localparam real INTEGRATOR_PER_SECOND = (GATE_COUPLING + PASS_SLOPE_VOLT / VBIAS_VOLT) / TAU_SECOND;
@@ -69,13 +81,14 @@ module hohscal_model #(
     localparam real STOPPED_PERIODS = 1.5;
 
     realtime last_edge_ns = 0.0;
+    realtime power_rise_ns = 0.0;
     real period_second = 0.0;
     logic edge_seen = 1'b0;
 
-    // Loop state, stopped until the clock runs with run high
-    real bias_volt = BIAS_STOPPED_VOLT;
-    real gate_volt = GATE_STOPPED_VOLT;
-    real filtered_volt = GATE_STOPPED_VOLT;
+    // Loop state, cold until power is valid
+    real bias_volt = 0.0;
+    real gate_volt = GATE_COLD_VOLT;
+    real filtered_volt = GATE_COLD_VOLT;
     real pass_ampere = 0.0;
     real mirror_ampere = 0.0;
 
@@ -101,6 +114,12 @@ module hohscal_model #(
         return 1.0 / period_second;
     endfunction
 
+    // Return the reference that the OTA compares BIAS with
+    function automatic real reference_volt();
+        if ($realtime - power_rise_ns < REFERENCE_DELAY_NS) return 0.0;
+        return VBIAS_VOLT;
+    endfunction
+
     // Return the current of the pass device, or of a mirror cell, at a gate voltage
     function automatic real pass_current(input real gate);
         return PASS_CURRENT_AMPERE * $exp((PASS_GATE_VOLT - gate) / PASS_SLOPE_VOLT);
@@ -119,11 +138,11 @@ module hohscal_model #(
         return value;
     endfunction
 
-    // Return to the stopped state
-    task automatic stop_loop();
-        bias_volt = BIAS_STOPPED_VOLT;
-        gate_volt = GATE_STOPPED_VOLT;
-        filtered_volt = GATE_STOPPED_VOLT;
+    // Return to the cold state
+    task automatic cool_loop();
+        bias_volt = 0.0;
+        gate_volt = GATE_COLD_VOLT;
+        filtered_volt = GATE_COLD_VOLT;
     endtask
 
     // Advance the loop by one step
@@ -138,6 +157,7 @@ module hohscal_model #(
         real integrator_step;
         real gate_move;
         real drift;
+        real reference;
 
         // Charge the hold node with the pass current and empty it through C_B and the leakage
         // The node is taken as its exact exponential step.
@@ -149,10 +169,11 @@ module hohscal_model #(
         bias_per_gate = pass_ampere / conductance * fraction / PASS_SLOPE_VOLT;
 
         // Integrate the error into the gate, with the coupling of BIAS
+        reference = reference_volt();
         integrator_step = INTEGRATOR_PER_SECOND * STEP_SECOND;
-        gate_move = (integrator_step * (bias_free - VBIAS_VOLT) + GATE_COUPLING * (bias_free - bias_volt))
+        gate_move = (integrator_step * (bias_free - reference) + GATE_COUPLING * (bias_free - bias_volt))
             / (1.0 + (integrator_step + GATE_COUPLING) * bias_per_gate);
-        drift = INTEGRATOR_PER_SECOND * (bias_free - bias_per_gate * gate_move - VBIAS_VOLT);
+        drift = INTEGRATOR_PER_SECOND * (bias_free - bias_per_gate * gate_move - reference);
 
         // Slew at the OTA's full current once its pair is steered
         if (drift > SLEW_UP_VOLT_PER_SECOND || drift < -SLEW_DOWN_VOLT_PER_SECOND) begin
@@ -169,12 +190,15 @@ module hohscal_model #(
         mirror_ampere = pass_current(filtered_volt);
     endtask
 
-    // Step the loop while the supply is valid, and hold it stopped while it is not
+    // Step the loop while the supply is valid, and hold it cold while it is not
     always begin
         #(STEP_NS);
         if (power === 1'b1) advance();
-        else stop_loop();
+        else cool_loop();
     end
+
+    // Start the reference's delay when power rises
+    always @(posedge power) power_rise_ns = $realtime;
 
     // Drive each output from the filtered gate
     // The outputs are held at zero while run or power is low.
@@ -195,7 +219,7 @@ module hohscal_model #(
     always @(negedge power) begin
         disable bandgap_start;
         bandgap_ok = 1'b0;
-        stop_loop();
+        cool_loop();
     end
 
 endmodule

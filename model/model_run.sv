@@ -19,7 +19,9 @@ module model_run #(
     parameter real SLEW_UP_VOLT_PER_SECOND = 17.0e3,
     parameter real SLEW_DOWN_VOLT_PER_SECOND = 17.0e3,
     parameter real GATE_COUPLING = 0.35,
-    parameter real FILTER_SECOND = 3.5e-6
+    parameter real FILTER_SECOND = 3.5e-6,
+    parameter real REFERENCE_DELAY_SECOND = 7.0e-6,
+    parameter real GATE_COLD_VOLT = 1.25
 );
 
     localparam real SECOND_IN_NS = 1.0e9;
@@ -65,7 +67,9 @@ module model_run #(
         .SLEW_UP_VOLT_PER_SECOND(SLEW_UP_VOLT_PER_SECOND),
         .SLEW_DOWN_VOLT_PER_SECOND(SLEW_DOWN_VOLT_PER_SECOND),
         .GATE_COUPLING(GATE_COUPLING),
-        .FILTER_SECOND(FILTER_SECOND)
+        .FILTER_SECOND(FILTER_SECOND),
+        .REFERENCE_DELAY_SECOND(REFERENCE_DELAY_SECOND),
+        .GATE_COLD_VOLT(GATE_COLD_VOLT)
     ) model (
         .power(power),
         .clk(clk),
@@ -102,15 +106,18 @@ module model_run #(
         return longint'($ceil(hz * span_second));
     endfunction
 
-    // Bound the time to settle at a rate from the stopped state
-    // It covers C_B emptying the hold node from its stopped level, a gate
-    // slew over its whole range, and the loop and the gate filter settling.
+    // Bound the time to settle at a rate from the cold or the stopped state
+    // It covers the reference's delay, C_B emptying the hold node from its
+    // stopped level, a gate slew over its whole range, and the loop and the
+    // gate filter settling.
     function automatic real settle_second(input real hz);
         real discharge_second;
+        real gate_range;
         discharge_second = 0.0;
         if (BIAS_STOPPED_VOLT > VBIAS_VOLT)
             discharge_second = HOLD_FARAD / (hz * CB_FARAD) * $ln(BIAS_STOPPED_VOLT / VBIAS_VOLT);
-        return discharge_second + GATE_STOPPED_VOLT / SLEW_DOWN_VOLT_PER_SECOND
+        gate_range = GATE_STOPPED_VOLT > GATE_COLD_VOLT ? GATE_STOPPED_VOLT : GATE_COLD_VOLT;
+        return REFERENCE_DELAY_SECOND + discharge_second + gate_range / SLEW_DOWN_VOLT_PER_SECOND
             + SETTLE_TAUS * (TAU_SECOND + FILTER_SECOND) + WINDOW_SECOND;
     endfunction
 

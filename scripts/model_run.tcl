@@ -24,6 +24,8 @@ namespace eval model_run {
         slew_down_volt_per_second SLEW_DOWN_VOLT_PER_SECOND
         gate_coupling   GATE_COUPLING
         filter_second   FILTER_SECOND
+        reference_delay_second REFERENCE_DELAY_SECOND
+        gate_cold_volt  GATE_COLD_VOLT
     }
 
     # Scenarios and their words after the name
@@ -80,15 +82,15 @@ proc model_run::read_parameters {path} {
     }
 
     # Check that every name is there and in range
-    # Only the start-up time and the gate coupling may be zero, and the
-    # coupling, a capacitive divider, stays below 1.
+    # Only the start-up time, the reference's delay and the gate coupling may
+    # be zero, and the coupling, a capacitive divider, stays below 1.
     set result {}
     dict for {name parameter} $parameters {
         if {![dict exists $values $name]} {
             error "$path: no value for '$name'"
         }
         set value [dict get $values $name]
-        if {$value < 0.0 || ($value == 0.0 && $name ni {startup_second gate_coupling})
+        if {$value < 0.0 || ($value == 0.0 && $name ni {startup_second reference_delay_second gate_coupling})
                 || ($name eq "gate_coupling" && $value >= 1.0)} {
             error "$path: $name $value is out of range"
         }

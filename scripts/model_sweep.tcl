@@ -73,7 +73,7 @@ proc model_sweep::main {arguments} {
     set channel [open $table w]
     puts $channel "# Model sweep with $path"
     puts $channel "# Settling times are the latest of the three outputs, in us after the clock change."
-    puts $channel "# For steady they count from power-up with run high, so they hold the start-up from the stopped gate."
+    puts $channel "# For steady they count from power-up with run high, so they hold the start from cold."
     foreach row $rows {
         puts $channel [format "%-20s %14s %10s %14s %13s %14s %14s" {*}$row]
     }

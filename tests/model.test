@@ -45,7 +45,7 @@ puts "model.test: read_parameters"
 
 test model-parameters-1.1 {reads every parameter under its model name} -body {
     model_run::read_parameters [file join $cases model_nominal.txt]
-} -result {CB_FARAD 2e-12 VBIAS_VOLT 0.5 GAIN_UNIT 1.0 GAIN_TWO_THIRDS 0.666666666667 GAIN_ONE_THIRD 0.333333333333 TAU_SECOND 2e-6 STARTUP_SECOND 30e-6 HOLD_FARAD 1e-15 PASS_GATE_VOLT 0.7 PASS_CURRENT_AMPERE 10e-6 PASS_SLOPE_VOLT 0.066 GATE_STOPPED_VOLT 1.8 BIAS_STOPPED_VOLT 0.5 SLEW_UP_VOLT_PER_SECOND 1e9 SLEW_DOWN_VOLT_PER_SECOND 1e9 GATE_COUPLING 0 FILTER_SECOND 1e-9}
+} -result {CB_FARAD 2e-12 VBIAS_VOLT 0.5 GAIN_UNIT 1.0 GAIN_TWO_THIRDS 0.666666666667 GAIN_ONE_THIRD 0.333333333333 TAU_SECOND 2e-6 STARTUP_SECOND 30e-6 HOLD_FARAD 1e-15 PASS_GATE_VOLT 0.7 PASS_CURRENT_AMPERE 10e-6 PASS_SLOPE_VOLT 0.066 GATE_STOPPED_VOLT 1.8 BIAS_STOPPED_VOLT 0.5 SLEW_UP_VOLT_PER_SECOND 1e9 SLEW_DOWN_VOLT_PER_SECOND 1e9 GATE_COUPLING 0 FILTER_SECOND 1e-9 REFERENCE_DELAY_SECOND 0 GATE_COLD_VOLT 1.8}
 
 test model-parameters-1.2 {fails for a missing file} -body {
     model_run::read_parameters [file join $cases model_no_such.txt]
@@ -65,7 +65,7 @@ test model-parameters-1.5 {fails for a line with a unit after the value} -body {
 
 test model-parameters-1.6 {fails for a name given twice} -body {
     model_run::read_parameters [file join $cases model_duplicate_name.txt]
-} -returnCodes error -match glob -result {*line 18: 'cb_farad' given twice}
+} -returnCodes error -match glob -result {*line 20: 'cb_farad' given twice}
 
 test model-parameters-1.7 {fails for a missing start-up name} -body {
     model_run::read_parameters [file join $cases model_missing_slew.txt]
@@ -78,6 +78,18 @@ test model-parameters-1.8 {fails for a coupling that is not a number} -body {
 test model-parameters-1.9 {fails for a coupling of 1 or more} -body {
     model_run::read_parameters [file join $cases model_coupling_above_one.txt]
 } -returnCodes error -match glob -result {*gate_coupling 1.2 is out of range}
+
+test model-parameters-1.10 {fails for a missing reference delay} -body {
+    model_run::read_parameters [file join $cases model_missing_delay.txt]
+} -returnCodes error -match glob -result {*no value for 'reference_delay_second'}
+
+test model-parameters-1.11 {fails for a negative reference delay} -body {
+    model_run::read_parameters [file join $cases model_negative_delay.txt]
+} -returnCodes error -match glob -result {*reference_delay_second -2e-6 is out of range}
+
+test model-parameters-1.12 {fails for a cold gate that is not a number} -body {
+    model_run::read_parameters [file join $cases model_cold_not_a_number.txt]
+} -returnCodes error -match glob -result {*line 19: gate_cold_volt '1.2V' is not a number}
 
 puts "model.test: scenario_plusargs and read_figures"
 
@@ -131,9 +143,9 @@ test model-run-1.4 {settles a rate step with the loop's time constant} -body {
         [near_relative [dict get $figures unit_settle_1pct_us] [expr {2.0 * log(9.0 * 99.0)}] 0.03]
 } -result {ok ok ok}
 
-# Expect a start-up slew from the stopped gate, 1.8 V, to 3 % of 10 uA at
+# Expect a start-up slew from the cold gate, 1.8 V, to 3 % of 10 uA at
 # 0.7 V + 66 mV x ln(1 / 0.97), at 10 mV/us: (1.1 V - 2.01 mV) / 10 mV/us = 109.80 us
-test model-run-2.1 {slews the gate down from its stopped level at power-up} -body {
+test model-run-2.1 {slews the gate down from its cold level at power-up} -body {
     set figures [run_case model_slew.txt {steady 10e6}]
     list [near_relative [dict get $figures unit_ua] 10.0 0.001] \
         [near_relative [dict get $figures unit_settle_3pct_us] \
@@ -149,14 +161,34 @@ test model-run-2.2 {slews the gate up through a clock stop and down after it} -b
             [expr {(0.4 - 0.066 * log(1.0 / 0.97)) / 0.01}] 0.01]
 } -result {ok ok}
 
-# Expect BIAS to fall from its stopped 1.6 V to nothing at once and pull the
-# gate down by half of it, 0.8 V. With H = V_G - 0.5 V_B falling at 10 mV/us,
-# 3 % is reached at (1.0 V - (0.70201 V - 0.5 x 0.485 V)) / 10 mV/us = 54.05 us.
+# Expect BIAS to rise from empty as the gate slews down from 1.8 V, and push
+# the gate back up by half of its rise. With H = V_G - 0.5 V_B falling at
+# 10 mV/us, 3 % is reached at (1.8 V - (0.70201 V - 0.5 x 0.485 V)) / 10 mV/us
+# = 134.05 us, against 109.80 us without the coupling.
 test model-run-2.3 {couples the move of BIAS onto the gate} -body {
     set figures [run_case model_coupling.txt {steady 10e6}]
     list [near_relative [dict get $figures unit_ua] 10.0 0.001] \
         [near_relative [dict get $figures unit_settle_3pct_us] \
-            [expr {(1.0 - (0.7 + 0.066 * log(1.0 / 0.97) - 0.5 * 0.97 * 0.5)) / 0.01}] 0.01]
+            [expr {(1.8 - (0.7 + 0.066 * log(1.0 / 0.97) - 0.5 * 0.97 * 0.5)) / 0.01}] 0.01]
+} -result {ok ok}
+
+# Expect the gate to hold at its cold 1.5 V while the reference is zero for
+# 20 us, and then slew at 10 mV/us to 3 % of 10 uA:
+# 20 us + (1.5 V - 0.70201 V) / 10 mV/us = 99.80 us
+test model-run-2.6 {holds the cold gate until the reference arrives} -body {
+    set figures [run_case model_cold.txt {steady 10e6}]
+    list [near_relative [dict get $figures unit_ua] 10.0 0.001] \
+        [near_relative [dict get $figures unit_settle_3pct_us] \
+            [expr {20.0 + (1.5 - 0.7 - 0.066 * log(1.0 / 0.97)) / 0.01}] 0.01]
+} -result {ok ok}
+
+# Expect the stop of 20 us to leave the reference on, so that the recovery
+# is the same as with no delay (test 2.2)
+test model-run-2.7 {keeps the reference through a clock stop} -body {
+    set figures [run_case model_cold.txt {stop 10e6 20e-6}]
+    list [near_relative [dict get $figures before_unit_ua] 10.0 0.001] \
+        [near_relative [dict get $figures unit_settle_3pct_us] \
+            [expr {(0.4 - 0.066 * log(1.0 / 0.97)) / 0.01}] 0.01]
 } -result {ok ok}
 
 # Expect the output cells to follow the gate through the 8 us filter. The gate

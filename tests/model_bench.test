@@ -73,6 +73,17 @@ test model-bench-deck-1.5 {fails for a cut marker the template lacks} -body {
     model::deck [template bench.sp $template_text] h.spice n.spice {} $scratch {* no such line}
 } -returnCodes error -match glob -result {*no line '* no such line'*}
 
+# Expect the bench's own templates to take the rate and the ramp that it sets
+test model-bench-deck-1.6 {sets the rate and the ramp in the pass and start templates} -body {
+    set result {}
+    foreach template {model_pass.sp model_start.sp} {
+        set deck [model::deck [file join $project_root benches $template] h.spice n.spice \
+            [list fclk 2e6 ramp $model::ramp_second] $scratch]
+        lappend result [regexp -line {^\.param fclk=2e6$} $deck] [regexp -line {^\.param ramp=10e-6$} $deck]
+    }
+    set result
+} -result {1 1 1 1}
+
 puts "model_bench.test: runner output and parameters"
 
 test model-bench-runner-1.1 {reads a figure of the runner} -body {
@@ -93,17 +104,79 @@ test model-bench-parameters-1.1 {writes every parameter the runner reads} -body 
         gain_two_thirds 0.6667 gain_one_third 0.3333 tau_second 2e-6 startup_second 0
         hold_farad 20e-12 pass_gate_volt 0.69 pass_current_ampere 10e-6 pass_slope_volt 0.066
         gate_stopped_volt 1.8 bias_stopped_volt 1.6 slew_up_volt_per_second 17e3
-        slew_down_volt_per_second 17e3 gate_coupling 0.33 filter_second 3.5e-6}
+        slew_down_volt_per_second 17e3 gate_coupling 0.33 filter_second 3.5e-6
+        reference_delay_second 6.9e-6 gate_cold_volt 1.25}
     set channel [open $path]
     set text [read $channel]
     close $channel
     list [llength [split [string trim $text] \n]] [string match "*cb_farad = 2e-12*" $text] \
-        [string match "*gate_coupling = 0.33\n*" $text] [llength [dict keys [model_run::read_parameters $path]]]
-} -result {17 1 1 17}
+        [string match "*gate_coupling = 0.33\n*" $text] [string match "*reference_delay_second = 6.9e-06\n*" $text] \
+        [llength [dict keys [model_run::read_parameters $path]]]
+} -result {19 1 1 1 19}
 
 test model-bench-parameters-1.2 {fails for a missing parameter} -body {
     model::write_parameters [file join $scratch missing.txt] {cb_farad 2e-12}
 } -returnCodes error -match glob -result {*vbias_volt*}
+
+puts "model_bench.test: reference delay"
+
+# Sample a start-up of V_BIAS every 10 ns from 0 to 100 us
+# Each shape is a proc of the time in us that returns volts.
+proc start_up {shape} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 10000} {incr index} {
+        set time [expr {$index * 10e-9}]
+        lappend times $time
+        lappend values [$shape [expr {$time * 1e6}]]
+    }
+    return [list $times $values]
+}
+
+# A kick to 1 V before the origin at 9 us, then a first-order rise with 5 us
+proc first_order {us} {
+    if {$us < 9.0} {
+        return [expr {$us > 6.0 ? 1.0 : 0.0}]
+    }
+    return [expr {0.5 * (1.0 - exp(-($us - 9.0) / 5.0))}]
+}
+
+# Nothing for 12 us after the origin, 1.5 times the final value for 4 us, then the final value
+# The trapezoids across the two jumps take 7.5 ns and 2.5 ns less than the exact 10 us.
+proc held_then_over {us} {
+    if {$us < 21.0} {
+        return 0.0
+    }
+    return [expr {$us < 25.0 ? 0.75 : 0.5}]
+}
+
+# The final value at once, with 20 % overshoot for 10 us
+proc over_only {us} {
+    return [expr {$us < 19.0 ? 0.6 : 0.5}]
+}
+
+test model-bench-reference-1.1 {takes the time constant of a first-order rise and leaves out the kick before the origin} -body {
+    lassign [start_up first_order] times values
+    format %.3f [expr {[model::reference_delay $times $values 9.00005e-6] * 1e6}]
+} -result 5.000
+
+test model-bench-reference-1.2 {counts an overshoot against the shortfall} -body {
+    lassign [start_up held_then_over] times values
+    expr {abs([model::reference_delay $times $values 9e-6] * 1e6 - 10.0) < 0.02}
+} -result 1
+
+test model-bench-reference-1.3 {gives zero for an overshoot alone} -body {
+    lassign [start_up over_only] times values
+    model::reference_delay $times $values 9e-6
+} -result 0.0
+
+test model-bench-reference-1.4 {fails for a start-up that ends at zero} -body {
+    model::reference_delay {0 1e-6 2e-6} {0.0 0.5 0.0} 0.5e-6
+} -returnCodes error -match glob -result {*ends at 0.0 V*}
+
+test model-bench-reference-1.5 {fails for an origin after the record} -body {
+    model::reference_delay {0 1e-6 2e-6} {0.0 0.5 0.5} 3e-6
+} -returnCodes error -match glob -result {*origin 3e-6 s lies outside*}
 
 puts "model_bench.test: gains and time constant"
 
@@ -271,6 +344,33 @@ test model-bench-recovery-1.2 {fails for a record that ends before it settles} -
     lassign [recovering 4e-6 20e-6] times values
     model::recovery $times $values 4e-6 20e-6
 } -returnCodes error -match glob -result {*not settled*}
+
+# Write a model trace whose samples start 5 ns after time zero, with a rise from zero
+proc model_trace {name t0} {
+    lassign [recovering $t0 80e-6] times values
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts $channel "time unit two_thirds one_third"
+    foreach time $times value $values {
+        if {$time > 0.0} {
+            set time [expr {$time - 5e-9}]
+        }
+        if {$time >= 5e-9} {
+            puts $channel "$time $value $value $value"
+        }
+    }
+    close $channel
+    return $path
+}
+
+# Expect the same settling time from time zero as from an event inside the trace
+test model-bench-trace-1.1 {counts a start at time zero from zero, not from the first sample} -body {
+    set expected [expr {5e-6 * log(10.0 * sinh(0.1) / 0.03)}]
+    lassign [model::trace_recovery [model_trace zero.dat 0.0] 0.0 75e-6] zero_settle final
+    lassign [model::trace_recovery [model_trace later.dat 4e-6] 4e-6 75e-6] later_settle
+    list [expr {abs($zero_settle / $expected - 1.0) < 0.01}] [expr {abs($later_settle / $expected - 1.0) < 0.01}] \
+        [format %.3f [expr {$final * 1e6}]]
+} -result {1 1 2.000}
 
 test model-bench-agreement-1.1 {gives the same error for a long and a short model} -body {
     list [model::agreement_pct 34.0 32.0] [model::agreement_pct 30.0 32.0]
