@@ -93,8 +93,13 @@ Results
 -------
 
 Every figure is the worst of its runs at each corner, from the CI run of
-commit eb8ff90 (``make test`` on a clean clone with an empty HOME, which runs
-``signoff run`` on signoff/core.toml and signoff/hohscal.toml). The corners
+commit be302ad (``make test`` on a clean clone with an empty HOME, which runs
+``signoff run`` on signoff/core.toml and signoff/hohscal.toml). That run
+failed, because the three function runs, slowed by other work on the
+machine, passed signoff's 30 minute limit. The function rows therefore come
+from the CI run of commit eb8ff90, whose circuit differed only in the drawn
+mirror bank, and ``make function-transistors`` gave 1.548 % at tt with the
+controller as transistors. The corners
 are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors
 high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The
 view names the netlist. "extracted core" is the netlist extracted from the
@@ -116,9 +121,9 @@ the project's own.
      - View
    * - unit_accuracy, 2 and 20 MHz
      - at most 3 %
-     - 1.63
-     - 1.47
-     - 1.79
+     - 1.64
+     - 1.49
+     - 1.81
      - extracted core
    * - bandgap_startup, 10 us and 1 ms ramps
      - at most 50 us
@@ -128,19 +133,19 @@ the project's own.
      - schematic
    * - ota_phase_margin, 2 and 20 MHz
      - at least 50 deg
-     - 72.7
-     - 79.4
-     - 65.6
+     - 72.8
+     - 79.5
+     - 65.7
      - extracted core
    * - output_mismatch_two_thirds, sigma of 30 samples
      - at most 1.5 %
-     - 0.571
+     - 0.47
      - 
      - 
      - extracted core
    * - output_mismatch_one_third, sigma of 30 samples
      - at most 1.5 %
-     - 0.77
+     - 0.702
      - 
      - 
      - extracted core
@@ -164,15 +169,15 @@ the project's own.
      - extracted core
    * - line_regulation (stretch)
      - at most 0.5 %
-     - 0.0556
-     - 0.501
-     - 0.0944
+     - 0.0307
+     - 0.0263
+     - 0.00772
      - extracted core
    * - output_ripple, 2 MHz (stretch)
      - at most 1 %
-     - 13.1
-     - 9.16
-     - 15.8
+     - 0.525
+     - 0.309
+     - 0.794
      - extracted core
    * - function_typical
      - at most 3 %
@@ -195,8 +200,8 @@ the project's own.
    * - model_agreement, 10 MHz unit output
      - at most 2 %
      - 0.0212
-     - 0.164
-     - 0.0553
+     - 0.165
+     - 0.0717
      - model against extracted core
    * - logic_bench, failures
      - at most 0
@@ -236,15 +241,15 @@ the project's own.
      - schematic
    * - unit_precharge_agreement, gate pre-charged 2 mV low and high
      - at most 0.2 %
-     - 0.0415
-     - 0.0819
-     - 0.0171
+     - 0.0416
+     - 0.0821
+     - 0.017
      - extracted core
    * - unit_accuracy_duty, clk duty 45 and 55 %
      - at most 3 %
-     - 2.10
-     - 1.94
-     - 2.26
+     - 2.11
+     - 1.96
+     - 2.28
      - extracted core
    * - function_settled, 10 us before the end
      - at most 0.2 %
@@ -291,7 +296,7 @@ the project's own.
    * - cascode_saturation_vbias_high
      - at least 0 mV
      - 428
-     - 178
+     - 177
      - 522
      - extracted core
    * - source_saturation_vbias_high
@@ -309,7 +314,7 @@ the project's own.
    * - gate_above_floor, V_BIAS 3 sigma high
      - at least 100 mV
      - 428
-     - 178
+     - 177
      - 693
      - extracted core
    * - gate_below_ceiling, V_BIAS 3 sigma low
@@ -350,10 +355,40 @@ the project's own.
      - schematic
    * - model_gain_error, mirror gains
      - at most 3 %
-     - 0.01
+     - 0.017
+     - 0.0219
      - 0.0171
-     - 0.00527
      - extracted core
+   * - model_start_agreement, 3 % times of a cold start, a gap and a step
+     - at most 20 %
+     - 11.1
+     - 14.2
+     - 11.1
+     - model against extracted core
+   * - model_start_on_extracted_core
+     - at least 1
+     - 1.00
+     - 1.00
+     - 1.00
+     - extracted core
+   * - ripple_on_extracted_core
+     - at least 1
+     - 1.00
+     - 1.00
+     - 1.00
+     - extracted core
+   * - line_on_extracted_core
+     - at least 1
+     - 1.00
+     - 1.00
+     - 1.00
+     - extracted core
+   * - noise_resistor_check, poly resistor noise over 4kTR
+     - 0.9 to 1.1
+     - 1
+     - 1.00
+     - 1
+     - .noise
    * - control_run_edge, after the second edge
      - 0 to 5 ns
      - 0.355
@@ -386,7 +421,7 @@ the project's own.
      - controller transistors
    * - supply_bounce, 10 MHz
      - at most 1 mV
-     - 0.701
+     - 0.678
      - 
      - 
      - extracted core, controller transistors
@@ -394,14 +429,15 @@ the project's own.
      - none
      - 0.00077
      - 0.000677
-     - 0.000899
+     - 0.000898
      - .noise, extracted core
 
-Both configurations ended SIGNOFF PASS in that run, and all four planted
-faults were caught. The stretch rows output_ripple and line_regulation are
-missed with the extracted core, and stand with their causes in
-signoff/pending. signoff/core.toml judges the drawn core alone: zero DRC
-errors, an LVS match, and an OTA loop margin of at least 65.6 deg (fast_hot,
+In that run signoff/core.toml ended SIGNOFF PASS with its layout fault
+caught. signoff/hohscal.toml failed on the three function rows, two of its
+three planted faults were caught, and the third (bandgap_output_resistor)
+was stopped by hand when the run was ended. Every stretch row is met with the
+extracted core. signoff/core.toml judges the drawn core alone: zero DRC
+errors, an LVS match, and an OTA loop margin of at least 65.7 deg (fast_hot,
 2 MHz) on its extracted netlist.
 
 At 10 MHz the function run's unit output is 10.15 uA at tt, 11.42 uA at
@@ -517,10 +553,21 @@ Real-number model
 
 model/hohscal_model.sv is a timed real-number model of the analog part for
 chip-level simulation in Icarus Verilog (``iverilog -g2012``). It measures
-the clock period, forms each output as g_k * C_B * f_CLK * V_BIAS and
-follows a rate change or a clock stop as a first-order step with the loop's
-time constant. It holds the outputs at zero while run is low, and raises
-bandgap_ok after the bandgap's start-up time.
+the clock period and steps the loop every 10 ns as five equations, which
+the file gives at its top: the hold node BIAS charged by M0 and emptied by
+C_B at f_CLK, M0's exponential law, the OTA as an integrator with slew
+limits and the coupling of BIAS onto the pass gate through Cc, the mirror
+gate filter, and the outputs g_k times M0's current at the filtered gate.
+In steady state each output is g_k * C_B * f_CLK * V_BIAS. From power-up
+the loop starts cold, with BIAS empty, and the reference V_BIAS reaches the
+loop as a step after the bandgap's settling delay. The model holds the
+outputs at zero while run is low, and raises bandgap_ok after the bandgap's
+start-up time.
+
+The model_start bench (row model_start_agreement) runs the extracted core
+with the bandgap and the clock generator from a 10 us supply ramp, through
+a 20 us clock gap at 2 MHz and a step from 2 to 20 MHz, and compares each
+time to come within 3 % with the model's, driven the same way.
 
 The model bench (``model`` in signoff/hohscal.toml) takes the parameters
 from block runs at each corner. C_B comes from the kit's MIM parameters and
@@ -530,7 +577,10 @@ the time constant from that loop's crossover at 10 MHz. The extracted
 wiring on C_B's switched top plate is charged and emptied with C_B, so the
 model counts it in C_B. The bench then compares the model's 10 MHz unit
 output with the whole circuit's extracted core (row model_agreement). The
-table gives the parameters that it wrote in the CI run of commit eb8ff90.
+tables give the parameters that it wrote, and the model_start bench's
+times, in the CI run of commit be302ad. That run failed, because the
+function bench ran past signoff's 30 minute limit on a loaded machine, but
+the model benches finished.
 
 .. list-table::
    :header-rows: 1
@@ -553,49 +603,134 @@ table gives the parameters that it wrote in the CI run of commit eb8ff90.
      - 0.4995
      - 0.4985
    * - gain of iout_unit
-     - 0.9999
-     - 0.9998
-     - 0.9999
+     - 1.0002
+     - 1.0002
+     - 1.0002
    * - gain of iout_two_thirds
-     - 0.6666
-     - 0.6666
-     - 0.6666
+     - 0.6668
+     - 0.6668
+     - 0.6668
    * - gain of iout_one_third
-     - 0.3333
-     - 0.3333
-     - 0.3333
+     - 0.3334
+     - 0.3334
+     - 0.3334
    * - loop time constant at 10 MHz (us)
-     - 2.1328
-     - 2.2827
-     - 1.9186
+     - 2.1334
+     - 2.2838
+     - 1.9188
+   * - C_H with the wiring on BIAS (pF)
+     - 21.06
+     - 23.51
+     - 18.74
+   * - pass gate at 10 MHz (V)
+     - 0.69
+     - 0.418
+     - 0.9839
+   * - M0 current at 10 MHz (uA)
+     - 9.9958
+     - 11.27
+     - 8.7647
+   * - gate slope, per e-fold of current (mV)
+     - 66.14
+     - 59.37
+     - 73.89
+   * - pass gate with the clock stopped (V)
+     - 1.7999
+     - 1.6199
+     - 1.6279
+   * - BIAS with the clock stopped (V)
+     - 1.5525
+     - 1.5536
+     - 0.4986
+   * - gate slew up (mV/us)
+     - 16.95
+     - 13.55
+     - 22.91
+   * - gate slew down (mV/us)
+     - 16.67
+     - 12.56
+     - 22.60
+   * - gate coupling to BIAS through Cc
+     - 0.3346
+     - 0.3464
+     - 0.3023
+   * - gate filter time constant (us)
+     - 3.5547
+     - 4.1549
+     - 2.9824
    * - bandgap_ok delay after 1.62 V (us)
      - 0
      - 0
      - 0
    * - model unit output at 10 MHz (uA)
-     - 10.15
+     - 10.16
      - 11.43
-     - 8.9228
+     - 8.9262
    * - extracted core unit output at 10 MHz (uA)
      - 10.15
      - 11.41
-     - 8.9179
+     - 8.9199
    * - model against core (%)
-     - 0.02125
-     - 0.1641
-     - 0.05531
+     - 0.02117
+     - 0.1648
+     - 0.07166
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Time to within 3 %
+     - tt
+     - slow_cold
+     - fast_hot
+   * - V_BIAS delay after 1.62 V (us)
+     - 6.9370
+     - 7.5777
+     - 0.419
+   * - pass gate after a cold ramp (V)
+     - 1.2465
+     - 1.1605
+     - 1.3412
+   * - cold start, core (us)
+     - 52.28
+     - 71.02
+     - 26.56
+   * - cold start, model (us)
+     - 50.26
+     - 73.65
+     - 24.71
+   * - after the gap, core (us)
+     - 32.63
+     - 31.77
+     - 32.58
+   * - after the gap, model (us)
+     - 30.25
+     - 27.25
+     - 31.19
+   * - after the step, core (us)
+     - 20.98
+     - 23.84
+     - 17.95
+   * - after the step, model (us)
+     - 18.65
+     - 21.45
+     - 15.97
+   * - worst error of the model (%)
+     - 11.09
+     - 14.23
+     - 11.06
 
 ``make model-sweep MODEL_PARAMETERS=FILE`` runs the model over 2 to 20 MHz,
-a 20 us clock stop at 10 MHz and rate steps, with a parameter file that the
-model bench wrote. With the tt parameters of a ``signoff sim`` run of the
-model bench, equal to those of the CI run, the unit output was 2.031 uA at
-2 MHz, 10.154 uA at 10 MHz and 20.308 uA at 20 MHz, within 0.16 % of the
-unit bench on the extracted core (``make plots``). The model settles to 3 %
-in 7.3 to 12.2 us after a clock stop or a rate step, which is the loop's
-small-signal settling. The whole circuit takes 20 to 32 us (``make
-recovery-run``), because the pass gate slews, and 60 to 90 us from a cold
-start. The model leaves both out, so do not use it for start-up or recovery
-times.
+clock stops and rate steps, with a parameter file that the model bench
+wrote. With the tt parameters that the model bench wrote in the CI run of commit
+be302ad, the unit output was 2.031 uA at 2 MHz, 10.157 uA at 10 MHz and
+20.313 uA at 20 MHz. From power-up the model came within 3 % of its final
+value 50 to 62 us after the supply was valid (2 to 20 MHz). It came back
+within 3 % 30.0 to 30.2 us after a 20 us clock stop at 2, 10 and 20 MHz,
+66.3 us after a 200 us stop at 2 MHz, 18.6 us after a step from 2 to
+20 MHz and 15.2 us after a step from 20 to 2 MHz. The recovery run of the
+whole circuit at tt gave 31.7 and 19.6 us for the first stop and step
+(``make recovery-run``, schematic core).
 
 What the port changed
 ---------------------

@@ -73,6 +73,15 @@ The table gives that run's times.
 The bandgap benches are unclocked and take seconds, and the operating
 bench runs operating points.
 
+Later versions added the model_start bench, which runs the extracted core
+for 225 us from a cold ramp through a clock gap and a rate step, and took
+11 to 15 minutes of one core at each corner in a helper's ``signoff sim``
+runs beside other work. The line bench grew from 60 to 90 us. In the CI
+run of be302ad, with two more simulations on the machine, each function
+run passed signoff's 30 minute limit and gave no figure. The function bench
+now has a limit of 45 minutes, and the whole CI run is expected to take
+more than 30 minutes on 8 cores.
+
 Core
 ----
 

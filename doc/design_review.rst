@@ -329,8 +329,9 @@ two ripple decks at tt on the schematic core and worked the rest by hand.
      - Rows control_run_edge, control_run_edge_again, control_run_clear,
        control_run_through_dip and control_ready_low, and a post test.
      - Partly fixed. In the CI run of eb8ff90 run rises 0.28 to 0.57 ns
-       after the second edge and clears 0.31 to 0.55 ns after en falls. ready on transistors stays in
-       signoff/pending (ready_transistors).
+       after the second edge and clears 0.31 to 0.55 ns after en falls. ``make
+       ready-transistors`` ran 249 CPU minutes without reaching its end, and
+       ready on transistors stays in signoff/pending (ready_transistors).
    * - 20
      - bandgap_ok rises at about 1.08 V, before V_BIAS settles, so with
        rst_n released at 1.4 V the margin of ready over V_BIAS depends on
@@ -350,10 +351,15 @@ two ripple decks at tt on the schematic core and worked the rest by hand.
        take 60 to 90 us from a cold start, and the model ignores V_BIAS
        settling.
      - serious
-     - A start-up phase in the model, taken from the function and start-up
-       benches.
-     - A model start-up row against the function bench.
-     - Open (signoff/pending, model_cold_start).
+     - The model carries the hold node, the gate slew, the coupling
+       through Cc, the gate filter and a cold start with the bandgap's
+       settling delay, each parameter from a block run at the same corner.
+       The model_start bench compares it with the extracted core from a
+       10 us supply ramp, through a clock gap and a rate step, in place of
+       the function bench, which cannot hold the model's block runs.
+     - Row model_start_agreement (at most 20 %).
+     - Fixed. 11.09, 14.23 and 11.06 % at tt, slow_cold and fast_hot in
+       the CI run of be302ad, against 64 to 77 % for the first model.
    * - 22
      - The model's gains come out as 1 by construction, so it left out the
        extracted wiring on C_B's top plate and read 1.72 % from the core at

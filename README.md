@@ -28,8 +28,9 @@ equation 1), ported to SKY130 as doc/datasheet.rst describes in its section What
 ## Results
 
 Every figure below is the worst of its runs at each corner, from the CI run
-of commit eb8ff90 (`make test` on a clean clone with an empty HOME, which
-runs `signoff run` on signoff/core.toml and signoff/hohscal.toml). The view says which netlist
+of commit be302ad (`make test` on a clean clone with an empty HOME, which
+runs `signoff run` on signoff/core.toml and signoff/hohscal.toml), except the
+function rows, which come from the CI run of commit eb8ff90 (see below). The view says which netlist
 made it. "extracted core" means that the core is the netlist extracted from
 its drawn layout, with its wiring capacitance, while the bandgap and the
 clock generator stay schematic in the same run. signoff's own table gives
@@ -44,38 +45,39 @@ results with the recorded runs, the noise estimate and the plots.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| unit_accuracy, 2 and 20 MHz | at most 3 % | 1.63 | 1.47 | 1.79 | extracted core |
+| unit_accuracy, 2 and 20 MHz | at most 3 % | 1.64 | 1.49 | 1.81 | extracted core |
 | bandgap_startup, 10 us and 1 ms ramps | at most 50 us | 32.4 | 39.7 | 17.1 | schematic |
-| ota_phase_margin, 2 and 20 MHz | at least 50 deg | 72.7 | 79.4 | 65.6 | extracted core |
-| output_mismatch_two_thirds, sigma of 30 samples | at most 1.5 % | 0.571 |  |  | extracted core |
-| output_mismatch_one_third, sigma of 30 samples | at most 1.5 % | 0.77 |  |  | extracted core |
+| ota_phase_margin, 2 and 20 MHz | at least 50 deg | 72.8 | 79.5 | 65.7 | extracted core |
+| output_mismatch_two_thirds, sigma of 30 samples | at most 1.5 % | 0.47 |  |  | extracted core |
+| output_mismatch_one_third, sigma of 30 samples | at most 1.5 % | 0.702 |  |  | extracted core |
 | vbias_mismatch, sigma of 30 samples | at most 8 mV | 4.84 |  |  | schematic |
 | vbias_drift, -20 to 85 C | at most 70 ppm/C | 17.5 | 17.5 | 17.2 | schematic |
 | power, 10 MHz | at most 165 uW | 42.2 |  |  | extracted core |
-| line_regulation (stretch) | at most 0.5 % | 0.0556 | 0.501 | 0.0944 | extracted core |
-| output_ripple, 2 MHz (stretch) | at most 1 % | 13.1 | 9.16 | 15.8 | extracted core |
+| line_regulation (stretch) | at most 0.5 % | 0.0307 | 0.0263 | 0.00772 | extracted core |
+| output_ripple, 2 MHz (stretch) | at most 1 % | 0.525 | 0.309 | 0.794 | extracted core |
 | function_typical | at most 3 % | 1.55 |  |  | extracted core |
 | function | at most 3 % | 1.55 | 1.32 | 1.72 | extracted core |
 | bandgap_phase_margin | at least 50 deg | 65.5 | 67.5 | 63.4 | schematic |
-| model_agreement, 10 MHz unit output | at most 2 % | 0.0212 | 0.164 | 0.0553 | model against extracted core |
+| model_agreement, 10 MHz unit output | at most 2 % | 0.0212 | 0.165 | 0.0717 | model against extracted core |
 | logic_bench, failures | at most 0 | 0 |  |  | RTL in Icarus |
 | logic_reset, unknown outputs | at most 0 | 0 |  |  | RTL in Icarus |
 | logic_slack, slow and fast, 5 % derate | at least 0 ns | 0.155 |  |  | routed controller |
 | logic_routing, violations | at most 0 | 0 |  |  | routed controller |
 
-The two stretch rows are missed with the extracted core, and both stand in
-signoff/pending. In the CI run of the previous version (commit 1d3765f),
-which simulated the schematic core, the ripple was 0.36 to 0.89 % and the
-line regulation 0.023 % at most. doc/design_notes.rst tells what is known of the
-cause.
+Both stretch rows are met with the extracted core, since M0's cascodes
+left the output rows of the drawn mirror bank (doc/design_notes.rst).
 
-The two signoff configurations ended SIGNOFF PASS in that run, with all 47
-row items of signoff/hohscal.toml and all four planted faults caught, and
-the 288 measurement tests passed. The run took 34 min 27 s, while a 1.06 ms
-recorded ready run used one of the eight cores beside it. The CI run of
-commit af1e936, with the same benches on an idle machine, took 24 min 31 s.
-SIGNOFF PASS leaves the two missed stretch rows and the items of
-signoff/pending open.
+The CI run of be302ad did not pass. Its three function runs, slowed by
+other simulations on the machine, passed signoff's 30 minute limit for one
+run and gave no figure, so signoff/hohscal.toml ended SIGNOFF FAIL. The
+function bench now has a limit of 45 minutes. In that run
+signoff/core.toml ended SIGNOFF PASS, 46 of the 49 row items of
+signoff/hohscal.toml passed, two of its three planted faults were caught,
+and the third was stopped by hand when the run was ended. The function
+rows above come from the CI run of eb8ff90, whose circuit differed only in
+the drawn mirror bank, and `make function-transistors` gave 1.548 % at tt
+with the controller as transistors. Only SIGNOFF PASS on both
+configurations signs the IP off.
 
 The project's own rows guard the benches, the operating point, the view,
 the model's parameters and the controller's transistor netlist.
@@ -84,8 +86,8 @@ the model's parameters and the controller's transistor netlist.
 |---|---|---|---|---|---|
 | bandgap_startup_level, final V_BIAS against 0.5 V | at most 5 % | 0.0211 | 0.0946 | 0.306 | schematic |
 | bandgap_startup_ready, bandgap_ok at the end | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
-| unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0415 | 0.0819 | 0.0171 | extracted core |
-| unit_accuracy_duty, clk duty 45 and 55 % | at most 3 % | 2.10 | 1.94 | 2.26 | extracted core |
+| unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0416 | 0.0821 | 0.017 | extracted core |
+| unit_accuracy_duty, clk duty 45 and 55 % | at most 3 % | 2.11 | 1.96 | 2.28 | extracted core |
 | function_settled, 10 us before the end | at most 0.2 % | 0 | 0.000263 | 5.61e-05 | extracted core |
 | clock_gap_max | at most 1 ns | 0.406 | 0.678 | 0.308 | schematic |
 | clock_gap_min | at least 0.2 ns | 0.405 | 0.678 | 0.307 | schematic |
@@ -93,31 +95,36 @@ the model's parameters and the controller's transistor netlist.
 | core_connected, lone nets of core | at most 0 | 0 |  |  | schematic |
 | cascode_saturation, 2, 10 and 20 MHz | at least 0 mV | 431 | 180 | 520 | extracted core |
 | source_saturation, 2, 10 and 20 MHz | at least 0 mV | 88.3 | 87.2 | 87.3 | extracted core |
-| cascode_saturation_vbias_high | at least 0 mV | 428 | 178 | 522 | extracted core |
+| cascode_saturation_vbias_high | at least 0 mV | 428 | 177 | 522 | extracted core |
 | source_saturation_vbias_high | at least 0 mV | 88.3 | 72.9 | 87.3 | extracted core |
 | first_stage_tail, V_BIAS 3 sigma high | at least 120 mV | 451 | 156 | 767 | extracted core |
-| gate_above_floor, V_BIAS 3 sigma high | at least 100 mV | 428 | 178 | 693 | extracted core |
+| gate_above_floor, V_BIAS 3 sigma high | at least 100 mV | 428 | 177 | 693 | extracted core |
 | gate_below_ceiling, V_BIAS 3 sigma low | at least 100 mV | 712 | 888 | 518 | extracted core |
 | unit_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | loop_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | match_on_extracted_core, every sample | at least 1 | 1.00 |  |  | extracted core |
 | model_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | model_vbias_level, V_BIAS of the bandgap alone | at most 3 % | 0.0211 | 0.0946 | 0.306 | schematic |
-| model_gain_error, mirror gains | at most 3 % | 0.01 | 0.0171 | 0.00527 | extracted core |
+| model_gain_error, mirror gains | at most 3 % | 0.017 | 0.0219 | 0.0171 | extracted core |
+| model_start_agreement, 3 % times of a cold start, a gap and a step | at most 20 % | 11.1 | 14.2 | 11.1 | model against extracted core |
+| model_start_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
+| ripple_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
+| line_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
+| noise_resistor_check, poly resistor noise over 4kTR | 0.9 to 1.1 | 1 | 1.00 | 1 | .noise |
 | control_run_edge, after the second edge | 0 to 5 ns | 0.355 | 0.573 | 0.279 | controller transistors |
 | control_run_edge_again | 0 to 5 ns | 0.359 | 0.575 | 0.281 | controller transistors |
 | control_run_clear | at most 5 ns | 0.392 | 0.545 | 0.306 | controller transistors |
 | control_run_through_dip, fraction of vdd | at least 0.9 | 0.995 | 0.997 | 0.993 | controller transistors |
 | control_ready_low, fraction of vdd | at most 0.1 | 0.000481 | 0.000358 | 0.000452 | controller transistors |
-| supply_bounce, 10 MHz | at most 1 mV | 0.701 |  |  | extracted core, controller transistors |
-| output_noise_estimate (stretch), rms over DC | none | 0.00077 | 0.000677 | 0.000899 | .noise, extracted core |
+| supply_bounce, 10 MHz | at most 1 mV | 0.678 |  |  | extracted core, controller transistors |
+| output_noise_estimate (stretch), rms over DC | none | 0.00077 | 0.000677 | 0.000898 | .noise, extracted core |
 
 signoff/core.toml judges the drawn core alone. In the same CI run it passed
 DRC (KLayout deck and Magic's rules), LVS and its planted layout fault, and
-its loop row core_loop_margin read 65.6 deg at fast_hot, 2 MHz (72.7 and 79.4 deg at tt and slow_cold, and at least 101.5 deg at 20 MHz) on the
+its loop row core_loop_margin read 65.7 deg at fast_hot, 2 MHz (72.8 and 79.5 deg at tt and slow_cold, and at least 101.6 deg at 20 MHz) on the
 extracted core, with the netlist "layout" in signoff's table.
 
-The unit output at 10 MHz in the function run is 10.15 uA at tt, 11.42 uA
+The unit output at 10 MHz in the function run of eb8ff90 is 10.15 uA at tt, 11.42 uA
 at slow_cold and 8.92 uA at fast_hot, because C_B follows the MIM corner
 (2.000, 2.256 and 1.758 pF). The extracted core adds about 1.5 % to every
 unit figure, mostly the 31 fF that its wiring puts on the switched top plate
@@ -272,7 +279,7 @@ schematic.
 signoff/core.toml judges the drawn core alone: zero DRC errors in the
 kit's KLayout deck and in Magic's rules, an LVS match, and the OTA loop's
 phase margin on the extracted netlist. In the CI run signoff gives the drawn
-core an area of 67357 um2 (core.area_um2) and 3442 fF of extracted wiring
+core an area of 67439 um2 (core.area_um2) and 3457 fF of extracted wiring
 capacitance (core.wiring_fF).
 
 ![Drawn core](doc/core_layout.png)
