@@ -560,7 +560,8 @@ limits and the coupling of BIAS onto the pass gate through Cc, the mirror
 gate filter, and the outputs g_k times M0's current at the filtered gate.
 In steady state each output is g_k * C_B * f_CLK * V_BIAS. From power-up
 the loop starts cold, with BIAS empty, and the reference V_BIAS reaches the
-loop as a step after the bandgap's settling delay. The model holds the
+loop as a step after T_R, the delay of a step with the same area as
+V_BIAS's start-up in the bandgap-alone run. The model holds the
 outputs at zero while run is low, and raises bandgap_ok after the bandgap's
 start-up time.
 

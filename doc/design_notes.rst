@@ -453,6 +453,28 @@ out the coupling made the model 81 % slow on the gap at tt, and leaving out
 the gate filter 53 % fast on the step. The model_start bench compares it
 with the extracted core (row model_start_agreement).
 
+Model reference held until the bandgap settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Holding the model's V_BIAS at zero until the bandgap settled to 0.5 %
+(32.4, 39.7 and 17.1 us) made the model's cold start 44 % late at tt and
+62 % at fast_hot, because the OTA integrates V_BIAS's rise long before it
+settles. The model now steps its reference at T_R, the integral of
+(1 - V_BIAS / V_BIAS,final) over the bandgap-alone start-up from the 1.62 V
+crossing, and its cold start agrees within 3.9, 3.7 and 7.0 %. Starting
+the loop from the stopped gate (1.80 V at tt) in place of the 1.25 V that a
+cold ramp leaves would have added about 33 us at tt, so the model starts
+cold, with the gate level from a 10 us ramp in the pass bench.
+
+Unselected fast clock in the start run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 20 MHz source of the model_start deck ran from time zero although the
+selector passed it only after the step, and ngspice set a breakpoint at
+each of its edges, 81,832 time points and 236 s for the first 105 us at
+fast_hot. The source now starts at its first edge after the step (32,876
+points, 136 s).
+
 Model held at its stopped BIAS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

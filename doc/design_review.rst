@@ -353,7 +353,7 @@ two ripple decks at tt on the schematic core and worked the rest by hand.
      - serious
      - The model carries the hold node, the gate slew, the coupling
        through Cc, the gate filter and a cold start with the bandgap's
-       settling delay, each parameter from a block run at the same corner.
+       start-up as a step of equal area, each parameter from a block run at the same corner.
        The model_start bench compares it with the extracted core from a
        10 us supply ramp, through a clock gap and a rate step, in place of
        the function bench, which cannot hold the model's block runs.
