@@ -88,8 +88,8 @@ READY_CORNERS ?= tt
 ready-run: layout
 	tclsh sweeps/sweep.tcl ready_run $(READY_CORNERS)
 
-# Check ready at tt with the controller as transistors, outside CI
-ready-transistors: layout
+# Count to ready on the controller's transistors alone at tt, outside CI
+ready-transistors:
 	tclsh sweeps/sweep.tcl ready_transistors
 
 # Record recovery from a clock gap and a rate step, outside CI

@@ -36,6 +36,7 @@ vparameter_vdd parameter_vdd 0 {vdd}
 
 .control
 set num_threads=1
+option klu
 tran 10p 2u 0 1n
 
 * run against the second rising edge after each release, and its clear

@@ -24,7 +24,7 @@ renable enable_source en 50
 
 * whole circuit with the controller as its RTL in Icarus
 * As transistors the controller makes each time step about seven times as
-* long, so this run would take about 80 minutes at tt. make function-transistors
+* long, so this run would take over an hour at tt. make function-transistors
 * records the run with the transistor netlist of cells/bias_ctrl.spice.
 xdut vdd 0 clk rst_n en ready iout_unit iout_two_thirds iout_one_third hohscal_cosim
 cready ready 0 10f
@@ -36,19 +36,22 @@ vmeter_one_third iout_one_third tail_one_third 0
 xtails tail_unit tail_two_thirds tail_one_third 0 ota_tails
 
 * averages over the last 50 cycles
-.meas tran vbias avg v(xdut.xanalog.vbias) from=145u to=150u
-.meas tran unit avg i(vmeter_unit) from=145u to=150u
-.meas tran two_thirds avg i(vmeter_two_thirds) from=145u to=150u
-.meas tran one_third avg i(vmeter_one_third) from=145u to=150u
-.meas tran unit_early avg i(vmeter_unit) from=135u to=140u
+* At slow_cold the unit output starts to rise near 50 us and is within
+* 0.06 % of its 150 us value from 115 us, so the run ends at 125 us.
+.meas tran vbias avg v(xdut.xanalog.vbias) from=120u to=125u
+.meas tran unit avg i(vmeter_unit) from=120u to=125u
+.meas tran two_thirds avg i(vmeter_two_thirds) from=120u to=125u
+.meas tran one_third avg i(vmeter_one_third) from=120u to=125u
+.meas tran unit_early avg i(vmeter_unit) from=110u to=115u
 
 .control
 set num_threads=1
+option klu
 
 * compile the controller's RTL for d_cosim
 shell iverilog -g2012 -o bias_ctrl.vvp $ROOT/rtl/bias_ctrl.sv
 save v(xdut.xanalog.vbias) i(vmeter_unit) i(vmeter_two_thirds) i(vmeter_one_third) v(xdut.bandgap_ok) v(xdut.run) v(ready) v(parameter_cap_ca) v(parameter_cap_dw) v(parameter_clock_hz)
-tran 5n 150u
+tran 5n 125u
 
 * kit MIM parameters and the clock rate, for C_B * f_CLK * V_BIAS
 let cap_ca = v(parameter_cap_ca)[0]

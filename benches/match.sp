@@ -25,6 +25,7 @@ xtails tail_unit tail_two_thirds tail_one_third 0 ota_tails
 
 .control
 set num_threads=1
+option klu
 
 * find this sample's gate with the clock stopped
 op

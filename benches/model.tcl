@@ -2,10 +2,10 @@
 # signoff runs this once for each corner. It simulates the blocks that give
 # the real-number model its parameters. With the argument agreement it
 # compares the model's 10 MHz unit output with the whole circuit's extracted
-# core, and with the argument start it compares their start from cold and
-# their recovery from a clock gap and from a rate step.
+# core, and then their start from cold and their recovery from a clock gap
+# and from a rate step.
 #
-# Usage: tclsh benches/model.tcl parameters|agreement|start
+# Usage: tclsh benches/model.tcl parameters|agreement
 
 package require Tcl 8.6
 
@@ -650,8 +650,8 @@ proc model::start {path} {
 
 proc model::main {mode} {
     global env
-    if {$mode ni {parameters agreement start}} {
-        error "usage: tclsh benches/model.tcl parameters|agreement|start"
+    if {$mode ni {parameters agreement}} {
+        error "usage: tclsh benches/model.tcl parameters|agreement"
     }
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists env($name)]} {
@@ -659,13 +659,12 @@ proc model::main {mode} {
         }
     }
     set path [parameters]
-    switch $mode {
-        agreement {
-            agreement $path
-        }
-        start {
-            start $path
-        }
+    # Run the start comparison in the same bench
+    # It reuses the block runs above, and signoff starts this bench long
+    # before the rows of the project's own, where a bench of its own waited.
+    if {$mode eq "agreement"} {
+        agreement $path
+        start $path
     }
 }
 

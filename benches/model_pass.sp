@@ -48,6 +48,7 @@ vparameter_ramp parameter_ramp 0 {ramp}
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

@@ -58,6 +58,7 @@ vparameter_bias_step parameter_bias_step 0 {bias_step}
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(xcore.gate) v(bias) v(parameter_rise) v(parameter_bias_at) v(parameter_fall) v(parameter_bias_step) v(parameter_clock_hz)

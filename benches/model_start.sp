@@ -52,6 +52,7 @@ vparameter_fast parameter_fast_hz 0 {fast}
 
 .control
 set num_threads=1
+option klu
 save i(vmeter_unit) v(parameter_clock_hz) v(parameter_ramp) v(parameter_vdd) v(parameter_run_at) v(parameter_gap_start) v(parameter_gap_end) v(parameter_step) v(parameter_stop) v(parameter_fast_hz)
 echo "start: running the start from cold, the gap and the step"
 run

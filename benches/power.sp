@@ -26,6 +26,7 @@ xtails tail_unit tail_two_thirds tail_one_third 0 ota_tails
 
 .control
 set num_threads=1
+option klu
 
 * find the expected gate with the clock stopped
 op

@@ -44,6 +44,7 @@ vparameter_stop parameter_stop 0 {stop}
 
 .control
 set num_threads=1
+option klu
 
 * compile the controller's RTL for d_cosim
 shell iverilog -g2012 -o bias_ctrl.vvp $ROOT/rtl/bias_ctrl.sv

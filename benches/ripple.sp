@@ -23,6 +23,7 @@ xtails tail_unit iout_two_thirds iout_one_third 0 ota_tails
 
 .control
 set num_threads=1
+option klu
 
 * find the expected gate with the clock stopped
 op

@@ -22,6 +22,7 @@ xtails tail_unit iout_two_thirds iout_one_third 0 ota_tails
 
 .control
 set num_threads=1
+option klu
 
 * run length and averaging window
 * The loop starts from the pre-charged gate and settles with a time constant

@@ -176,21 +176,10 @@ proc ready_run {args} {
     }
 }
 
-# Run the ready bench at tt with the controller as transistors
-# The copy swaps the co-simulated controller for the transistor netlist and
-# shortens the supply ramp to 10 us, so that the run holds the 4096 counted
-# edges and little else. It still lasts about 5,000 clock cycles.
+# Count to ready on the controller's transistor netlist alone at tt
+# The run lasts 4120 cycles at 20 MHz, about 1.5 s of CPU each.
 proc ready_transistors {args} {
-    global project_root
-    set copy [project_copy ready_transistors]
-    set deck [file join $copy benches ready.sp]
-    edit_copy $deck {^(xdut .*) hohscal_cosim$} {\1 hohscal} ready_transistors
-    edit_copy $deck {^\.param fclk=20e6 ramp=1m$} {.param fclk=20e6 ramp=10u} ready_transistors
-
-    cd $copy
-    set lines [run_sim sweeps/records.toml ready tt ""]
-    cd $project_root
-    write_record ready_transistors $lines
+    write_record ready_transistors [run_sim sweeps/records.toml ready_count tt ""]
 }
 
 # Run the clock gap and the 2 to 20 MHz step
