@@ -93,13 +93,10 @@ Results
 -------
 
 Every figure is the worst of its runs at each corner, from the CI run of
-commit be302ad (``make test`` on a clean clone with an empty HOME, which runs
-``signoff run`` on signoff/core.toml and signoff/hohscal.toml). That run
-failed, because the three function runs, slowed by other work on the
-machine, passed signoff's 30 minute limit. The function rows therefore come
-from the CI run of commit eb8ff90, whose circuit differed only in the drawn
-mirror bank, and ``make function-transistors`` gave 1.548 % at tt with the
-controller as transistors. The corners
+commit 461e1b2 (``make test`` on a clean clone with an empty HOME, which runs
+``signoff run`` on signoff/core.toml and signoff/hohscal.toml).
+``make function-transistors`` gave 1.548 % at tt with the controller as
+transistors. The corners
 are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors
 high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The
 view names the netlist. "extracted core" is the netlist extracted from the
@@ -181,15 +178,15 @@ the project's own.
      - extracted core
    * - function_typical
      - at most 3 %
-     - 1.55
+     - 1.57
      - 
      - 
      - extracted core
    * - function
      - at most 3 %
-     - 1.55
-     - 1.32
-     - 1.72
+     - 1.57
+     - 1.35
+     - 1.74
      - extracted core
    * - bandgap_phase_margin
      - at least 50 deg
@@ -253,9 +250,9 @@ the project's own.
      - extracted core
    * - function_settled, 10 us before the end
      - at most 0.2 %
+     - 0.000197
+     - 0.0469
      - 0
-     - 0.000263
-     - 5.61e-05
      - extracted core
    * - clock_gap_max
      - at most 1 ns
@@ -365,12 +362,6 @@ the project's own.
      - 14.2
      - 11.1
      - model against extracted core
-   * - model_start_on_extracted_core
-     - at least 1
-     - 1.00
-     - 1.00
-     - 1.00
-     - extracted core
    * - ripple_on_extracted_core
      - at least 1
      - 1.00
@@ -432,11 +423,10 @@ the project's own.
      - 0.000898
      - .noise, extracted core
 
-In that run signoff/core.toml ended SIGNOFF PASS with its layout fault
-caught. signoff/hohscal.toml failed on the three function rows, two of its
-three planted faults were caught, and the third (bandgap_output_resistor)
-was stopped by hand when the run was ended. Every stretch row is met with the
-extracted core. signoff/core.toml judges the drawn core alone: zero DRC
+In that run both configurations ended SIGNOFF PASS, and all four planted
+faults were caught, the layout fault by signoff/core.toml and the other
+three by signoff/hohscal.toml. Every stretch row is met with the extracted
+core. signoff/core.toml judges the drawn core alone: zero DRC
 errors, an LVS match, and an OTA loop margin of at least 65.7 deg (fast_hot,
 2 MHz) on its extracted netlist.
 
@@ -514,6 +504,12 @@ value at each corner.
      - 147.7
      - 160.6
 
+``make ready-transistors`` runs the controller's transistor netlist alone
+at tt, clocked at 20 MHz through 50 Ohm, with en and bandgap_ok high. ready
+rose 0.3 ns after the 4098th rising clk edge after the rst_n release (two
+synchroniser edges and 4096 counted ones), as on the RTL, and run rose on
+the second edge. The run took 4890 s of one core.
+
 Output noise
 ------------
 
@@ -565,8 +561,9 @@ V_BIAS's start-up in the bandgap-alone run. The model holds the
 outputs at zero while run is low, and raises bandgap_ok after the bandgap's
 start-up time.
 
-The model_start bench (row model_start_agreement) runs the extracted core
-with the bandgap and the clock generator from a 10 us supply ramp, through
+The model bench's start comparison (row model_start_agreement) runs the
+extracted core with the bandgap and the clock generator from a 10 us supply
+ramp, through
 a 20 us clock gap at 2 MHz and a step from 2 to 20 MHz, and compares each
 time to come within 3 % with the model's, driven the same way.
 
@@ -577,11 +574,11 @@ extracted core's operating point with C_B replaced by 1/(f_CLK * C_B), and
 the time constant from that loop's crossover at 10 MHz. The extracted
 wiring on C_B's switched top plate is charged and emptied with C_B, so the
 model counts it in C_B. The bench then compares the model's 10 MHz unit
-output with the whole circuit's extracted core (row model_agreement). The
-tables give the parameters that it wrote, and the model_start bench's
-times, in the CI run of commit be302ad. That run failed, because the
-function bench ran past signoff's 30 minute limit on a loaded machine, but
-the model benches finished.
+output with the whole circuit's extracted core (row model_agreement) and
+runs the start comparison above. The tables give the parameters that it
+wrote and the times of the start comparison in the CI run of commit
+461e1b2, which are equal to those of the CI run of be302ad to the digits
+shown.
 
 .. list-table::
    :header-rows: 1
@@ -723,8 +720,8 @@ the model benches finished.
 
 ``make model-sweep MODEL_PARAMETERS=FILE`` runs the model over 2 to 20 MHz,
 clock stops and rate steps, with a parameter file that the model bench
-wrote. With the tt parameters that the model bench wrote in the CI run of commit
-be302ad, the unit output was 2.031 uA at 2 MHz, 10.157 uA at 10 MHz and
+wrote. With the tt parameters that the model bench wrote in the CI run of
+commit 461e1b2, the unit output was 2.031 uA at 2 MHz, 10.157 uA at 10 MHz and
 20.313 uA at 20 MHz. From power-up the model came within 3 % of its final
 value 50 to 62 us after the supply was valid (2 to 20 MHz). It came back
 within 3 % 30.0 to 30.2 us after a 20 us clock stop at 2, 10 and 20 MHz,

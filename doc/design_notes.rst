@@ -19,11 +19,32 @@ A cut of the unit runs to 20 us failed the pre-charge agreement row
 The controller's transistors cost far more than its size suggests (see
 Controller below), so only the power and control benches hold them in CI.
 The CI run of commit af1e936 took 24 min 31 s on an idle machine and used
-10951 s of bench time. The CI run of commit eb8ff90, whose benches differ
-only in the ripple bench (which had crashed at once in af1e936) and the
-co-simulation bridge, took 34 min 27 s and 14537 s, with the recorded ready
-run on one core beside it, which slowed every bench by about a quarter.
-The table gives that run's times.
+10951 s of bench time, and that of eb8ff90 took 34 min 27 s and 14537 s.
+Later versions added the start comparison of the model against the
+extracted core and a longer line bench. The CI run of be302ad, with two
+more simulations on the machine, passed signoff's 30 minute limit in each
+function run, and the CI run of 2549bcc took 48 min.
+
+signoff starts the runs in the order of the rows, the specification's first
+and the project's own after them, and each run of a bench in the order of
+its corners and points. A bench that serves only the project's own rows
+therefore starts last. Three changes followed.
+
+* Every transient bench solves with KLU (``option klu``). 30 us of the
+  function bench at tt took 141 s against 157 s with ngspice's default
+  solver, and a control, ripple, line and unit run each gave the figures of
+  the CI run of be302ad to the three digits that its tables give.
+* The model bench runs the start comparison after its 10 MHz comparison, so
+  the block runs are made once per corner, and the comparison starts with
+  the specification's rows instead of last. It had run as a bench of its
+  own, model_start.
+* The function run ends at 125 us, not 150 us (see Slow rise of the outputs
+  after run).
+
+The CI run of 461e1b2 took 45 min on 8 cores and used 19217 s of bench
+time, about 40 minutes of the 8 cores, so no order of the runs could bring
+it within 30 minutes. A recorded run held one core for its first 33
+minutes. The table gives that run's times.
 
 .. list-table::
    :header-rows: 1
@@ -33,54 +54,54 @@ The table gives that run's times.
      - simulated time
      - clock cycles
      - CI run time, all runs
-   * - function
-     - 150 us at 10 MHz, controller as RTL
-     - 1500
-     - 4400 s, 3 runs
    * - unit
      - two runs of 25 us
      - 100 at 2 MHz, 1000 at 20 MHz
-     - 4916 s, 18 runs
+     - 5887 s, 18 runs
+   * - function
+     - 125 us at 10 MHz, controller as RTL
+     - 1250
+     - 4023 s, 3 runs
+   * - model
+     - block runs, a 25 us run at 10 MHz and the 225 us start comparison
+     - 250 and about 1120
+     - 2843 s, 3 runs
    * - match
      - 10 us at 10 MHz, each of 30 samples
      - 100
-     - 1628 s, 30 runs
+     - 2255 s, 30 runs
+   * - line
+     - 90 us at 10 MHz
+     - 900
+     - 1854 s, 3 runs
    * - power
      - 20 us at 10 MHz, controller as transistors
      - 200
-     - 844 s, 1 run
+     - 1096 s, 1 run
    * - control
      - 2 us at 20 MHz, controller as transistors
      - 40
-     - 499 s, 3 runs
-   * - model
-     - a 25 us unit run at 10 MHz and block runs
-     - 250
-     - 454 s, 3 runs
-   * - line
-     - 60 us at 10 MHz
-     - 600
-     - 1046 s, 3 runs
+     - 326 s, 3 runs
    * - ripple
      - 30 us at 2 MHz
      - 60
-     - 267 s, 3 runs
+     - 329 s, 3 runs
    * - flow
      - the stock OpenROAD flow on 2 threads
      -
-     - 148 s, 1 run
+     - 163 s, 1 run
 
-The bandgap benches are unclocked and take seconds, and the operating
-bench runs operating points.
+The other benches take 434 s together. The bandgap benches are unclocked,
+and the operating bench runs operating points.
 
-Later versions added the model_start bench, which runs the extracted core
-for 225 us from a cold ramp through a clock gap and a rate step, and took
-11 to 15 minutes of one core at each corner in a helper's ``signoff sim``
-runs beside other work. The line bench grew from 60 to 90 us. In the CI
-run of be302ad, with two more simulations on the machine, each function
-run passed signoff's 30 minute limit and gave no figure. The function bench
-now has a limit of 45 minutes, and the whole CI run is expected to take
-more than 30 minutes on 8 cores.
+The unit, match and line decks print every 2 ns, which ngspice also takes
+as their largest time step. In trial runs with a 5 ns step (``signoff
+sim`` at slow_cold, after the CI run of 461e1b2) a line run took 410 s
+against 618 s, and three unit runs at 20 MHz 411 s each against about
+590 s, with figures within 0.003 % of the CI run's. In the unit and line
+benches alone that saves about 2400 s of bench time, about 5 minutes of
+the 8 cores, which leaves the run over the aim. The benches keep their 2 ns
+step until a CI run shows the change.
 
 Core
 ----
@@ -404,6 +425,18 @@ transistor netlist of cells/bias_ctrl.spice, so that the controller's own
 current is counted, and ``make function-transistors`` records the function
 run at tt with that netlist.
 
+Count run held to 100 ps steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first deck of ``make ready-transistors`` on the controller alone ran
+``tran 100p``, and ngspice takes the print step as its largest time step
+when none is given, so 2 us of the run (40 cycles at 20 MHz) took 8 minutes
+of one core, which puts the 4120 cycles to ready at about 14 hours. With a
+print step of 5 ns the same 2 us took 66 s, of which 9 s is the set-up, and
+a largest step of 20 ns gave no more, since the clock edges set the steps.
+The whole circuit's earlier count run, with a 10 us ramp, held 5,000 cycles
+of the whole circuit and was stopped after 249 CPU minutes without a figure.
+
 Controller clock edges on the supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -450,7 +483,7 @@ The model now carries the hold node, M0's exponential law, the OTA as an
 integrator with slew limits and the coupling through Cc, and the gate
 filter, each parameter taken from a block run at the same corner. Leaving
 out the coupling made the model 81 % slow on the gap at tt, and leaving out
-the gate filter 53 % fast on the step. The model_start bench compares it
+the gate filter 53 % fast on the step. The model bench compares it
 with the extracted core (row model_start_agreement).
 
 Model reference held until the bandgap settled
@@ -511,8 +544,12 @@ while it is in weak inversion. In runs of the function bench of the
 previous version (run driven at 20.06 us, no controller, extracted core,
 ``signoff sim`` at tt and slow_cold) the unit output reached 10 % of its
 final value at about 47 us at tt and 63 us at slow_cold, and came within
-0.01 % of it at about 100 us and 122 us. The function bench measures its
-last window at 145 to 150 us for that reason.
+0.01 % of it at about 100 us and 122 us. The function bench measured its
+last window at 145 to 150 us for that reason. A later run of the function
+bench at slow_cold (``signoff sim``, extracted core, controller RTL,
+unit output written every 5 ns) rose from near 50 us and stayed within
+0.06 % of its 150 us value from 115 us, so the run now ends at 125 us and
+averages 120 to 125 us, with 110 to 115 us for row function_settled.
 
 bandgap_ok before V_BIAS has settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -562,7 +599,7 @@ The first ready run raised ready 102.4 us after run rose at 20 MHz, which is
 of the supply, so every rising clock edge passed through x, and Icarus
 counts both 0 to x and x to 1 as a posedge. The bridge now has one threshold
 at half the supply. The function bench's run rose one cycle early for the
-same reason, which its figures at 145 to 150 us do not see, and the
+same reason, which its figures at its end do not see, and the
 recovery run holds en high, so its times stand.
 
 Stretch row left unmeasured
@@ -724,16 +761,16 @@ Recovery from a clock gap and a rate step (``make recovery-run``)
    its two stretch rows (recovery within 60 us).
 
 Model sweep (``make model-sweep``)
-   The model with the parameters that the model bench wrote at tt
-   (C_B 2.0314 pF with 31.8 fF of top-plate wiring, V_BIAS 0.49989 V, gains
-   0.9999, 0.6666 and 0.3333, tau 2.13 us). The unit output was 2.031 uA at
-   2 MHz, 10.154 uA at 10 MHz and 20.308 uA at 20 MHz. The unit bench on the
-   extracted core gave 2.032, 10.150 and 20.275 uA at the same rates
-   (``make plots``), within 0.16 %. A 20 us clock stop at 10 MHz recovered
-   to 3 % in 7.6 us, a step from 2 to 20 MHz in 7.3 us and a step from 20 to
-   2 MHz in 12.2 us. These times are the loop's small-signal settling. The
-   whole circuit takes 20 to 32 us (above) because the pass gate slews,
-   which the model leaves out (signoff/pending, model_cold_start).
+   The model with the parameters that the model bench wrote at tt in the CI
+   run of 461e1b2 (C_B 1.9996 pF with 31.8 fF of top-plate wiring, V_BIAS
+   0.49989 V, gains 1.0002, 0.6668 and 0.3334, tau 2.13 us). The unit output
+   was 2.031 uA at 2 MHz, 10.157 uA at 10 MHz and 20.313 uA at 20 MHz. From
+   power-up it came within 3 % of its final value 50.2 us (2 MHz) to 61.8 us
+   (20 MHz) after the supply was valid. It came back within 3 % 30.0 to
+   30.2 us after a 20 us clock stop at 2, 10 and 20 MHz, 66.3 us after a
+   200 us stop at 2 MHz, 18.6 us after a step from 2 to 20 MHz and 15.2 us
+   after a step from 20 to 2 MHz. The recovery run of the whole circuit at
+   tt gave 31.7 and 19.6 us for the first stop and step.
 
 Function run with the controller as transistors (``make function-transistors``)
    The function bench at tt with hohscal, whose controller is the
@@ -746,6 +783,17 @@ Function run with the controller as transistors (``make function-transistors``)
    tries stopped at signoff's limits of 30 and 150 minutes without a figure,
    the second after it had been held for 36 minutes while CI ran. The sweep
    now allows 400 minutes.
+
+Count to ready on the controller's transistors (``make ready-transistors``)
+   The transistor netlist of cells/bias_ctrl.spice alone at tt, with its
+   supply through 10 Ohm, clk at 20 MHz through 50 Ohm with 100 ps edges,
+   rst_n released at 110 ns between two rising edges, en and bandgap_ok held
+   high, and run and ready loaded as in the top level (benches/ready_count.sp,
+   commit 461e1b2). run rose on the second rising edge after the release,
+   and ready rose at 205.0003 us, 0.3 ns after the 4098th, as the RTL does.
+   ready stayed below 0.05 % of vdd until then. ngspice took 4890 s of one
+   core for the 206 us. Rows ready_count_edge, ready_count_low_before and
+   ready_count_run_edge of sweeps/records.toml were met.
 
 Ready on a 1 ms supply ramp (``make ready-run READY_CORNERS="tt slow_cold fast_hot"``)
    The whole circuit on the schematic core, with the controller's RTL

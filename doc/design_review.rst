@@ -122,11 +122,13 @@ Findings on the plan
        is unclocked, and run lengths are set from the measured cost.
      - The CI log prints each bench's run time, and doc/design_notes.rst
        records the seconds per clock cycle.
-     - The CI run of commit af1e936 took 24 min 31 s on eight cores of an
-       idle machine, and that of eb8ff90 34 min 27 s with a recorded run on
-       one core beside it (doc/design_notes.rst). The unit and match runs
-       were shortened to fit, under the pre-charge agreement row, and the
-       function bench co-simulates the controller's RTL.
+     - Open. The CI run of commit af1e936 took 24 min 31 s on eight cores
+       of an idle machine, and that of 461e1b2 45 min with 19217 s of bench
+       time, over the 30 minute aim (doc/design_notes.rst, Simulation
+       cost). The unit and match runs were shortened under the pre-charge
+       agreement row, the function bench co-simulates the controller's RTL,
+       the transient benches solve with KLU, and the function run ends at
+       125 us.
    * - 10
      - The port table did not close.
      - minor
@@ -324,14 +326,16 @@ two ripple decks at tt on the schematic core and worked the rest by hand.
      - serious
      - A control bench runs the transistor netlist with the clock generator
        at every corner. The power bench refuses a run whose outputs did not
-       flow. Reaching ready on transistors takes 4098 edges, about 80 CPU
-       minutes, and is not run.
+       flow. ``make ready-transistors`` counts to ready on the transistor
+       netlist alone at 20 MHz.
      - Rows control_run_edge, control_run_edge_again, control_run_clear,
-       control_run_through_dip and control_ready_low, and a post test.
-     - Partly fixed. In the CI run of eb8ff90 run rises 0.28 to 0.57 ns
-       after the second edge and clears 0.31 to 0.55 ns after en falls. ``make
-       ready-transistors`` ran 249 CPU minutes without reaching its end, and
-       ready on transistors stays in signoff/pending (ready_transistors).
+       control_run_through_dip and control_ready_low, a post test, and the
+       recorded rows ready_count_edge, ready_count_low_before and
+       ready_count_run_edge of sweeps/records.toml.
+     - Fixed. In the CI run of eb8ff90 run rises 0.28 to 0.57 ns after the
+       second edge and clears 0.31 to 0.55 ns after en falls. In ``make
+       ready-transistors`` at tt ready rose on the 4098th edge after the
+       rst_n release, as on the RTL (doc/design_notes.rst, Recorded runs).
    * - 20
      - bandgap_ok rises at about 1.08 V, before V_BIAS settles, so with
        rst_n released at 1.4 V the margin of ready over V_BIAS depends on
@@ -354,12 +358,13 @@ two ripple decks at tt on the schematic core and worked the rest by hand.
      - The model carries the hold node, the gate slew, the coupling
        through Cc, the gate filter and a cold start with the bandgap's
        start-up as a step of equal area, each parameter from a block run at the same corner.
-       The model_start bench compares it with the extracted core from a
+       The model bench compares it with the extracted core from a
        10 us supply ramp, through a clock gap and a rate step, in place of
        the function bench, which cannot hold the model's block runs.
      - Row model_start_agreement (at most 20 %).
      - Fixed. 11.09, 14.23 and 11.06 % at tt, slow_cold and fast_hot in
-       the CI run of be302ad, against 64 to 77 % for the first model.
+       the CI runs of be302ad and 461e1b2, against 64 to 77 % for the first
+       model.
    * - 22
      - The model's gains come out as 1 by construction, so it left out the
        extracted wiring on C_B's top plate and read 1.72 % from the core at
@@ -403,26 +408,26 @@ Its first lines say that it is a deliberate test bug.
      - The bandgap's start-up kick takes its gate from bandgap_ok instead of
        the sense node, so it holds the source gates low once the core runs.
      - Row bandgap_startup_level
-     - Caught in the CI runs of af1e936 and eb8ff90 (faults check of
-       signoff/hohscal.toml).
+     - Caught in the CI runs of af1e936, eb8ff90 and 461e1b2 (faults check
+       of signoff/hohscal.toml).
    * - hold_capacitor_columns (signoff/core.toml)
      - layout/core.tcl draws the hold capacitor with three columns of units
        instead of four.
      - LVS of the drawn core
-     - Caught in the CI runs of af1e936 and eb8ff90 (faults check of
-       signoff/core.toml).
+     - Caught in the CI runs of af1e936, eb8ff90 and 461e1b2 (faults check
+       of signoff/core.toml).
 
    * - bandgap_output_resistor (signoff/hohscal.toml)
      - The bandgap's output resistor R3 is typed as 1141 squares in place of
        1411. V_BIAS falls to 0.404 V, and with it the model's V_BIAS and all
        three of the model's outputs.
      - Row model_vbias_level (bench model_blocks)
-     - Caught in the CI run of eb8ff90 (faults check of
+     - Caught in the CI runs of eb8ff90 and 461e1b2 (faults check of
        signoff/hohscal.toml). By hand, V_BIAS fell to 0.404 V at tt,
        19.1 % against 3 %.
    * - bias_ctrl_ready_clear (signoff/hohscal.toml)
      - The controller's settle counter and ready are cleared by rst_n alone,
        so ready stays high when en or bandgap_ok falls.
      - Row logic_bench
-     - Caught in the CI run of eb8ff90 (faults check of
+     - Caught in the CI runs of eb8ff90 and 461e1b2 (faults check of
        signoff/hohscal.toml). By hand, the logic bench counted 18 failures.

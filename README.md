@@ -28,9 +28,8 @@ equation 1), ported to SKY130 as doc/datasheet.rst describes in its section What
 ## Results
 
 Every figure below is the worst of its runs at each corner, from the CI run
-of commit be302ad (`make test` on a clean clone with an empty HOME, which
-runs `signoff run` on signoff/core.toml and signoff/hohscal.toml), except the
-function rows, which come from the CI run of commit eb8ff90 (see below). The view says which netlist
+of commit 461e1b2 (`make test` on a clean clone with an empty HOME, which
+runs `signoff run` on signoff/core.toml and signoff/hohscal.toml). The view says which netlist
 made it. "extracted core" means that the core is the netlist extracted from
 its drawn layout, with its wiring capacitance, while the bandgap and the
 clock generator stay schematic in the same run. signoff's own table gives
@@ -55,8 +54,8 @@ results with the recorded runs, the noise estimate and the plots.
 | power, 10 MHz | at most 165 uW | 42.2 |  |  | extracted core |
 | line_regulation (stretch) | at most 0.5 % | 0.0307 | 0.0263 | 0.00772 | extracted core |
 | output_ripple, 2 MHz (stretch) | at most 1 % | 0.525 | 0.309 | 0.794 | extracted core |
-| function_typical | at most 3 % | 1.55 |  |  | extracted core |
-| function | at most 3 % | 1.55 | 1.32 | 1.72 | extracted core |
+| function_typical | at most 3 % | 1.57 |  |  | extracted core |
+| function | at most 3 % | 1.57 | 1.35 | 1.74 | extracted core |
 | bandgap_phase_margin | at least 50 deg | 65.5 | 67.5 | 63.4 | schematic |
 | model_agreement, 10 MHz unit output | at most 2 % | 0.0212 | 0.165 | 0.0717 | model against extracted core |
 | logic_bench, failures | at most 0 | 0 |  |  | RTL in Icarus |
@@ -67,17 +66,13 @@ results with the recorded runs, the noise estimate and the plots.
 Both stretch rows are met with the extracted core, since M0's cascodes
 left the output rows of the drawn mirror bank (doc/design_notes.rst).
 
-The CI run of be302ad did not pass. Its three function runs, slowed by
-other simulations on the machine, passed signoff's 30 minute limit for one
-run and gave no figure, so signoff/hohscal.toml ended SIGNOFF FAIL. The
-function bench now has a limit of 45 minutes. In that run
-signoff/core.toml ended SIGNOFF PASS, 46 of the 49 row items of
-signoff/hohscal.toml passed, two of its three planted faults were caught,
-and the third was stopped by hand when the run was ended. The function
-rows above come from the CI run of eb8ff90, whose circuit differed only in
-the drawn mirror bank, and `make function-transistors` gave 1.548 % at tt
-with the controller as transistors. Only SIGNOFF PASS on both
-configurations signs the IP off.
+That run ended SIGNOFF PASS on both configurations, caught all four
+planted faults and passed 324 of 324 measurement tests. It took 45 min on
+8 cores, over the 30 minute aim. A recorded run held one core for its first
+33 minutes, and four trial runs shared its last seven. doc/design_notes.rst (Simulation cost) gives the
+bench times. `make function-transistors` gave 1.548 % at tt with the
+controller as transistors. Only SIGNOFF PASS on both configurations signs
+the IP off.
 
 The project's own rows guard the benches, the operating point, the view,
 the model's parameters and the controller's transistor netlist.
@@ -88,7 +83,7 @@ the model's parameters and the controller's transistor netlist.
 | bandgap_startup_ready, bandgap_ok at the end | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
 | unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0416 | 0.0821 | 0.017 | extracted core |
 | unit_accuracy_duty, clk duty 45 and 55 % | at most 3 % | 2.11 | 1.96 | 2.28 | extracted core |
-| function_settled, 10 us before the end | at most 0.2 % | 0 | 0.000263 | 5.61e-05 | extracted core |
+| function_settled, 10 us before the end | at most 0.2 % | 0.000197 | 0.0469 | 0 | extracted core |
 | clock_gap_max | at most 1 ns | 0.406 | 0.678 | 0.308 | schematic |
 | clock_gap_min | at least 0.2 ns | 0.405 | 0.678 | 0.307 | schematic |
 | clock_hold, run low | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
@@ -107,7 +102,6 @@ the model's parameters and the controller's transistor netlist.
 | model_vbias_level, V_BIAS of the bandgap alone | at most 3 % | 0.0211 | 0.0946 | 0.306 | schematic |
 | model_gain_error, mirror gains | at most 3 % | 0.017 | 0.0219 | 0.0171 | extracted core |
 | model_start_agreement, 3 % times of a cold start, a gap and a step | at most 20 % | 11.1 | 14.2 | 11.1 | model against extracted core |
-| model_start_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | ripple_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | line_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | noise_resistor_check, poly resistor noise over 4kTR | 0.9 to 1.1 | 1 | 1.00 | 1 | .noise |
@@ -124,7 +118,7 @@ DRC (KLayout deck and Magic's rules), LVS and its planted layout fault, and
 its loop row core_loop_margin read 65.7 deg at fast_hot, 2 MHz (72.8 and 79.5 deg at tt and slow_cold, and at least 101.6 deg at 20 MHz) on the
 extracted core, with the netlist "layout" in signoff's table.
 
-The unit output at 10 MHz in the function run of eb8ff90 is 10.15 uA at tt, 11.42 uA
+The unit output at 10 MHz in the function run is 10.15 uA at tt, 11.42 uA
 at slow_cold and 8.92 uA at fast_hot, because C_B follows the MIM corner
 (2.000, 2.256 and 1.758 pF). The extracted core adds about 1.5 % to every
 unit figure, mostly the 31 fF that its wiring puts on the switched top plate
@@ -171,7 +165,7 @@ doc/design_notes.rst:
 | `make model-sweep` | the model over 2 to 20 MHz, a 20 us clock stop and rate steps, with MODEL_PARAMETERS from a model bench run |
 | `make function-transistors` | the function bench at tt with the controller as its transistor netlist |
 | `make ready-run` | a 1 ms supply ramp at 20 MHz, ready against the outputs (sweeps/records.toml), at the corners in READY_CORNERS (default tt) |
-| `make ready-transistors` | the ready bench at tt on a 10 us ramp with the controller as its transistor netlist |
+| `make ready-transistors` | the controller's transistor netlist alone at tt, clocked at 20 MHz through 50 Ohm until ready rises (sweeps/records.toml) |
 | `make recovery-run` | a 20 us clock gap and a 2 to 20 MHz step (sweeps/records.toml) |
 
 ## Signals
