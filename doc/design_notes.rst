@@ -42,9 +42,11 @@ therefore starts last. Three changes followed.
   after run).
 
 The CI run of 461e1b2 took 45 min on 8 cores and used 19217 s of bench
-time, about 40 minutes of the 8 cores, so no order of the runs could bring
-it within 30 minutes. A recorded run held one core for its first 33
-minutes. The table gives that run's times.
+time, with a recorded run on one core for its first 33 minutes. The CI run
+of 9e5e078, whose benches are the same, took 37 min 41 s on an idle machine
+and used 15579 s of bench time, 32.5 minutes of the 8 cores, so no order of
+the runs could bring it within 30 minutes. The table gives the times of the
+idle run.
 
 .. list-table::
    :header-rows: 1
@@ -57,50 +59,51 @@ minutes. The table gives that run's times.
    * - unit
      - two runs of 25 us
      - 100 at 2 MHz, 1000 at 20 MHz
-     - 5887 s, 18 runs
+     - 4968 s, 18 runs
    * - function
      - 125 us at 10 MHz, controller as RTL
      - 1250
-     - 4023 s, 3 runs
+     - 2802 s, 3 runs
    * - model
      - block runs, a 25 us run at 10 MHz and the 225 us start comparison
      - 250 and about 1120
-     - 2843 s, 3 runs
+     - 2389 s, 3 runs
    * - match
      - 10 us at 10 MHz, each of 30 samples
      - 100
-     - 2255 s, 30 runs
+     - 2050 s, 30 runs
    * - line
      - 90 us at 10 MHz
      - 900
-     - 1854 s, 3 runs
+     - 1359 s, 3 runs
    * - power
      - 20 us at 10 MHz, controller as transistors
      - 200
-     - 1096 s, 1 run
+     - 934 s, 1 run
    * - control
      - 2 us at 20 MHz, controller as transistors
      - 40
-     - 326 s, 3 runs
+     - 298 s, 3 runs
    * - ripple
      - 30 us at 2 MHz
      - 60
-     - 329 s, 3 runs
+     - 219 s, 3 runs
    * - flow
      - the stock OpenROAD flow on 2 threads
      -
-     - 163 s, 1 run
+     - 155 s, 1 run
 
-The other benches take 434 s together. The bandgap benches are unclocked,
+The other benches take 405 s together. The bandgap benches are unclocked,
 and the operating bench runs operating points.
 
 The unit, match and line decks print every 2 ns, which ngspice also takes
 as their largest time step. In trial runs with a 5 ns step (``signoff
-sim`` at slow_cold, after the CI run of 461e1b2) a line run took 410 s
-against 618 s, and three unit runs at 20 MHz 411 s each against about
-590 s, with figures within 0.003 % of the CI run's. In the unit and line
-benches alone that saves about 2400 s of bench time, about 5 minutes of
-the 8 cores, which leaves the run over the aim. The benches keep their 2 ns
+sim`` at slow_cold, beside the end of the CI run of 461e1b2) a line run
+took 410 s against 618 s in that CI run, and three unit runs at 20 MHz
+411 s each against about 590 s, with figures within 0.003 % of the CI
+run's. In the unit and line benches alone that would save about 2000 s of
+the idle run's bench time, about 4 minutes of the 8 cores, which leaves the
+run over the aim. The benches keep their 2 ns
 step until a CI run shows the change.
 
 Core

@@ -68,9 +68,11 @@ left the output rows of the drawn mirror bank (doc/design_notes.rst).
 
 That run ended SIGNOFF PASS on both configurations, caught all four
 planted faults and passed 324 of 324 measurement tests. It took 45 min on
-8 cores, over the 30 minute aim. A recorded run held one core for its first
-33 minutes, and four trial runs shared its last seven. doc/design_notes.rst (Simulation cost) gives the
-bench times. `make function-transistors` gave 1.548 % at tt with the
+8 cores, with a recorded run on one core for its first 33 minutes and four
+trial runs in its last 4.5 minutes. The CI run of 9e5e078, whose benches are the
+same, took 37 min 41 s on an idle machine with the same figures, over the
+30 minute aim. doc/design_notes.rst (Simulation cost) gives the bench
+times. `make function-transistors` gave 1.548 % at tt with the
 controller as transistors. Only SIGNOFF PASS on both configurations signs
 the IP off.
 
