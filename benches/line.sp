@@ -46,7 +46,7 @@ alterparam gate_start = $gate_expected
 alterparam bias_start = $bias_expected
 reset
 save v(vdd) i(vmeter_unit)
-tran 2n 90u
+tran 5n 90u
 
 * unit output before the step, and 44 us after it once both loops have recovered
 meas tran supply_before avg v(vdd) from=35u to=40u

@@ -43,7 +43,7 @@ alterparam gate_start = $gate_expected
 alterparam bias_start = $bias_expected
 reset
 save i(vmeter_unit) i(vmeter_two_thirds) i(vmeter_one_third)
-tran 2n 10u
+tran 5n 10u
 
 * average over the last 50 cycles
 * The ratios follow the mirror cells at once, so the run is kept short.

@@ -32,6 +32,10 @@ option klu
 set settle = 25u
 set window_start = 20u
 
+* Print every 5 ns, which ngspice also takes as its largest step. The clock
+* edges set the steps near them, and 2 ns took about 45 % longer at
+* slow_cold, 20 MHz, for figures within 0.003 %.
+
 * find the expected gate with the clock stopped
 op
 echo "cap_ca = $&v(parameter_cap_ca)"
@@ -53,7 +57,7 @@ alterparam bias_start = $bias_expected
 alterparam gate_start = $gate_below
 reset
 save v(xdut.vbias) i(vmeter_unit)
-tran 2n $settle
+tran 5n $settle
 meas tran vbias_below avg v(xdut.vbias) from=$window_start to=$settle
 meas tran unit_below avg i(vmeter_unit) from=$window_start to=$settle
 
@@ -61,7 +65,7 @@ meas tran unit_below avg i(vmeter_unit) from=$window_start to=$settle
 alterparam gate_start = $gate_above
 reset
 save v(xdut.vbias) i(vmeter_unit)
-tran 2n $settle
+tran 5n $settle
 meas tran vbias_above avg v(xdut.vbias) from=$window_start to=$settle
 meas tran unit_above avg i(vmeter_unit) from=$window_start to=$settle
 .endc
