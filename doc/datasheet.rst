@@ -93,7 +93,7 @@ Results
 -------
 
 Every figure is the worst of its runs at each corner, from the CI run of
-commit 461e1b2 (``make test`` on a clean clone with an empty HOME, which runs
+commit df589bb (``make test`` on a clean clone with an empty HOME, which runs
 ``signoff run`` on signoff/core.toml and signoff/hohscal.toml).
 ``make function-transistors`` gave 1.548 % at tt with the controller as
 transistors. The corners
@@ -166,9 +166,9 @@ the project's own.
      - extracted core
    * - line_regulation (stretch)
      - at most 0.5 %
-     - 0.0307
+     - 0.0306
      - 0.0263
-     - 0.00772
+     - 0.00913
      - extracted core
    * - output_ripple, 2 MHz (stretch)
      - at most 1 %
@@ -196,9 +196,9 @@ the project's own.
      - schematic
    * - model_agreement, 10 MHz unit output
      - at most 2 %
-     - 0.0212
-     - 0.165
-     - 0.0717
+     - 0.0171
+     - 0.167
+     - 0.0706
      - model against extracted core
    * - logic_bench, failures
      - at most 0
@@ -239,12 +239,12 @@ the project's own.
    * - unit_precharge_agreement, gate pre-charged 2 mV low and high
      - at most 0.2 %
      - 0.0416
-     - 0.0821
-     - 0.017
+     - 0.082
+     - 0.0171
      - extracted core
    * - unit_accuracy_duty, clk duty 45 and 55 %
      - at most 3 %
-     - 2.11
+     - 2.12
      - 1.96
      - 2.28
      - extracted core
@@ -577,8 +577,8 @@ model counts it in C_B. The bench then compares the model's 10 MHz unit
 output with the whole circuit's extracted core (row model_agreement) and
 runs the start comparison above. The tables give the parameters that it
 wrote and the times of the start comparison in the CI run of commit
-461e1b2, which are equal to those of the CI run of be302ad to the digits
-shown.
+df589bb. The parameters and times are equal to those of the CI runs of
+be302ad and 461e1b2 to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -665,13 +665,13 @@ shown.
      - 11.43
      - 8.9262
    * - extracted core unit output at 10 MHz (uA)
-     - 10.15
+     - 10.16
      - 11.41
      - 8.9199
    * - model against core (%)
-     - 0.02117
-     - 0.1648
-     - 0.07166
+     - 0.01713
+     - 0.1669
+     - 0.07061
 
 .. list-table::
    :header-rows: 1

@@ -42,11 +42,22 @@ therefore starts last. Three changes followed.
   after run).
 
 The CI run of 461e1b2 took 45 min on 8 cores and used 19217 s of bench
-time, with a recorded run on one core for its first 33 minutes. The CI run
-of 9e5e078, whose benches are the same, took 37 min 41 s on an idle machine
-and used 15579 s of bench time, 32.5 minutes of the 8 cores, so no order of
-the runs could bring it within 30 minutes. The table gives the times of the
-idle run.
+time, with a recorded run on one core for its first 33 minutes. Two CI runs
+of the same benches on an idle machine (9e5e078 and 763d496) took 37 min
+41 s and 33 min 1 s, with 15579 and 13969 s of bench time. The same deck
+took up to a fifth longer in one run than in another.
+
+The unit, match and line decks then printed every 2 ns, which ngspice also
+takes as their largest time step. In trial runs with a 5 ns step
+(``signoff sim`` at slow_cold) a line run took 410 s against 618 s in the
+CI run of 461e1b2, and three unit runs at 20 MHz 411 s each against about
+590 s, with figures within 0.003 %. The three decks now print every 5 ns.
+The CI run of df589bb took 33 min 25 s on an idle machine and used 14383 s
+of bench time. That is 30 minutes of the 8 cores before signoff's own
+steps, the core's configuration and the tests, so no order of the runs
+could bring the whole within 30 minutes. Its function and power runs took
+a fifth longer than in the run of 763d496, so its unit and match runs,
+13 and 15 % shorter than there, did not shorten the total. The table gives that run's times.
 
 .. list-table::
    :header-rows: 1
@@ -59,52 +70,42 @@ idle run.
    * - unit
      - two runs of 25 us
      - 100 at 2 MHz, 1000 at 20 MHz
-     - 4968 s, 18 runs
+     - 4095 s, 18 runs
    * - function
      - 125 us at 10 MHz, controller as RTL
      - 1250
-     - 2802 s, 3 runs
+     - 3055 s, 3 runs
    * - model
      - block runs, a 25 us run at 10 MHz and the 225 us start comparison
      - 250 and about 1120
-     - 2389 s, 3 runs
+     - 2489 s, 3 runs
    * - match
      - 10 us at 10 MHz, each of 30 samples
      - 100
-     - 2050 s, 30 runs
+     - 1434 s, 30 runs
    * - line
      - 90 us at 10 MHz
      - 900
-     - 1359 s, 3 runs
+     - 1251 s, 3 runs
    * - power
      - 20 us at 10 MHz, controller as transistors
      - 200
-     - 934 s, 1 run
+     - 961 s, 1 run
    * - control
      - 2 us at 20 MHz, controller as transistors
      - 40
-     - 298 s, 3 runs
+     - 313 s, 3 runs
    * - ripple
      - 30 us at 2 MHz
      - 60
-     - 219 s, 3 runs
+     - 237 s, 3 runs
    * - flow
      - the stock OpenROAD flow on 2 threads
      -
-     - 155 s, 1 run
+     - 151 s, 1 run
 
-The other benches take 405 s together. The bandgap benches are unclocked,
+The other benches take 397 s together. The bandgap benches are unclocked,
 and the operating bench runs operating points.
-
-The unit, match and line decks print every 2 ns, which ngspice also takes
-as their largest time step. In trial runs with a 5 ns step (``signoff
-sim`` at slow_cold, beside the end of the CI run of 461e1b2) a line run
-took 410 s against 618 s in that CI run, and three unit runs at 20 MHz
-411 s each against about 590 s, with figures within 0.003 % of the CI
-run's. In the unit and line benches alone that would save about 2000 s of
-the idle run's bench time, about 4 minutes of the 8 cores, which leaves the
-run over the aim. The benches keep their 2 ns
-step until a CI run shows the change.
 
 Core
 ----

@@ -123,7 +123,7 @@ Findings on the plan
      - The CI log prints each bench's run time, and doc/design_notes.rst
        records the seconds per clock cycle.
      - Open. The CI run of commit af1e936 took 24 min 31 s on eight cores
-       of an idle machine, and that of 9e5e078 37 min 41 s with 15579 s of
+       of an idle machine, and that of df589bb 33 min 25 s with 14383 s of
        bench time, over the 30 minute aim (doc/design_notes.rst, Simulation
        cost). The unit and match runs were shortened under the pre-charge
        agreement row, the function bench co-simulates the controller's RTL,

@@ -28,7 +28,7 @@ equation 1), ported to SKY130 as doc/datasheet.rst describes in its section What
 ## Results
 
 Every figure below is the worst of its runs at each corner, from the CI run
-of commit 461e1b2 (`make test` on a clean clone with an empty HOME, which
+of commit df589bb (`make test` on a clean clone with an empty HOME, which
 runs `signoff run` on signoff/core.toml and signoff/hohscal.toml). The view says which netlist
 made it. "extracted core" means that the core is the netlist extracted from
 its drawn layout, with its wiring capacitance, while the bandgap and the
@@ -52,12 +52,12 @@ results with the recorded runs, the noise estimate and the plots.
 | vbias_mismatch, sigma of 30 samples | at most 8 mV | 4.84 |  |  | schematic |
 | vbias_drift, -20 to 85 C | at most 70 ppm/C | 17.5 | 17.5 | 17.2 | schematic |
 | power, 10 MHz | at most 165 uW | 42.2 |  |  | extracted core |
-| line_regulation (stretch) | at most 0.5 % | 0.0307 | 0.0263 | 0.00772 | extracted core |
+| line_regulation (stretch) | at most 0.5 % | 0.0306 | 0.0263 | 0.00913 | extracted core |
 | output_ripple, 2 MHz (stretch) | at most 1 % | 0.525 | 0.309 | 0.794 | extracted core |
 | function_typical | at most 3 % | 1.57 |  |  | extracted core |
 | function | at most 3 % | 1.57 | 1.35 | 1.74 | extracted core |
 | bandgap_phase_margin | at least 50 deg | 65.5 | 67.5 | 63.4 | schematic |
-| model_agreement, 10 MHz unit output | at most 2 % | 0.0212 | 0.165 | 0.0717 | model against extracted core |
+| model_agreement, 10 MHz unit output | at most 2 % | 0.0171 | 0.167 | 0.0706 | model against extracted core |
 | logic_bench, failures | at most 0 | 0 |  |  | RTL in Icarus |
 | logic_reset, unknown outputs | at most 0 | 0 |  |  | RTL in Icarus |
 | logic_slack, slow and fast, 5 % derate | at least 0 ns | 0.155 |  |  | routed controller |
@@ -67,12 +67,10 @@ Both stretch rows are met with the extracted core, since M0's cascodes
 left the output rows of the drawn mirror bank (doc/design_notes.rst).
 
 That run ended SIGNOFF PASS on both configurations, caught all four
-planted faults and passed 324 of 324 measurement tests. It took 45 min on
-8 cores, with a recorded run on one core for its first 33 minutes and four
-trial runs in its last 4.5 minutes. The CI run of 9e5e078, whose benches are the
-same, took 37 min 41 s on an idle machine with the same figures, over the
-30 minute aim. doc/design_notes.rst (Simulation cost) gives the bench
-times. `make function-transistors` gave 1.548 % at tt with the
+planted faults and passed 324 of 324 measurement tests. It took 33 min 25 s
+on an idle machine with 8 cores, over the 30 minute aim.
+doc/design_notes.rst (Simulation cost) gives the bench times and those of
+earlier CI runs. `make function-transistors` gave 1.548 % at tt with the
 controller as transistors. Only SIGNOFF PASS on both configurations signs
 the IP off.
 
@@ -83,8 +81,8 @@ the model's parameters and the controller's transistor netlist.
 |---|---|---|---|---|---|
 | bandgap_startup_level, final V_BIAS against 0.5 V | at most 5 % | 0.0211 | 0.0946 | 0.306 | schematic |
 | bandgap_startup_ready, bandgap_ok at the end | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
-| unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0416 | 0.0821 | 0.017 | extracted core |
-| unit_accuracy_duty, clk duty 45 and 55 % | at most 3 % | 2.11 | 1.96 | 2.28 | extracted core |
+| unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0416 | 0.082 | 0.0171 | extracted core |
+| unit_accuracy_duty, clk duty 45 and 55 % | at most 3 % | 2.12 | 1.96 | 2.28 | extracted core |
 | function_settled, 10 us before the end | at most 0.2 % | 0.000197 | 0.0469 | 0 | extracted core |
 | clock_gap_max | at most 1 ns | 0.406 | 0.678 | 0.308 | schematic |
 | clock_gap_min | at least 0.2 ns | 0.405 | 0.678 | 0.307 | schematic |
