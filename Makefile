@@ -10,7 +10,8 @@ PYTHON_EXE ?= python3
 .PHONY: sim test unit-tests signoff bench layout logic flow picture plots noise crossed switch-sweep match-2mhz function-transistors ready-run ready-transistors recovery-run model-sweep clean
 
 # Run the function bench at tt and print the output currents
-sim:
+# Draw the core first, since the bench simulates its extracted layout.
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	tclsh scripts/show_function.tcl $(SIM).function/spec/function/tt
 
@@ -106,7 +107,7 @@ model-sweep:
 # Run one bench at one corner, for example make bench BENCH=loop CORNER=slow_cold
 BENCH ?= function
 CORNER ?= tt
-bench:
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
