@@ -356,6 +356,14 @@ Start-up past 50 us at a crossed corner
 Benches
 -------
 
+make sim in a fresh clone
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a fresh clone with an empty HOME, ``make sim`` stopped at once with
+"layout of core: there is no file build/layout/core.gds", since only
+``make test`` drew the core first. ``make sim`` and ``make bench`` now
+depend on ``make layout``.
+
 A parameter measure evaluated twice
    A ``.meas ... param`` line in a deck that also runs from its control
    section is evaluated a second time and prints ``failed``, which voided

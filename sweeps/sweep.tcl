@@ -177,7 +177,7 @@ proc ready_run {args} {
 }
 
 # Count to ready on the controller's transistor netlist alone at tt
-# The run lasts 4120 cycles at 20 MHz, about 1.5 s of CPU each.
+# The run lasts 4120 cycles at 20 MHz, about 1.2 s of CPU each.
 proc ready_transistors {args} {
     write_record ready_transistors [run_sim sweeps/records.toml ready_count tt ""]
 }
