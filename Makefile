@@ -7,7 +7,7 @@ SIM := build/signoff/hohscal.sim
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: sim test unit-tests signoff bench layout logic flow picture plots noise crossed switch-sweep match-2mhz function-transistors ready-run ready-transistors recovery-run model-sweep clean
+.PHONY: sim test unit-tests signoff bench layout logic flow picture plots noise crossed switch-sweep match-2mhz mismatch-corners unit-long function-transistors ready-run ready-transistors recovery-run model-sweep clean
 
 # Run the function bench at tt and print the output currents
 # Draw the core first, since the bench simulates its extracted layout.
@@ -78,6 +78,15 @@ switch-sweep:
 # Record output mismatch at 2 MHz with 30 samples, outside CI
 match-2mhz:
 	tclsh sweeps/sweep.tcl match_2mhz
+
+# Record the unit error over 30 samples at slow_cold and fast_hot, outside CI
+# Each corner runs at 2 and 20 MHz with the clk duty at 45 and 55 %.
+mismatch-corners: layout
+	tclsh sweeps/sweep.tcl mismatch_corners
+
+# Run the unit bench at slow_cold, 20 MHz, for 60 us, outside CI
+unit-long: layout
+	tclsh sweeps/sweep.tcl unit_long
 
 # Run the function bench at tt with the controller as transistors, outside CI
 function-transistors: layout

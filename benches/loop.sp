@@ -2,8 +2,6 @@
 .include ../cells/hohscal.spice
 .include tails.spice
 .param fclk=10e6
-.param cb_units=4 cb_side=15.66
-.param cb={cb_units*sw_cap_mim_ca*(cb_side+sw_cap_mim_dw*1e6)*(cb_side+sw_cap_mim_dw*1e6)}
 
 * supply through 10 Ohm
 vsupply supply 0 {vdd}
@@ -37,7 +35,6 @@ iprobe 0 bias dc 0 ac 0
 
 * corner's C_B as the deck computes it, and the kit's parameters
 .include parameters.spice
-vparameter_cb parameter_cb 0 {cb}
 
 .control
 set num_threads=1

@@ -6,8 +6,6 @@
 * point 0 is the nominal rate, 1 the slowest, 2 the fastest and 3 the stopped clock
 .param point=0
 .param rate={point == 1 ? slow : point == 2 ? fast : point == 3 ? 1e-3 : fclk}
-.param cb_units=4 cb_side=15.66
-.param cb={cb_units*sw_cap_mim_ca*(cb_side+sw_cap_mim_dw*1e6)*(cb_side+sw_cap_mim_dw*1e6)}
 
 * supply through 10 Ohm, with a ramp from cold for the transient
 * The operating points take the dc value, and the transient starts from the
@@ -41,7 +39,6 @@ iprobe 0 bias dc 0 ac 1n
 
 * rates and C_B as node voltages, echoed once
 .include parameters.spice
-vparameter_cb parameter_cb 0 {cb}
 vparameter_slow parameter_slow 0 {slow}
 vparameter_fast parameter_fast 0 {fast}
 vparameter_ramp parameter_ramp 0 {ramp}

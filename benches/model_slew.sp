@@ -2,8 +2,6 @@
 .include ../cells/hohscal.spice
 .include tails.spice
 .param fclk=2e6
-.param cb_units=4 cb_side=15.66
-.param cb={cb_units*sw_cap_mim_ca*(cb_side+sw_cap_mim_dw*1e6)*(cb_side+sw_cap_mim_dw*1e6)}
 
 * event times and sizes
 * The pair input steps 0.4 V, four times what steers the whole tail, so the

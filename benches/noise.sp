@@ -9,8 +9,6 @@
 .include ../cells/hohscal.spice
 .include tails.spice
 .param fclk=10e6
-.param cb_units=4 cb_side=15.66
-.param cb={cb_units*sw_cap_mim_ca*(cb_side+sw_cap_mim_dw*1e6)*(cb_side+sw_cap_mim_dw*1e6)}
 .param cb_resistor_noisy=0
 
 * supply through 10 Ohm, the noise analysis's input source
@@ -48,7 +46,6 @@ xpoly poly_check 0 0 sky130_fd_pr__res_high_po w=1 l=100
 
 * corner's C_B as the deck computes it, the kit's parameters and the temperature
 .include parameters.spice
-vparameter_cb parameter_cb 0 {cb}
 bparameter_temp parameter_temp 0 v=temper
 
 .control

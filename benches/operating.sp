@@ -5,8 +5,6 @@
 .include tails.spice
 .include parameters.spice
 .param fclk=10e6
-.param cb_units=4 cb_side=15.66
-.param cb={cb_units*sw_cap_mim_ca*(cb_side+sw_cap_mim_dw*1e6)*(cb_side+sw_cap_mim_dw*1e6)}
 
 * V_BIAS shift of the bench fixture, set from the control section
 .param vbias_shift=0
@@ -29,7 +27,6 @@ xcore vdd 0 vbias_core ibias_ota ibias_casc phi1 phi2 bias bias iout_unit iout_t
 xtails iout_unit iout_two_thirds iout_one_third 0 ota_tails
 
 * corner's C_B as the deck computes it
-vparameter_cb parameter_cb 0 {cb}
 
 * estimated wiring between blocks, as in the top level
 cwire_vbias vbias 0 20f

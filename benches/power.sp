@@ -32,6 +32,8 @@ option klu
 op
 echo "cap_ca = $&v(parameter_cap_ca)"
 echo "cap_dw = $&v(parameter_cap_dw)"
+echo "precharge_cb = $&v(parameter_cb)"
+echo "precharge_wiring = $&v(parameter_top_plate_wiring)"
 echo "clock_hz = $&v(parameter_clock_hz)"
 let gate_expected = v(xdut.xanalog.xcore.gate)
 let bias_expected = v(xdut.xanalog.bias)
@@ -44,7 +46,10 @@ alterparam gate_start = $gate_expected
 alterparam bias_start = $bias_expected
 reset
 save v(vdd) i(vsupply) i(vmeter_unit) i(vmeter_two_thirds) i(vmeter_one_third)
-tran 2n 20u
+
+* Print every 5 ns, as the unit bench does. A 2 ns step took 29 % longer at
+* tt for figures within 0.1 %.
+tran 5n 20u
 
 * average over the last 100 cycles
 meas tran supply_v avg v(vdd) from=10u to=20u

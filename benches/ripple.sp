@@ -29,6 +29,8 @@ option klu
 op
 echo "cap_ca = $&v(parameter_cap_ca)"
 echo "cap_dw = $&v(parameter_cap_dw)"
+echo "precharge_cb = $&v(parameter_cb)"
+echo "precharge_wiring = $&v(parameter_top_plate_wiring)"
 let gate_expected = v(xdut.xcore.gate)
 let bias_expected = v(xdut.bias)
 set gate_expected = "$&gate_expected"

@@ -40,6 +40,8 @@ set window_start = 20u
 op
 echo "cap_ca = $&v(parameter_cap_ca)"
 echo "cap_dw = $&v(parameter_cap_dw)"
+echo "precharge_cb = $&v(parameter_cb)"
+echo "precharge_wiring = $&v(parameter_top_plate_wiring)"
 echo "clock_hz = $&v(parameter_clock_hz)"
 let gate_below = v(xdut.xcore.gate) - 2m
 let gate_above = v(xdut.xcore.gate) + 2m

@@ -102,6 +102,12 @@ proc post::loop {bench} {
 # flat, and there C_B is the units whose top plate is net xsc_top. The figure
 # core_extracted tells which of the two was simulated.
 proc post::switched_capacitance {log} {
+    return [dict get [switched_parts $log] units]
+}
+
+# Return C_B's units, its top plate's wiring and whether the core was extracted
+# The schematic has no wiring, so it comes back as zero there.
+proc post::switched_parts {log} {
     # Take the cells that signoff supplied, else the deck's own include
     set units {}
     set reasons {}
@@ -119,13 +125,42 @@ proc post::switched_capacitance {log} {
     }
 
     # Say whether the core was its flat extracted netlist
-    figure core_extracted [expr {$subckt eq "core" ? 1 : 0}]
+    set extracted [expr {$subckt eq "core" ? 1 : 0}]
+    figure core_extracted $extracted
     if {[llength $units] == 0} {
         error "no C_B found: [join $reasons {; }]"
     }
     set capacitance [measure::units_capacitance \
         [measure::log_value $log cap_ca] [measure::log_value $log cap_dw] $units]
     figure cb_pf [expr {$capacitance * 1e12}]
+    set wiring 0.0
+    if {$extracted} {
+        set wiring [measure::net_capacitance $path core $top_net]
+    }
+    return [dict create units $capacitance wiring $wiring extracted $extracted]
+}
+
+# Return C_B after checking the pre-charge's C_B against the netlist
+# A pre-charge from another C_B starts the loop off its settled gate, so that
+# the run may end unsettled. The schematic has no wiring to compare.
+proc post::precharge_capacitance {log} {
+    set parts [switched_parts $log]
+    set capacitance [dict get $parts units]
+    set deck [measure::log_value $log precharge_cb]
+    set difference [measure::relative_error_pct $deck $capacitance]
+    if {abs($difference) > 0.1} {
+        error "the pre-charge's C_B [expr {$deck * 1e12}] pF differs from the\
+            netlist's [expr {$capacitance * 1e12}] pF by $difference %; set\
+            cb_units and cb_side in benches/parameters.spice"
+    }
+    set deck_wiring [measure::log_value $log precharge_wiring]
+    set wiring [dict get $parts wiring]
+    if {[dict get $parts extracted] && abs($deck_wiring - $wiring) > 5e-15} {
+        error "the pre-charge's top-plate wiring [expr {$deck_wiring * 1e15}] fF\
+            differs from the extracted [expr {$wiring * 1e15}] fF by more than\
+            5 fF; set top_plate_wiring in benches/parameters.spice"
+    }
+    figure top_plate_wiring_ff [expr {$wiring * 1e15}]
     return $capacitance
 }
 
@@ -159,7 +194,7 @@ proc post::function {bench} {
 # Judge the unit output after pre-charges below and above the expected gate
 proc post::unit {bench} {
     set log [measure::read_log [run_file run.log]]
-    set capacitance [switched_capacitance $log]
+    set capacitance [precharge_capacitance $log]
     set clock [measure::log_value $log clock_hz]
 
     set errors {}
@@ -195,12 +230,21 @@ proc post::ota_loop {bench} {
     loop $bench
 }
 
-# Measure the output ratios against the unit
+# Measure the unit against this sample's reference and the ratios against the unit
 proc post::match {bench} {
     variable ratios
     set log [measure::read_log [run_file run.log]]
-    switched_capacitance $log
+    set capacitance [precharge_capacitance $log]
+
+    # Form C_B * f_CLK * V_BIAS with this sample's V_BIAS
+    set vbias [measure::log_value $log vbias]
+    set reference [expr {$capacitance * [measure::log_value $log clock_hz] * $vbias}]
     set unit [measure::log_value $log unit]
+    figure vbias_v $vbias
+    figure reference_ua [expr {$reference * 1e6}]
+    figure unit_error_pct [measure::relative_error_pct $unit $reference]
+
+    # Compare each smaller output with its ratio of the unit
     foreach output {two_thirds one_third} {
         set expected [expr {[dict get $ratios $output] * $unit}]
         figure ${output}_error_pct [measure::relative_error_pct \
@@ -211,7 +255,7 @@ proc post::match {bench} {
 # Measure supply power less the delivered outputs
 proc post::power {bench} {
     set log [measure::read_log [run_file run.log]]
-    set capacitance [switched_capacitance $log]
+    set capacitance [precharge_capacitance $log]
 
     # Refuse a run in which the controller never raised run
     set nominal [expr {$capacitance * [measure::log_value $log clock_hz] * 0.5}]
@@ -241,7 +285,7 @@ proc post::power {bench} {
 # Measure the unit output change over the supply step
 proc post::line {bench} {
     set log [measure::read_log [run_file run.log]]
-    switched_capacitance $log
+    precharge_capacitance $log
     set before [measure::log_value $log supply_before]
     set after [measure::log_value $log supply_after]
     if {$after - $before < 0.3} {
@@ -255,7 +299,7 @@ proc post::line {bench} {
 # Measure the unit output ripple, peak to peak against the mean
 proc post::ripple {bench} {
     set log [measure::read_log [run_file run.log]]
-    switched_capacitance $log
+    precharge_capacitance $log
     set mean [measure::log_value $log unit]
     if {$mean <= 0.0} {
         error "unit output mean $mean A is not positive"

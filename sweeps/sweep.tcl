@@ -122,6 +122,61 @@ proc match_2mhz {args} {
     write_record match_2mhz $kept
 }
 
+# Record the unit error over 30 samples at the extreme corners
+# A copy of the match bench runs 25 us, as the unit bench does, since the
+# loop settles slowest at slow_cold and 2 MHz. Each corner, rate and duty end
+# writes its row's sigma and mean into one record, misses too.
+proc mismatch_corners {args} {
+    global project_root
+    set copy [project_copy mismatch_corners]
+    set deck [file join $copy benches match.sp]
+    edit_copy $deck {^tran 5n 10u$} {tran 5n 25u} mismatch_corners
+    foreach output {vbias unit two_thirds one_third} {
+        edit_copy $deck "^(meas tran $output avg \\S+) from=5u to=10u\$" {\1 from=20u to=25u} mismatch_corners
+    }
+
+    cd $copy
+    set lines {}
+    foreach corner {slow_cold fast_hot} {
+        foreach rate {2e6 20e6} {
+            foreach duty {0.45 0.55} {
+                set at fclk=$rate,duty=$duty
+                puts "sweep: match at $corner $at, 30 samples"
+                set command [list signoff sim -j 3 signoff/hohscal.toml match --corner $corner --samples 30 --at fclk=$rate --at duty=$duty]
+                set status [catch {exec -ignorestderr {*}$command << "" 2>@1} output]
+                set kept {}
+                foreach line [split $output "\n"] {
+                    if {[regexp {unit_error|sigma|mean} $line]} {
+                        lappend kept "$corner $at: [string trim $line]"
+                    }
+                }
+                if {[llength $kept] == 0} {
+                    lappend kept "$corner $at: no figures (signoff sim exit status $status)"
+                    set ::sweep_failed 1
+                }
+                lappend lines {*}$kept
+            }
+        }
+    }
+    cd $project_root
+    write_record mismatch_corners $lines
+}
+
+# Run the unit bench at slow_cold and 20 MHz for 60 us
+# The long run shows whether the two pre-charges straddle the settled gate.
+proc unit_long {args} {
+    global project_root
+    set copy [project_copy unit_long]
+    set deck [file join $copy benches unit.sp]
+    edit_copy $deck {^set settle = 25u$} {set settle = 60u} unit_long
+    edit_copy $deck {^set window_start = 20u$} {set window_start = 55u} unit_long
+
+    cd $copy
+    set lines [run_sim signoff/hohscal.toml unit slow_cold fclk=20e6]
+    cd $project_root
+    write_record unit_long $lines
+}
+
 # Copy the project into build/sweeps for a changed run
 proc project_copy {name} {
     global project_root
@@ -188,7 +243,7 @@ proc recovery_run {args} {
 }
 
 set sweep_failed 0
-set sweeps {crossed switch_width match_2mhz function_transistors ready_run ready_transistors recovery_run}
+set sweeps {crossed switch_width match_2mhz mismatch_corners unit_long function_transistors ready_run ready_transistors recovery_run}
 if {[llength $argv] < 1 || [lindex $argv 0] ni $sweeps} {
     puts stderr "usage: tclsh sweeps/sweep.tcl [join $sweeps |] ?BENCH ...?"
     exit 2

@@ -218,11 +218,12 @@ test post-unit-1.1 {prints both pre-charges and the worst, below worse} -body {
 
 # Expect four units of 11.03 um from the flat netlist, half the reference
 test post-unit-1.4 {finds C_B in the flat netlist of the extracted core} -body {
-    set values [figures [run_post unit {post_unit.log run.log netlist_mim_flat.spice cells.spice}]]
+    set values [figures [run_post unit {post_unit_flat.log run.log netlist_mim_flat.spice cells.spice}]]
     list [figure_near $values cb_pf 0.9999392 1e-4] \
         [figure_near $values error_below_pct 102.012 1e-3] \
-        [figure_near $values core_extracted 1 0]
-} -result {ok ok ok}
+        [figure_near $values core_extracted 1 0] \
+        [figure_near $values top_plate_wiring_ff 41.0 1e-6]
+} -result {ok ok ok ok}
 
 test post-unit-1.5 {says that a schematic core was not extracted} -body {
     set values [figures [run_post unit {post_unit.log run.log post_cells.spice cells.spice}]]
@@ -237,16 +238,49 @@ test post-unit-1.2 {picks the worst when the run from above is worse} -body {
 } -result {ok ok ok}
 
 test post-unit-1.3 {fails for a log without the run from above} -body {
-    failure [run_post unit {post_function.log run.log post_cells.spice cells.spice}]
-} -match glob -result {*vbias_below*}
+    failure [run_post unit {post_unit_no_above.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*vbias_above*}
+
+puts "post.test: pre-charge"
+
+# Expect the schematic's wiring as zero, whatever the deck declares
+test post-precharge-1.1 {takes a schematic core without comparing its wiring} -body {
+    set values [figures [run_post unit {post_unit.log run.log post_cells.spice cells.spice}]]
+    figure_near $values top_plate_wiring_ff 0.0 0
+} -result ok
+
+test post-precharge-1.2 {fails for a pre-charge C_B unlike the netlist's} -body {
+    failure [run_post unit {post_unit_other_cb.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*pre-charge's C_B 2.5 pF differs from the netlist's 1.9998784 pF*}
+
+# Declare 31.8 fF against the flat netlist's 41 fF
+test post-precharge-1.3 {fails for a wiring unlike the extracted core's} -body {
+    failure [run_post unit {post_unit_flat_other_wiring.log run.log netlist_mim_flat.spice cells.spice}]
+} -match glob -result {*top-plate wiring 31.8 fF differs from the extracted 41.0 fF*}
+
+test post-precharge-1.4 {fails for a log without the pre-charge C_B} -body {
+    failure [run_post unit {post_unit_no_precharge.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*precharge_cb*}
+
+test post-precharge-1.5 {checks the pre-charge of the match bench too} -body {
+    failure [run_post match {post_unit_other_cb.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*pre-charge's C_B 2.5 pF differs*}
 
 puts "post.test: match, power, line and ripple"
 
-test post-match-1.1 {prints the ratio errors of both outputs} -body {
+# Expect a reference of 1.9998784 pF * 10 MHz * 0.49 V = 9.799404 uA
+test post-match-1.1 {prints the unit against its sample's V_BIAS and the ratio errors} -body {
     set values [figures [run_post match {post_match.log run.log post_cells.spice cells.spice}]]
     list [figure_near $values two_thirds_error_pct 0.5 1e-6] \
-        [figure_near $values one_third_error_pct -1.0 1e-6]
-} -result {ok ok}
+        [figure_near $values one_third_error_pct -1.0 1e-6] \
+        [figure_near $values vbias_v 0.49 1e-9] \
+        [figure_near $values reference_ua 9.799404 1e-5] \
+        [figure_near $values unit_error_pct 2.04701 1e-4]
+} -result {ok ok ok ok ok}
+
+test post-match-1.3 {fails for a log without V_BIAS} -body {
+    failure [run_post match {post_match_no_vbias.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*vbias*}
 
 test post-match-1.2 {fails for a missing log} -body {
     failure [run_post match {}]
