@@ -134,3 +134,41 @@ proc layout::tap {kind x1 y1 x2 y2} {
     layout::rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     layout::rect metal1 [expr {$x1 + 0.14}] [expr {$y1 + 0.14}] [expr {$x2 - 0.14}] [expr {$y2 - 0.14}]
 }
+
+# Draw a tap ring of strips on locali, with no metal1
+# kind is psub or nsub, as in layout::tap. Contacts stop short of the
+# corners, which stay free for layout::tie. Metal1 may cross the ring anywhere.
+proc layout::ring {kind x1 y1 x2 y2 {width 0.6}} {
+    switch -- $kind {
+        psub {set diffusion psd; set contact psc}
+        nsub {set diffusion nsd; set contact nsc}
+        default {error "layout::ring: unknown kind '$kind'"}
+    }
+    set strips [list \
+        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
+        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
+        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
+    foreach strip $strips {
+        lassign $strip a b c d
+        layout::rect $diffusion $a $b $c $d
+        layout::rect locali [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+    }
+
+    # contact each strip along its middle, clear of the corners
+    set inner [expr {$width / 2.0 - 0.1}]
+    set outer [expr {$width / 2.0 + 0.1}]
+    set end [expr {$width + 0.2}]
+    layout::rect $contact [expr {$x1 + $end}] [expr {$y1 + $inner}] [expr {$x2 - $end}] [expr {$y1 + $outer}]
+    layout::rect $contact [expr {$x1 + $end}] [expr {$y2 - $outer}] [expr {$x2 - $end}] [expr {$y2 - $inner}]
+    layout::rect $contact [expr {$x1 + $inner}] [expr {$y1 + $end}] [expr {$x1 + $outer}] [expr {$y2 - $end}]
+    layout::rect $contact [expr {$x2 - $outer}] [expr {$y1 + $end}] [expr {$x2 - $inner}] [expr {$y2 - $end}]
+}
+
+# Tie locali to metal1 through one mcon centred on a point
+# The metal1 pad meets the mcon's enclosure rules in both directions.
+proc layout::tie {x y} {
+    layout::rect locali [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    layout::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    layout::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+}
