@@ -1,40 +1,91 @@
 # OTA layout
 
-# The cell is drawn in bands from the bottom up: port pins, the NMOS source
-# and drain channel, the NMOS row in its substrate ring, the NMOS gate channel,
-# the PMOS source and drain channel, the PMOS row in its vdd well with the
-# input pair in a well of its own, the PMOS gate channel, and on top Rz and
-# the four MIM units. Every device terminal drops a metal1 stub into a
-# channel, where each net has one horizontal metal2 track. Nets that reach
-# more than one channel or a pin climb a metal3 riser in the spine along the
-# left side, and the pins sit at the riser feet on the bottom edge.
+# The cell is drawn in bands from the bottom up: port pins, then four device
+# rows, each with its source and drain channel below it and its gate channel
+# above it, and on top Rz and the four MIM units. The rows are the folding
+# sinks with their cascodes, the NMOS bias branches, the PMOS bias branches
+# with the top mirror in the vdd well, and the input pair in a well of its
+# own on tail. Every device terminal drops a metal1 stub into a channel,
+# where each net has one horizontal metal2 track. Nets that reach more than
+# one channel or a pin climb a metal3 riser in the spine along the left
+# side, and the pins sit at the riser feet on the bottom edge.
 # The drawing procedures of layout/common.tcl must be loaded first, as
 # core.tcl does.
 namespace eval ota {
     variable track_pitch 0.8
     variable riser_pitch 1.4
-    variable risers {vdd vss ibias vbias sense bias gate ptail pcasc ncasc fold1 fold2 mirror}
+    variable risers {vdd vss ibias vbias sense bias gate ptail pcasc ncasc fold1 fold2 mirror tail}
     variable ports {vdd vss vbias sense bias gate ibias}
-
-    # nets of each channel, lowest track first
-    # The PMOS gate channel also takes Rz's guard ring to vss from above.
-    variable channel_nets
-    array set channel_nets {
-        nmos_sd {vss ibias ptail pcasc ncasc fold1 fold2 mirror gate}
-        nmos_gate {ibias ncasc}
-        pmos_sd {vdd ptail pcasc pstack ncasc tail fold1 fold2 top1 top2 mirror gate}
-        pmos_gate {vss ptail pcasc mirror sense vbias}
-    }
-
-    # lowest track of each channel, and the rows, in um
-    variable channel_base
-    array set channel_base {nmos_sd 2.0 nmos_gate 17.0 pmos_sd 18.6 pmos_gate 36.8}
-    variable left 19.0
-    variable nmos_y 10.4
-    variable pmos_y 29.8
-    variable upper_y 42.0
+    variable left 21.0
     variable resistor_length 58.3
     variable mim_side 30.0
+
+    # Set the rows, lowest first
+    # Each device is one finger: name, width, length, left strip, right strip
+    # and gate. The matched groups are interdigitated A B B A with the
+    # strips mirror-symmetric about the group's centre, so that each side
+    # has as many fingers of each orientation, and dummies close each end.
+    variable rows {
+        sinks nfet_01v8 {vss fold1 fold2 mirror gate} {vss ibias ncasc} {
+            xdsink1 4.3 1 vss vss vss
+            xmsink1a 4.3 16 fold1 vss ibias
+            xmsink2a 4.3 16 vss fold2 ibias
+            xmsink2b 4.3 16 fold2 vss ibias
+            xmsink1b 4.3 16 vss fold1 ibias
+            xdsink2 4.3 1 vss vss vss
+            xmnc1 2 0.5 fold1 mirror ncasc
+            xmnc2 2 0.5 fold2 gate ncasc
+        }
+        nbias nfet_01v8 {vss ibias ptail pcasc ncasc} {ibias ncasc} {
+            xmnba 8 16 vss ibias ibias
+            xmnbb 8 16 ibias vss ibias
+            xmnt 8.7 16 vss ptail ibias
+            xmnp 3 16 vss pcasc ibias
+            xmnn 0.42 8 vss ncasc ncasc
+        }
+        pbias pfet_01v8 {vdd ptail ncasc tail pstack pcasc top1 top2 mirror gate} {vdd ptail pcasc mirror} {
+            xmpt 4 4 vdd ptail ptail
+            xmpn 1.33 4 vdd ncasc ptail
+            xmtail 4 4 vdd tail ptail
+            xmpp2 0.42 8 vdd pstack pcasc
+            xmpp1 0.42 8 pstack pcasc pcasc
+            xdtop1 2 1 vdd vdd vdd
+            xmtop1a 2 8 top1 vdd mirror
+            xmtop2a 2 8 vdd top2 mirror
+            xmtop2b 2 8 top2 vdd mirror
+            xmtop1b 2 8 vdd top1 mirror
+            xdtop2 2 1 vdd vdd vdd
+            xmpc1 4 1 top1 mirror pcasc
+            xmpc2 4 1 gate top2 pcasc
+        }
+        pair pfet_01v8 {tail fold1 fold2} {vss tail sense vbias} {
+            xdin1 12 1 tail tail tail
+            xmin1a 12 1 fold1 tail sense
+            xmin2a 12 1 tail fold2 vbias
+            xmin2b 12 1 fold2 tail vbias
+            xmin1b 12 1 tail fold1 sense
+            xmin1c 12 1 fold1 tail sense
+            xmin2c 12 1 tail fold2 vbias
+            xmin2d 12 1 fold2 tail vbias
+            xmin1d 12 1 tail fold1 sense
+            xmin1e 12 1 fold1 tail sense
+            xmin2e 12 1 tail fold2 vbias
+            xmin2f 12 1 fold2 tail vbias
+            xmin1f 12 1 tail fold1 sense
+            xmin1g 12 1 fold1 tail sense
+            xmin2g 12 1 tail fold2 vbias
+            xmin2h 12 1 fold2 tail vbias
+            xmin1h 12 1 tail fold1 sense
+            xdin2 12 1 tail tail tail
+        }
+    }
+
+    # well and ring net of each PMOS row
+    variable well_net
+    array set well_net {pbias vdd pair tail}
+
+    variable channel_nets
+    variable channel_base
     variable stubs {}
     variable riser_ends
 }
@@ -62,6 +113,12 @@ proc ota::track_y {channel net} {
     return [expr {$channel_base($channel) + $index * $track_pitch}]
 }
 
+# Return the y of a channel's top track
+proc ota::channel_top {channel} {
+    variable channel_nets
+    return [track_y $channel [lindex $channel_nets($channel) end]]
+}
+
 # Record a stub for the channel wiring
 # A stub is a metal1 strip from a terminal edge at y_from to the net's track,
 # x1 and x2 its sides.
@@ -80,80 +137,84 @@ proc ota::riser_reach {net y} {
     set riser_ends($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
 }
 
-# Place a kit transistor with its lower-left corner on a point
-# The generator draws one finger, gate contact on top only, no guard ring.
-proc ota::transistor {kind name x y width length} {
-    set values [sky130::sky130_fd_pr__${kind}_defaults]
-    foreach {key value} [list w $width l $length nf 1 guard 0 topc 1 botc 0] {
-        dict set values $key $value
-    }
-    layout::box $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$values
-}
-
-# Place an NMOS and record its stubs
-# Source on the left strip, drain on the right, both reach down to the
-# source and drain channel, and the gate reaches up to the gate channel.
-# The offsets are those of the generator's one-finger device with its gate
-# contact on top. Returns the device's right edge.
-proc ota::nmos {name x width length source drain gate} {
-    variable nmos_y
-    transistor nfet_01v8 $name $x $nmos_y $width $length
-    set bottom [expr {$nmos_y + 0.13}]
-    stub nmos_sd $source [expr {$x + 0.03}] [expr {$x + 0.26}] $bottom
-    stub nmos_sd $drain [expr {$x + $length + 0.32}] [expr {$x + $length + 0.55}] $bottom
-    set centre [expr {$x + 0.29 + $length / 2.0}]
-    stub nmos_gate $gate [expr {$centre - 0.13}] [expr {$centre + 0.13}] [expr {$nmos_y + $width + 0.52}]
-    return [expr {$x + $length + 0.58}]
-}
-
-# Place a PMOS and record its stubs
-# The generator's PMOS carries its own nwell, 0.18 um round the diffusion.
-proc ota::pmos {name x width length source drain gate} {
-    variable pmos_y
-    transistor pfet_01v8 $name $x $pmos_y $width $length
-    set bottom [expr {$pmos_y + 0.31}]
-    stub pmos_sd $source [expr {$x + 0.21}] [expr {$x + 0.44}] $bottom
-    stub pmos_sd $drain [expr {$x + $length + 0.5}] [expr {$x + $length + 0.73}] $bottom
-    set centre [expr {$x + 0.47 + $length / 2.0}]
-    stub pmos_gate $gate [expr {$centre - 0.13}] [expr {$centre + 0.13}] [expr {$pmos_y + $width + 0.745}]
-    return [expr {$x + $length + 0.94}]
-}
-
-# Draw a tap ring of 0.6 um strips on locali, with no metal1
-# kind is psub or nsub, as in layout::tap.
-proc ota::ring {kind x1 y1 x2 y2} {
+# Place one finger and record its stubs, and return its right edge
+# The generator draws one finger with its gate contact on top and no guard
+# ring. Both strips reach down to the row's source and drain channel, and
+# the gate reaches up to its gate channel. The offsets are those of the
+# generator's one-finger device placed by its lower-left corner, and the
+# PMOS carries its own nwell, 0.18 um round the diffusion.
+proc ota::finger {row kind name x y width length left_net right_net gate} {
+    layout::device sky130_fd_pr__$kind $name $x $y [list w $width l $length nf 1 guard 0 topc 1 botc 0]
     switch -- $kind {
-        psub {set diffusion psd; set contact psc}
-        nsub {set diffusion nsd; set contact nsc}
-        default {error "ota::ring: unknown kind '$kind'"}
+        nfet_01v8 {set edge 0.03; set drain 0.32; set centre 0.29; set bottom 0.13; set top 0.52; set body 0.58}
+        pfet_01v8 {set edge 0.21; set drain 0.5; set centre 0.47; set bottom 0.31; set top 0.745; set body 0.94}
+        default {error "ota::finger: unknown kind '$kind'"}
     }
-    set strips [list \
-        [list $x1 $y1 $x2 [expr {$y1 + 0.6}]] \
-        [list $x1 [expr {$y2 - 0.6}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + 0.6}] $y2] \
-        [list [expr {$x2 - 0.6}] $y1 $x2 $y2]]
-    foreach strip $strips {
-        lassign $strip a b c d
-        layout::rect $diffusion $a $b $c $d
-    }
-    foreach strip $strips {
-        lassign $strip a b c d
-        layout::rect locali [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
-    }
-
-    # contact the strips, leaving the corners free for an mcon
-    layout::rect $contact [expr {$x1 + 0.8}] [expr {$y1 + 0.2}] [expr {$x2 - 0.8}] [expr {$y1 + 0.4}]
-    layout::rect $contact [expr {$x1 + 0.8}] [expr {$y2 - 0.4}] [expr {$x2 - 0.8}] [expr {$y2 - 0.2}]
-    layout::rect $contact [expr {$x1 + 0.2}] [expr {$y1 + 0.8}] [expr {$x1 + 0.4}] [expr {$y2 - 0.8}]
-    layout::rect $contact [expr {$x2 - 0.4}] [expr {$y1 + 0.8}] [expr {$x2 - 0.2}] [expr {$y2 - 0.8}]
+    set y_bottom [expr {$y + $bottom}]
+    stub ${row}_sd $left_net [expr {$x + $edge}] [expr {$x + $edge + 0.23}] $y_bottom
+    set right [expr {$x + $length + $drain}]
+    stub ${row}_sd $right_net $right [expr {$right + 0.23}] $y_bottom
+    set middle [expr {$x + $centre + $length / 2.0}]
+    stub ${row}_gate $gate [expr {$middle - 0.13}] [expr {$middle + 0.13}] [expr {$y + $width + $top}]
+    return [expr {$x + $length + $body}]
 }
 
 # Drop a ring's corner to a channel through an mcon
 proc ota::ring_tap {channel net x y} {
-    layout::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    layout::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+    layout::tie $x $y
     stub $channel $net [expr {$x - 0.13}] [expr {$x + 0.13}] $y
+}
+
+# Draw one device row in its ring, from its source and drain channel up
+# Returns the y of the row's gate channel top track.
+proc ota::draw_row {row kind sd_nets gate_nets devices sd_base} {
+    variable left
+    variable track_pitch
+    variable channel_nets
+    variable channel_base
+    variable well_net
+
+    # place the channels and the row
+    set channel_nets(${row}_sd) $sd_nets
+    set channel_base(${row}_sd) $sd_base
+    set height 0.0
+    foreach {name width length left_net right_net gate} $devices {
+        set height [expr {max($height, $width)}]
+    }
+    if {$kind eq "nfet_01v8"} {
+        set ring_bottom [expr {[channel_top ${row}_sd] + 0.8}]
+        set top_offset 0.57
+        set gap 1.0
+        set clearance 0.83
+    } else {
+        set ring_bottom [expr {[channel_top ${row}_sd] + 1.2}]
+        set top_offset 0.81
+        set gap 0.6
+        set clearance 0.99
+    }
+    set y [expr {$ring_bottom + 1.2}]
+    set ring_top [expr {$y + $height + $top_offset + 1.2}]
+    set channel_nets(${row}_gate) $gate_nets
+    set channel_base(${row}_gate) [expr {$ring_top + $clearance}]
+
+    # draw the fingers
+    set x [expr {$left + 1.4}]
+    foreach {name width length left_net right_net gate} $devices {
+        set x [expr {[finger $row $kind $name $x $y $width $length $left_net $right_net $gate] + $gap}]
+    }
+    set right [expr {$x + 0.4}]
+
+    # ring the row and tie it to its net
+    if {$kind eq "nfet_01v8"} {
+        layout::ring psub $left $ring_bottom $right $ring_top
+        ring_tap ${row}_sd vss [expr {$left + 0.3}] [expr {$ring_bottom + 0.3}]
+    } else {
+        layout::ring nsub $left $ring_bottom $right $ring_top
+        layout::rect nwell [expr {$left - 0.2}] [expr {$ring_bottom - 0.2}] [expr {$right + 0.2}] [expr {$ring_top + 0.2}]
+        ring_tap ${row}_sd $well_net($row) [expr {$left + 0.3}] [expr {$ring_bottom + 0.3}]
+    }
+    puts [format "ota: row %s, %d fingers, %.2f um wide" $row [expr {[llength $devices] / 6}] [expr {$right - $left}]]
+    return [channel_top ${row}_gate]
 }
 
 # Draw every stub, track and track end on its riser
@@ -214,85 +275,13 @@ proc ota::draw_pins {} {
     }
 }
 
-# Draw the NMOS row in its substrate ring
-# The folding sinks are interdigitated A B B A in fingers of 1.2 um, in a
-# pattern that is mirror-symmetric about its centre.
-proc ota::draw_nmos_row {} {
-    variable left
-    variable nmos_y
-    set gap 1.0
-    set x [expr {$left + 1.4}]
-    set x [expr {[nmos xmnb $x 4 4 vss ibias ibias] + $gap}]
-    set x [expr {[nmos xmnt $x 2.4 4 vss ptail ibias] + $gap}]
-    set x [expr {[nmos xmnp $x 0.8 4 vss pcasc ibias] + $gap}]
-    set x [expr {[nmos xmnn $x 0.42 8 vss ncasc ncasc] + $gap}]
-    set x [expr {[nmos xmsink1a $x 1.2 4 vss fold1 ibias] + $gap}]
-    set x [expr {[nmos xmsink2a $x 1.2 4 fold2 vss ibias] + $gap}]
-    set x [expr {[nmos xmsink2b $x 1.2 4 vss fold2 ibias] + $gap}]
-    set x [expr {[nmos xmsink1b $x 1.2 4 fold1 vss ibias] + $gap}]
-    set x [expr {[nmos xmnc1 $x 2 0.5 fold1 mirror ncasc] + $gap}]
-    set x [expr {[nmos xmnc2 $x 2 0.5 fold2 gate ncasc] + $gap}]
-
-    # ring the row and tie it to vss
-    set ring_bottom [expr {$nmos_y - 1.2}]
-    set ring_top [expr {$nmos_y + 4.57 + 0.6 + 0.6}]
-    ring psub $left $ring_bottom [expr {$x + 0.4}] $ring_top
-    ring_tap nmos_sd vss [expr {$left + 0.3}] [expr {$ring_bottom + 0.3}]
-    return [expr {$x + 0.4}]
-}
-
-# Draw the PMOS row in its vdd well, and the input pair in a well on tail
-# The cascoded top mirror is mirror-symmetric, and the pair is interdigitated
-# A B B A in fingers of 2 um.
-proc ota::draw_pmos_row {} {
-    variable left
-    variable pmos_y
-    set gap 0.6
-    set x [expr {$left + 1.4}]
-    set x [expr {[pmos xmpt $x 4 4 vdd ptail ptail] + $gap}]
-    set x [expr {[pmos xmpn $x 1.33 4 vdd ncasc ptail] + $gap}]
-    set x [expr {[pmos xmtail $x 4 4 vdd tail ptail] + $gap}]
-    set x [expr {[pmos xmpp2 $x 0.42 8 vdd pstack pcasc] + $gap}]
-    set x [expr {[pmos xmpp1 $x 0.42 8 pstack pcasc pcasc] + $gap}]
-    set x [expr {[pmos xmtop1 $x 2 4 vdd top1 mirror] + $gap}]
-    set x [expr {[pmos xmpc1 $x 4 1 top1 mirror pcasc] + $gap}]
-    set x [expr {[pmos xmpc2 $x 4 1 gate top2 pcasc] + $gap}]
-    set x [expr {[pmos xmtop2 $x 2 4 top2 vdd mirror] + $gap}]
-
-    # ring the vdd well and tie it to vdd
-    set ring_bottom [expr {$pmos_y - 1.2}]
-    set ring_top [expr {$pmos_y + 4.81 + 0.6 + 0.6}]
-    set well_right [expr {$x + 0.4}]
-    ring nsub $left $ring_bottom $well_right $ring_top
-    layout::rect nwell [expr {$left - 0.2}] [expr {$ring_bottom - 0.2}] [expr {$well_right + 0.2}] [expr {$ring_top + 0.2}]
-    ring_tap pmos_sd vdd [expr {$left + 0.3}] [expr {$ring_bottom + 0.3}]
-
-    # draw the pair in its own well, 1.4 um clear of the vdd well
-    set pair_left [expr {$well_right + 0.2 + 1.4 + 0.2}]
-    set x [expr {$pair_left + 1.4}]
-    set x [expr {[pmos xmin1a $x 2 0.5 fold1 tail sense] + $gap}]
-    set x [expr {[pmos xmin2a $x 2 0.5 tail fold2 vbias] + $gap}]
-    set x [expr {[pmos xmin2b $x 2 0.5 fold2 tail vbias] + $gap}]
-    set x [expr {[pmos xmin1b $x 2 0.5 tail fold1 sense] + $gap}]
-    set pair_right [expr {$x + 0.4}]
-    ring nsub $pair_left $ring_bottom $pair_right $ring_top
-    layout::rect nwell [expr {$pair_left - 0.2}] [expr {$ring_bottom - 0.2}] [expr {$pair_right + 0.2}] [expr {$ring_top + 0.2}]
-    ring_tap pmos_sd tail [expr {$pair_left + 0.3}] [expr {$ring_bottom + 0.3}]
-    return [expr {$pair_right + 0.2}]
-}
-
 # Draw Rz as four series pieces from the kit's generator
 # Pieces 1 and 2 join at the top, 2 and 3 at the bottom, 3 and 4 at the top,
 # so both ends come out at the bottom, bias on the left and comp on the right.
 # Returns the comp terminal.
-proc ota::draw_resistor {x y} {
+proc ota::draw_resistor {x y guard_channel} {
     variable resistor_length
-    set values [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-    foreach {key value} [list l $resistor_length nx 4 guard 1] {
-        dict set values $key $value
-    }
-    layout::box $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrz {*}$values
+    layout::device sky130_fd_pr__res_high_po_0p35 xrz $x $y [list l $resistor_length nx 4 guard 1]
 
     # join the pieces
     set top [expr {$y + $resistor_length + 3.4}]
@@ -311,7 +300,7 @@ proc ota::draw_resistor {x y} {
     riser_reach bias $end_y
 
     # tie the guard ring to vss at its lower-left corner
-    ring_tap pmos_gate vss $x $y
+    ring_tap $guard_channel vss $x $y
 
     # bring comp up to metal3
     set comp_x [expr {$x + 3.23}]
@@ -319,7 +308,7 @@ proc ota::draw_resistor {x y} {
     return [list $comp_x $end_y]
 }
 
-# Draw the four MIM units, Cc in the lower row and Cg in the upper row
+# Draw the MIM units, Cc in the lower row and Cg in the upper row
 # The generator's unit is a 30.4 um square with the top plate at its centre,
 # and its bottom plate runs on to a metal4 strip at the right. All top plates
 # are gate, and they join on metal4 in the gap between the rows, where no
@@ -332,13 +321,9 @@ proc ota::draw_capacitors {x y comp} {
     set unit_y [expr {$mim_side + 0.4}]
     set plate_centre [expr {$unit_y / 2.0}]
     foreach {name column row} {xcc1 0 0 xcc2 1 0 xcg1 0 1 xcg2 1 1} {
-        set values [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-        dict set values w $mim_side
-        dict set values l $mim_side
         set ux [expr {$x + $column * $pitch_x}]
         set uy [expr {$y + $row * $pitch_y}]
-        layout::box $ux $uy $ux $uy
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$values
+        layout::device sky130_fd_pr__cap_mim_m3_1 $name $ux $uy [list w $mim_side l $mim_side]
     }
 
     # join the bottom plates of each row on metal3
@@ -372,20 +357,30 @@ proc ota::draw_capacitors {x y comp} {
 proc ota::draw {} {
     variable stubs
     variable riser_ends
+    variable channel_nets
+    variable channel_base
     variable left
-    variable upper_y
+    variable rows
+    variable track_pitch
     set stubs {}
     array unset riser_ends
+    array unset channel_nets
+    array unset channel_base
 
     load ota -silent
     puts "ota: drawing rows, Rz and capacitors"
 
-    # draw the rows
-    draw_nmos_row
-    draw_pmos_row
+    # draw the rows from the bottom up
+    set base 2.0
+    foreach {row kind sd_nets gate_nets devices} $rows {
+        set top [draw_row $row $kind $sd_nets $gate_nets $devices $base]
+        set base [expr {$top + $track_pitch}]
+        set last_gate ${row}_gate
+    }
 
-    # draw Rz and the capacitors above the PMOS gate channel
-    set comp [draw_resistor [expr {$left + 0.2}] $upper_y]
+    # draw Rz and the capacitors above the last gate channel
+    set upper_y [expr {[channel_top $last_gate] + 1.2}]
+    set comp [draw_resistor [expr {$left + 0.2}] $upper_y $last_gate]
     draw_capacitors [expr {$left + 6.5}] $upper_y $comp
 
     # wire the channels, the pins and the spine
