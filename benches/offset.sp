@@ -4,8 +4,6 @@
 .include tails.spice
 .include parameters.spice
 .param fclk=10e6
-.param cb_units=4 cb_side=15.66
-.param cb={cb_units*sw_cap_mim_ca*(cb_side+sw_cap_mim_dw*1e6)*(cb_side+sw_cap_mim_dw*1e6)}
 
 * supply through 10 Ohm
 vsupply supply 0 {vdd}

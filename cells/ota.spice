@@ -32,8 +32,8 @@ xdin2 tail tail tail tail sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24
 * Each sink is 8.6/16, drawn as two fingers of 4.3 um interdigitated with the
 * other sink. The sinks run in moderate inversion, where gm/I stays near 20,
 * so only their area lowers their share of the offset (0.8 mV).
-* The end dummies are 1 um long, which gives the outer fingers the same
-* neighbours as the inner ones at a sixteenth of the area.
+* The end dummies are 1 um long, so that the outer fingers have a poly
+* neighbour as the inner ones do, at a sixteenth of the area.
 xmsink1 fold1 ibias vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=16 ad=2.49 as=2.49 pd=18.36 ps=18.36 $ 0.28 uA, 138 um2 for matching
 xmsink2 fold2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=16 ad=2.49 as=2.49 pd=18.36 ps=18.36 $ matched to xmsink1
 xdsink1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=1 ad=1.25 as=1.25 pd=9.18 ps=9.18 $ dummy finger, array end
