@@ -2,7 +2,7 @@
 .include ../cells/hohscal.spice
 .include tails.spice
 .param fclk=2e6
-.param cb_units=4 cb_side=15.66
+.param cb_units=2 cb_side=22.21
 .param cb={cb_units*sw_cap_mim_ca*(cb_side+sw_cap_mim_dw*1e6)*(cb_side+sw_cap_mim_dw*1e6)}
 
 * event times and sizes
