@@ -134,3 +134,72 @@ proc layout::tap {kind x1 y1 x2 y2} {
     layout::rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     layout::rect metal1 [expr {$x1 + 0.14}] [expr {$y1 + 0.14}] [expr {$x2 - 0.14}] [expr {$y2 - 0.14}]
 }
+
+# Place a kit device with its own origin on a point and return its bounding box in um
+# The generator draws each device about its own origin, which is not the
+# centre of the bounding box where gate contacts stand on one side only.
+# Wires can then be drawn from the generator's own device coordinates.
+proc layout::device_at_origin {kind name x y parameters} {
+    set parent [cellname list window]
+    lassign [layout::device $kind $name 0 0 $parameters] placed_left placed_bottom
+
+    # find the origin's place inside the device's own cell
+    # Compare bounding boxes of paint on both sides, because the generator
+    # may place the instance by a fixed outline that the paint overhangs.
+    select clear
+    select cell $name
+    set definition [instance list celldef]
+    select clear
+    load $definition
+    select top cell
+    lassign [layout::to_um [select bbox]] left bottom
+    select clear
+    load $parent
+
+    layout::move_instance $name [expr {$x + $left - $placed_left}] [expr {$y + $bottom - $placed_bottom}]
+    return [layout::instance_outline $name]
+}
+
+# Draw a tap ring with its contacts and li
+# kind is psub for a substrate ring or nsub for a well ring, whose nwell the
+# caller draws. The ring is 0.41 um wide, and its contacts stop 0.5 um short
+# of the corners.
+proc layout::tap_ring {kind x1 y1 x2 y2} {
+    switch -- $kind {
+        psub {set diffusion psd; set contact psc}
+        nsub {set diffusion nsd; set contact nsc}
+        default {error "layout::tap_ring: unknown kind '$kind'"}
+    }
+
+    # draw the four sides of diffusion
+    set width 0.41
+    layout::rect $diffusion $x1 $y1 $x2 [expr {$y1 + $width}]
+    layout::rect $diffusion $x1 [expr {$y2 - $width}] $x2 $y2
+    layout::rect $diffusion $x1 $y1 [expr {$x1 + $width}] $y2
+    layout::rect $diffusion [expr {$x2 - $width}] $y1 $x2 $y2
+
+    # draw the contacts and the li along the middle of each side
+    set inner_x1 [expr {$x1 + 0.12}]
+    set inner_y1 [expr {$y1 + 0.12}]
+    set inner_x2 [expr {$x2 - 0.12}]
+    set inner_y2 [expr {$y2 - 0.12}]
+    set strip 0.17
+    set corner 0.5
+    layout::rect $contact [expr {$inner_x1 + $corner}] $inner_y1 [expr {$inner_x2 - $corner}] [expr {$inner_y1 + $strip}]
+    layout::rect $contact [expr {$inner_x1 + $corner}] [expr {$inner_y2 - $strip}] [expr {$inner_x2 - $corner}] $inner_y2
+    layout::rect $contact $inner_x1 [expr {$inner_y1 + $corner}] [expr {$inner_x1 + $strip}] [expr {$inner_y2 - $corner}]
+    layout::rect $contact [expr {$inner_x2 - $strip}] [expr {$inner_y1 + $corner}] $inner_x2 [expr {$inner_y2 - $corner}]
+    layout::rect li $inner_x1 $inner_y1 $inner_x2 [expr {$inner_y1 + $strip}]
+    layout::rect li $inner_x1 [expr {$inner_y2 - $strip}] $inner_x2 $inner_y2
+    layout::rect li $inner_x1 $inner_y1 [expr {$inner_x1 + $strip}] $inner_y2
+    layout::rect li [expr {$inner_x2 - $strip}] $inner_y1 $inner_x2 $inner_y2
+}
+
+# Draw one li to metal1 contact centred on a point, with its pads
+proc layout::li_contact {x y} {
+    set half 0.2
+    layout::rect li [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    layout::rect metal1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set half 0.085
+    layout::rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}

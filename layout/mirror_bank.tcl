@@ -17,99 +17,6 @@ namespace eval mirror_bank {
     variable outputs   {U T O}
 }
 
-# Paint one rectangle in um
-proc mirror_bank::rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# Place a generator device with its origin at x y
-# Offsets from Magic's bounding box to the device origin, measured once for
-# each generator form used here, let every wire be drawn from the kit's own
-# device coordinates.
-proc mirror_bank::device {type name x y offset parameters} {
-    set p [sky130::${type}_defaults]
-    foreach {key value} $parameters {
-        dict set p $key $value
-    }
-    lassign $offset ox oy
-    set llx [expr {$x - $ox}]
-    set lly [expr {$y - $oy}]
-    box [format %.3fum $llx] [format %.3fum $lly] [format %.3fum $llx] [format %.3fum $lly]
-    magic::gencell sky130::$type $name {*}$p
-
-    # Move it onto the requested origin
-    select cell $name
-    lassign [box values] bx by
-    set dx [expr {round($llx * 200) - $bx}]
-    set dy [expr {round($lly * 200) - $by}]
-    if {$dx > 0} { move e ${dx}i } elseif {$dx < 0} { move w [expr {-$dx}]i }
-    if {$dy > 0} { move n ${dy}i } elseif {$dy < 0} { move s [expr {-$dy}]i }
-    select clear
-}
-
-# Draw a via1 square centred at x y
-proc mirror_bank::via1 {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.185}] [expr {$x + 0.15}] [expr {$y + 0.185}]
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.15}] [expr {$x + 0.185}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-# Draw a via2 square centred at x y
-proc mirror_bank::via2 {x y} {
-    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# Draw a via3 square centred at x y
-proc mirror_bank::via3 {x y} {
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# Draw a tap ring of diffusion type and contact type, with li on top
-proc mirror_bank::ring {diffusion contact x1 y1 x2 y2} {
-    set h 0.205
-    foreach {a b c d} [list \
-        $x1 $y1 $x2 [expr {$y1 + 0.41}] \
-        $x1 [expr {$y2 - 0.41}] $x2 $y2 \
-        $x1 $y1 [expr {$x1 + 0.41}] $y2 \
-        [expr {$x2 - 0.41}] $y1 $x2 $y2] {
-        rect $diffusion $a $b $c $d
-    }
-    set cx1 [expr {$x1 + 0.12}]
-    set cy1 [expr {$y1 + 0.12}]
-    set cx2 [expr {$x2 - 0.12}]
-    set cy2 [expr {$y2 - 0.12}]
-    foreach {a b c d} [list \
-        [expr {$cx1 + 0.5}] $cy1 [expr {$cx2 - 0.5}] [expr {$cy1 + 0.17}] \
-        [expr {$cx1 + 0.5}] [expr {$cy2 - 0.17}] [expr {$cx2 - 0.5}] $cy2 \
-        $cx1 [expr {$cy1 + 0.5}] [expr {$cx1 + 0.17}] [expr {$cy2 - 0.5}] \
-        [expr {$cx2 - 0.17}] [expr {$cy1 + 0.5}] $cx2 [expr {$cy2 - 0.5}]] {
-        rect $contact $a $b $c $d
-    }
-    foreach {a b c d} [list \
-        $cx1 $cy1 $cx2 [expr {$cy1 + 0.17}] \
-        $cx1 [expr {$cy2 - 0.17}] $cx2 $cy2 \
-        $cx1 $cy1 [expr {$cx1 + 0.17}] $cy2 \
-        [expr {$cx2 - 0.17}] $cy1 $cx2 $cy2] {
-        rect li $a $b $c $d
-    }
-}
-
-# Tie li to metal1 at x y with a small contact pad
-proc mirror_bank::tie {x y} {
-    rect li [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# Label a port on metal2 and record its pin
-proc mirror_bank::pin {name index x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c metal2
-    port make $index
-    set ::pin(mirror_bank,$name) [list met2 {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]]
-}
-
 # Draw the whole cell
 proc mirror_bank::draw {} {
     variable lower
@@ -130,7 +37,7 @@ proc mirror_bank::draw {} {
     }
     cellname create mirror_bank_draft
     load mirror_bank_draft
-    box 0 0 0 0
+    layout::box 0 0 0 0
 
     # Plan the floor in um
     # The four array rows are cascodes, cells, cells and cascodes, given by
@@ -165,26 +72,26 @@ proc mirror_bank::draw {} {
     for {set column 0} {$column < $columns} {incr column} {
         set centre [expr {$x_array + ($column + 0.5) * $pitch}]
         if {[lindex $lower $column] ne "M"} {
-            device sky130_fd_pr__pfet_01v8 cascode_a_$column $centre $o_a {1.115 2.82} \
+            layout::device_at_origin sky130_fd_pr__pfet_01v8 cascode_a_$column $centre $o_a \
                 {w 5 l 0.5 nf 2 guard 0 topc 0 botc 1}
         }
-        device sky130_fd_pr__pfet_01v8 cell_b_$column $centre $o_b {4.615 5.49} \
+        layout::device_at_origin sky130_fd_pr__pfet_01v8 cell_b_$column $centre $o_b \
             {w 10 l 4 nf 2 guard 0 topc 1 botc 0}
-        device sky130_fd_pr__pfet_01v8 cell_c_$column $centre $o_c {4.615 5.32} \
+        layout::device_at_origin sky130_fd_pr__pfet_01v8 cell_c_$column $centre $o_c \
             {w 10 l 4 nf 2 guard 0 topc 0 botc 1}
         if {[lindex $upper $column] ne "M"} {
-            device sky130_fd_pr__pfet_01v8 cascode_d_$column $centre $o_d {1.115 2.99} \
+            layout::device_at_origin sky130_fd_pr__pfet_01v8 cascode_d_$column $centre $o_d \
                 {w 5 l 0.5 nf 2 guard 0 topc 1 botc 0}
         }
     }
 
     # Draw the well, its ring and a tap row between the cell rows
-    rect nwell [expr {$x_ring_left - 0.3}] [expr {$y_ring_bottom - 0.3}] \
+    layout::rect nwell [expr {$x_ring_left - 0.3}] [expr {$y_ring_bottom - 0.3}] \
         [expr {$x_ring_right + 0.3}] [expr {$y_ring_top + 0.3}]
-    ring nsd nsc $x_ring_left $y_ring_bottom $x_ring_right $y_ring_top
-    rect nsd $x_ring_left 31.2 $x_ring_right 31.61
-    rect nsc [expr {$x_ring_left + 0.5}] 31.32 [expr {$x_ring_right - 0.5}] 31.49
-    rect li $x_ring_left 31.32 $x_ring_right 31.49
+    layout::tap_ring nsub $x_ring_left $y_ring_bottom $x_ring_right $y_ring_top
+    layout::rect nsd $x_ring_left 31.2 $x_ring_right 31.61
+    layout::rect nsc [expr {$x_ring_left + 0.5}] 31.32 [expr {$x_ring_right - 0.5}] 31.49
+    layout::rect li $x_ring_left 31.32 $x_ring_right 31.49
 
     # Set the join points at the right side
     set drain_connect {}
@@ -206,11 +113,11 @@ proc mirror_bank::draw {} {
         lappend y_drain_lower $y1
         lappend y_drain_upper $y2
         set xr [expr {[lindex $drain_connect $k] + 0.4}]
-        rect metal2 $track_left $y1 $xr [expr {$y1 + 0.5}]
-        rect metal2 $track_left $y2 $xr [expr {$y2 + 0.5}]
-        rect metal3 [expr {$xr - 0.7}] [expr {$y1 - 0.1}] $xr [expr {$y2 + 0.6}]
-        via2 [expr {$xr - 0.35}] [expr {$y1 + 0.25}]
-        via2 [expr {$xr - 0.35}] [expr {$y2 + 0.25}]
+        layout::rect metal2 $track_left $y1 $xr [expr {$y1 + 0.5}]
+        layout::rect metal2 $track_left $y2 $xr [expr {$y2 + 0.5}]
+        layout::rect metal3 [expr {$xr - 0.7}] [expr {$y1 - 0.1}] $xr [expr {$y2 + 0.6}]
+        layout::via via2 [expr {$xr - 0.35}] [expr {$y1 + 0.25}]
+        layout::via via2 [expr {$xr - 0.35}] [expr {$y2 + 0.25}]
     }
 
     # Draw the output tracks and cascode bars on metal1, below and above
@@ -232,34 +139,34 @@ proc mirror_bank::draw {} {
     }
     foreach {xc y1 y2} $joins {
         set xr [expr {$xc + 0.4}]
-        rect metal1 $track_left $y1 $xr [expr {$y1 + 0.5}]
-        rect metal1 $track_left $y2 $xr [expr {$y2 + 0.5}]
-        rect metal3 [expr {$xr - 0.7}] [expr {$y1 - 0.1}] $xr [expr {$y2 + 0.6}]
+        layout::rect metal1 $track_left $y1 $xr [expr {$y1 + 0.5}]
+        layout::rect metal1 $track_left $y2 $xr [expr {$y2 + 0.5}]
+        layout::rect metal3 [expr {$xr - 0.7}] [expr {$y1 - 0.1}] $xr [expr {$y2 + 0.6}]
         foreach y [list $y1 $y2] {
-            rect metal2 [expr {$xr - 0.7}] [expr {$y - 0.05}] $xr [expr {$y + 0.55}]
-            via1 [expr {$xr - 0.35}] [expr {$y + 0.25}]
-            via2 [expr {$xr - 0.35}] [expr {$y + 0.25}]
+            layout::rect metal2 [expr {$xr - 0.7}] [expr {$y - 0.05}] $xr [expr {$y + 0.55}]
+            layout::via via1 [expr {$xr - 0.35}] [expr {$y + 0.25}]
+            layout::via via2 [expr {$xr - 0.35}] [expr {$y + 0.25}]
         }
     }
 
     # Draw the gate and filtered tracks in the middle channel
     set y_gate 30.5
     set y_filtered 31.9
-    rect metal2 12.55 $y_gate $width [expr {$y_gate + 0.5}]
-    rect metal2 13.75 $y_filtered [expr {$x_end - 0.2}] [expr {$y_filtered + 0.5}]
+    layout::rect metal2 12.55 $y_gate $width [expr {$y_gate + 0.5}]
+    layout::rect metal2 13.75 $y_filtered [expr {$x_end - 0.2}] [expr {$y_filtered + 0.5}]
 
     # Strap the supply over the cell rows and tie it to the ring
     set straps [list [expr {$o_b - 1.5}] [expr {$o_b + 2.0}] [expr {$o_c - 2.0}] [expr {$o_c + 1.5}]]
     foreach {y1 y2} $straps {
-        rect metal2 [expr {$x_ring_left - 0.2}] $y1 [expr {$vdd_connect + 0.4}] $y2
+        layout::rect metal2 [expr {$x_ring_left - 0.2}] $y1 [expr {$vdd_connect + 0.4}] $y2
         foreach x [list [expr {$x_ring_left + 0.205}] [expr {$x_ring_right - 0.205}]] {
             foreach y [list [expr {$y1 + 0.7}] [expr {$y2 - 0.7}]] {
-                tie $x $y
-                via1 $x $y
+                layout::li_contact $x $y
+                layout::via via1 $x $y
             }
         }
-        via2 $vdd_connect [expr {$y1 + 0.5}]
-        via2 $vdd_connect [expr {$y2 - 0.5}]
+        layout::via via2 $vdd_connect [expr {$y1 + 0.5}]
+        layout::via via2 $vdd_connect [expr {$y2 - 0.5}]
     }
 
     # Wire each column
@@ -298,53 +205,53 @@ proc mirror_bank::draw {} {
             }
 
             # Join the two gate straps of the cell
-            rect metal1 [expr {$centre - 4.125}] $gate_bottom [expr {$centre + 4.125}] $gate_top
+            layout::rect metal1 [expr {$centre - 4.125}] $gate_bottom [expr {$centre + 4.125}] $gate_top
 
             # Tie the sources to the supply strap
             foreach x [list [expr {$centre - 4.29}] [expr {$centre + 4.29}]] {
                 foreach y $y_vias {
-                    via1 $x $y
+                    layout::via via1 $x $y
                 }
             }
 
             # Join the cascode's gate straps
             if {$group ne "M"} {
-                rect metal1 [expr {$centre - 0.625}] $cascode_gate_bottom [expr {$centre + 0.625}] $cascode_gate_top
+                layout::rect metal1 [expr {$centre - 0.625}] $cascode_gate_bottom [expr {$centre + 0.625}] $cascode_gate_top
             }
 
             # Join drain and cascode source along the column
             # An M cell has no cascode here, so its drain reaches only its track.
             if {$group eq "M" && $pair eq "lower"} {
-                rect metal1 [expr {$centre - 0.15}] [lindex $y_drains 0] [expr {$centre + 0.15}] [expr {$strip_bottom + 0.2}]
+                layout::rect metal1 [expr {$centre - 0.15}] [lindex $y_drains 0] [expr {$centre + 0.15}] [expr {$strip_bottom + 0.2}]
             } elseif {$group eq "M"} {
-                rect metal1 [expr {$centre - 0.15}] [expr {$strip_top - 0.2}] [expr {$centre + 0.15}] [expr {[lindex $y_drains 0] + 0.5}]
+                layout::rect metal1 [expr {$centre - 0.15}] [expr {$strip_top - 0.2}] [expr {$centre + 0.15}] [expr {[lindex $y_drains 0] + 0.5}]
             } elseif {$pair eq "lower"} {
-                rect metal1 [expr {$centre - 0.15}] [expr {$cascode_top - 0.2}] [expr {$centre + 0.15}] [expr {$strip_bottom + 0.2}]
+                layout::rect metal1 [expr {$centre - 0.15}] [expr {$cascode_top - 0.2}] [expr {$centre + 0.15}] [expr {$strip_bottom + 0.2}]
             } else {
-                rect metal1 [expr {$centre - 0.15}] [expr {$strip_top - 0.2}] [expr {$centre + 0.15}] [expr {$cascode_bottom + 0.2}]
+                layout::rect metal1 [expr {$centre - 0.15}] [expr {$strip_top - 0.2}] [expr {$centre + 0.15}] [expr {$cascode_bottom + 0.2}]
             }
 
             if {$group eq "D"} {
                 # Tie the dummy cell's drain and gate to the supply
                 foreach y $y_vias {
-                    via1 $centre $y
+                    layout::via via1 $centre $y
                 }
                 if {$pair eq "lower"} {
-                    rect metal1 [expr {$centre - 4.405}] $strip_top [expr {$centre - 4.175}] $gate_top
+                    layout::rect metal1 [expr {$centre - 4.405}] $strip_top [expr {$centre - 4.175}] $gate_top
                 } else {
-                    rect metal1 [expr {$centre - 4.405}] $gate_bottom [expr {$centre - 4.175}] $strip_bottom
+                    layout::rect metal1 [expr {$centre - 4.405}] $gate_bottom [expr {$centre - 4.175}] $strip_bottom
                 }
-                rect metal1 [expr {$centre - 4.405}] $gate_bottom [expr {$centre - 4.125}] $gate_top
+                layout::rect metal1 [expr {$centre - 4.405}] $gate_bottom [expr {$centre - 4.125}] $gate_top
 
                 # Short the dummy cascode to the supply through the column
                 set y_mid [expr {($cascode_bottom + $cascode_top) / 2.0}]
-                rect metal1 [expr {$centre - 0.905}] [expr {$y_mid - 0.2}] [expr {$centre + 0.905}] [expr {$y_mid + 0.2}]
+                layout::rect metal1 [expr {$centre - 0.905}] [expr {$y_mid - 0.2}] [expr {$centre + 0.905}] [expr {$y_mid + 0.2}]
                 if {$pair eq "lower"} {
-                    rect metal1 [expr {$centre - 0.905}] $cascode_gate_bottom [expr {$centre - 0.675}] $cascode_bottom
+                    layout::rect metal1 [expr {$centre - 0.905}] $cascode_gate_bottom [expr {$centre - 0.675}] $cascode_bottom
                 } else {
-                    rect metal1 [expr {$centre - 0.905}] $cascode_top [expr {$centre - 0.675}] $cascode_gate_top
+                    layout::rect metal1 [expr {$centre - 0.905}] $cascode_top [expr {$centre - 0.675}] $cascode_gate_top
                 }
-                rect metal1 [expr {$centre - 0.905}] $cascode_gate_bottom [expr {$centre - 0.625}] $cascode_gate_top
+                layout::rect metal1 [expr {$centre - 0.905}] $cascode_gate_bottom [expr {$centre - 0.625}] $cascode_gate_top
                 continue
             }
 
@@ -352,209 +259,209 @@ proc mirror_bank::draw {} {
             set net [dict get $gate_net $group]
             set y_track [expr {$net eq "gate" ? $y_gate : $y_filtered}]
             if {$pair eq "lower"} {
-                rect metal1 [expr {$stub_x - 0.15}] $gate_bottom [expr {$stub_x + 0.15}] [expr {$y_track + 0.4}]
+                layout::rect metal1 [expr {$stub_x - 0.15}] $gate_bottom [expr {$stub_x + 0.15}] [expr {$y_track + 0.4}]
             } else {
-                rect metal1 [expr {$stub_x - 0.15}] [expr {$y_track + 0.1}] [expr {$stub_x + 0.15}] $gate_top
+                layout::rect metal1 [expr {$stub_x - 0.15}] [expr {$y_track + 0.1}] [expr {$stub_x + 0.15}] $gate_top
             }
-            via1 $stub_x [expr {$y_track + 0.25}]
+            layout::via via1 $stub_x [expr {$y_track + 0.25}]
 
             # Take the drain to its track
             set k [dict get $drain_net $group]
-            via1 $centre [expr {[lindex $y_drains $k] + 0.25}]
+            layout::via via1 $centre [expr {[lindex $y_drains $k] + 0.25}]
             if {$group eq "M"} {
                 continue
             }
 
             # Take the cascode gate to its bar
             if {$pair eq "lower"} {
-                rect metal1 [expr {$centre + 0.3}] [expr {$y_bar + 0.1}] [expr {$centre + 0.6}] $cascode_gate_top
+                layout::rect metal1 [expr {$centre + 0.3}] [expr {$y_bar + 0.1}] [expr {$centre + 0.6}] $cascode_gate_top
             } else {
-                rect metal1 [expr {$centre + 0.3}] $cascode_gate_bottom [expr {$centre + 0.6}] [expr {$y_bar + 0.4}]
+                layout::rect metal1 [expr {$centre + 0.3}] $cascode_gate_bottom [expr {$centre + 0.6}] [expr {$y_bar + 0.4}]
             }
 
             # Join the cascode drains on metal2 and drop to the output track
             set y_join [expr {($cascode_bottom + $cascode_top) / 2.0}]
-            rect metal2 [expr {$centre - 1.0}] [expr {$y_join - 0.4}] [expr {$centre + 1.0}] [expr {$y_join + 0.4}]
+            layout::rect metal2 [expr {$centre - 1.0}] [expr {$y_join - 0.4}] [expr {$centre + 1.0}] [expr {$y_join + 0.4}]
             foreach x [list [expr {$centre - 0.79}] [expr {$centre + 0.79}]] {
-                via1 $x $y_join
+                layout::via via1 $x $y_join
             }
             set y_out [dict get $y_outs $group]
             set x_drop [expr {$centre - 0.79}]
             if {$pair eq "lower"} {
-                rect metal2 [expr {$x_drop - 0.2}] $y_out [expr {$x_drop + 0.2}] $y_join
+                layout::rect metal2 [expr {$x_drop - 0.2}] $y_out [expr {$x_drop + 0.2}] $y_join
             } else {
-                rect metal2 [expr {$x_drop - 0.2}] $y_join [expr {$x_drop + 0.2}] [expr {$y_out + 0.5}]
+                layout::rect metal2 [expr {$x_drop - 0.2}] $y_join [expr {$x_drop + 0.2}] [expr {$y_out + 0.5}]
             }
-            via1 $x_drop [expr {$y_out + 0.25}]
+            layout::via via1 $x_drop [expr {$y_out + 0.25}]
         }
     }
 
     # Place xpc in the array's well and tie it to the upper bar
-    device sky130_fd_pr__pfet_01v8 bias_pc 29.97 50.49 {4.47 0.99} {w 1 l 8 nf 1 guard 0 topc 1 botc 0}
-    rect metal1 33.7 51.015 34.23 51.245
-    rect metal1 34.0 50.81 34.23 51.245
-    rect metal1 34.0 51.0 34.3 [expr {$y_bar_upper + 0.5}]
-    rect metal1 34.0 $y_bar_upper $track_left [expr {$y_bar_upper + 0.5}]
-    tie [expr {$x_ring_left + 0.205}] 50.3
-    rect metal1 $x_ring_left 50.1 25.94 50.5
+    layout::device_at_origin sky130_fd_pr__pfet_01v8 bias_pc 29.97 50.49 {w 1 l 8 nf 1 guard 0 topc 1 botc 0}
+    layout::rect metal1 33.7 51.015 34.23 51.245
+    layout::rect metal1 34.0 50.81 34.23 51.245
+    layout::rect metal1 34.0 51.0 34.3 [expr {$y_bar_upper + 0.5}]
+    layout::rect metal1 34.0 $y_bar_upper $track_left [expr {$y_bar_upper + 0.5}]
+    layout::li_contact [expr {$x_ring_left + 0.205}] 50.3
+    layout::rect metal1 $x_ring_left 50.1 25.94 50.5
 
     # Place the NMOS pair outside the well, in a substrate ring
-    device sky130_fd_pr__nfet_01v8 bias_nb 17.29 5.785 {2.29 2.285} {w 4 l 4 nf 1 guard 0 topc 1 botc 0}
-    device sky130_fd_pr__nfet_01v8 bias_nc 17.29 12.285 {2.29 2.285} {w 4 l 4 nf 1 guard 0 topc 1 botc 0}
-    ring psd psc 14.0 2.6 20.6 15.4
+    layout::device_at_origin sky130_fd_pr__nfet_01v8 bias_nb 17.29 5.785 {w 4 l 4 nf 1 guard 0 topc 1 botc 0}
+    layout::device_at_origin sky130_fd_pr__nfet_01v8 bias_nc 17.29 12.285 {w 4 l 4 nf 1 guard 0 topc 1 botc 0}
+    layout::tap_ring psub 14.0 2.6 20.6 15.4
 
     # Join xnb's drain to its gate
-    rect metal1 19.32 7.63 19.55 8.02
-    rect metal1 19.2 7.79 19.55 8.02
+    layout::rect metal1 19.32 7.63 19.55 8.02
+    layout::rect metal1 19.2 7.79 19.55 8.02
 
     # Join the gates of xnb and xnc
-    rect metal1 17.15 7.79 17.45 14.52
+    layout::rect metal1 17.15 7.79 17.45 14.52
 
     # Take xnc's drain to the lower bar
-    rect metal1 19.32 $y_bar_lower 19.55 10.2
-    rect metal1 19.32 $y_bar_lower $track_left [expr {$y_bar_lower + 0.5}]
+    layout::rect metal1 19.32 $y_bar_lower 19.55 10.2
+    layout::rect metal1 19.32 $y_bar_lower $track_left [expr {$y_bar_lower + 0.5}]
 
     # Tie the sources to the ring
     foreach y {5.5 12.0} {
-        tie 14.205 [expr {$y + 0.2}]
-        rect metal1 14.0 $y 15.26 [expr {$y + 0.4}]
+        layout::li_contact 14.205 [expr {$y + 0.2}]
+        layout::rect metal1 14.0 $y 15.26 [expr {$y + 0.4}]
     }
 
     # Bring ibias_casc from the bottom edge to the diode
-    rect metal2 15.3 0 16.5 1.2
-    rect metal2 15.3 0.2 19.74 1.0
-    rect metal2 19.34 0.2 19.74 5.85
-    via1 19.435 5.6
+    layout::rect metal2 15.3 0 16.5 1.2
+    layout::rect metal2 15.3 0.2 19.74 1.0
+    layout::rect metal2 19.34 0.2 19.74 5.85
+    layout::via via1 19.435 5.6
 
     # Take both substrate rings to vss at the bottom edge
-    rect metal2 0 0 14.7 1.2
-    tie 14.205 2.805
-    via1 14.205 2.805
-    rect metal2 14.0 0 14.4 3.0
+    layout::rect metal2 0 0 14.7 1.2
+    layout::li_contact 14.205 2.805
+    layout::via via1 14.205 2.805
+    layout::rect metal2 14.0 0 14.4 3.0
 
     # Bring vss along the bottom edge on metal3 to the shield's riser
     set x_shield [expr {$shield_connect + 0.4}]
-    rect metal3 13.8 0.2 $x_shield 1.0
-    via2 14.2 0.6
-    rect metal3 [expr {$x_shield - 0.7}] 0.2 $x_shield [expr {$y_shield_lower - 0.1}]
+    layout::rect metal3 13.8 0.2 $x_shield 1.0
+    layout::via via2 14.2 0.6
+    layout::rect metal3 [expr {$x_shield - 0.7}] 0.2 $x_shield [expr {$y_shield_lower - 0.1}]
 
     # Place R_F as twelve pieces in series
     # The pieces join alternately at the bottom and the top.
-    device sky130_fd_pr__res_high_po_0p35 filter_resistor 6.07 30.955 {5.57 24.955} {l 44.09 nx 12 guard 1}
+    layout::device_at_origin sky130_fd_pr__res_high_po_0p35 filter_resistor 6.07 30.955 {l 44.09 nx 12 guard 1}
     for {set i 0} {$i < 11} {incr i} {
         set x1 [expr {1.505 + 0.83 * $i - 0.125}]
         set x2 [expr {1.505 + 0.83 * ($i + 1) + 0.125}]
         if {$i % 2 == 0} {
-            rect metal1 $x1 6.9 $x2 7.3
+            layout::rect metal1 $x1 6.9 $x2 7.3
         } else {
-            rect metal1 $x1 54.6 $x2 55.0
+            layout::rect metal1 $x1 54.6 $x2 55.0
         }
     }
-    tie 6.0 6.265
-    via1 6.0 6.265
-    rect metal2 5.8 0 6.2 6.5
+    layout::li_contact 6.0 6.265
+    layout::via via1 6.0 6.265
+    layout::rect metal2 5.8 0 6.2 6.5
 
     # Take the first piece to gate and the last to filtered
-    rect metal1 1.38 54.6 1.63 56.9
-    via1 1.505 56.65
-    rect metal2 1.3 56.4 13.05 56.9
-    rect metal2 12.55 $y_gate 13.05 56.9
-    rect metal1 10.51 54.6 10.76 57.9
-    via1 10.635 57.65
-    rect metal2 10.4 57.4 14.25 57.9
-    rect metal2 13.75 $y_filtered 14.25 57.9
+    layout::rect metal1 1.38 54.6 1.63 56.9
+    layout::via via1 1.505 56.65
+    layout::rect metal2 1.3 56.4 13.05 56.9
+    layout::rect metal2 12.55 $y_gate 13.05 56.9
+    layout::rect metal1 10.51 54.6 10.76 57.9
+    layout::via via1 10.635 57.65
+    layout::rect metal2 10.4 57.4 14.25 57.9
+    layout::rect metal2 13.75 $y_filtered 14.25 57.9
 
     # Place C_F and the cascode capacitor over the array
     # Their bottom plates drop to the supply straps beside the MIM, where
     # via2 may lie.
     for {set k 0} {$k < 4} {incr k} {
         set x [expr {47.77 + $k * 19.0}]
-        device sky130_fd_pr__cap_mim_m3_1 filter_cap_$k $x 29.34 {8.77 8.04} {w 15.68 l 15.68}
+        layout::device_at_origin sky130_fd_pr__cap_mim_m3_1 filter_cap_$k $x 29.34 {w 15.68 l 15.68}
         foreach dy {-1.0 0 1.0} {
-            via2 [expr {$x + 7.75}] [expr {$o_b + $dy}]
+            layout::via via2 [expr {$x + 7.75}] [expr {$o_b + $dy}]
         }
-        rect metal4 [expr {$x - 8.0}] 36.9 [expr {$x - 6.0}] 38.7
+        layout::rect metal4 [expr {$x - 8.0}] 36.9 [expr {$x - 6.0}] 38.7
     }
-    rect metal4 36.6 37.9 [expr {47.77 + 3 * 19.0 - 6.0}] 38.7
-    rect metal3 36.6 [expr {$y_filtered - 0.1}] 37.4 38.8
-    via3 37.0 38.3
-    via2 37.0 [expr {$y_filtered + 0.25}]
+    layout::rect metal4 36.6 37.9 [expr {47.77 + 3 * 19.0 - 6.0}] 38.7
+    layout::rect metal3 36.6 [expr {$y_filtered - 0.1}] 37.4 38.8
+    layout::via via3 37.0 38.3
+    layout::via via2 37.0 [expr {$y_filtered + 0.25}]
 
-    device sky130_fd_pr__cap_mim_m3_1 cascode_cap 128.93 32.5 {11.93 11.2} {w 22 l 22}
+    layout::device_at_origin sky130_fd_pr__cap_mim_m3_1 cascode_cap 128.93 32.5 {w 22 l 22}
     foreach dy {-1.0 0 1.0} {
-        via2 [expr {128.93 + 11.0}] [expr {$o_b + $dy}]
-        via2 [expr {128.93 + 11.0}] [expr {$o_c - 0.5 + $dy}]
+        layout::via via2 [expr {128.93 + 11.0}] [expr {$o_b + $dy}]
+        layout::via via2 [expr {128.93 + 11.0}] [expr {$o_c - 0.5 + $dy}]
     }
-    rect metal4 124.5 43.0 126.0 46.0
-    rect metal3 124.85 45.0 125.65 54.85
-    via3 125.25 45.5
-    rect metal2 124.95 54.1 125.55 54.8
-    via2 125.25 54.45
-    via1 125.25 54.45
+    layout::rect metal4 124.5 43.0 126.0 46.0
+    layout::rect metal3 124.85 45.0 125.65 54.85
+    layout::via via3 125.25 45.5
+    layout::rect metal2 124.95 54.1 125.55 54.8
+    layout::via via2 125.25 54.45
+    layout::via via1 125.25 54.45
 
     # Place M's cascodes xc0a-c in their own well right of the output joins
     # BIAS then lies only here, 4 um or more from every output wire, and runs
     # straight to its pin on the right edge.
     lassign $group_ring gx1 gy1 gx2 gy2
-    rect nwell [expr {$gx1 - 0.3}] [expr {$gy1 - 0.3}] [expr {$gx2 + 0.3}] [expr {$gy2 + 0.3}]
-    ring nsd nsc $gx1 $gy1 $gx2 $gy2
+    layout::rect nwell [expr {$gx1 - 0.3}] [expr {$gy1 - 0.3}] [expr {$gx2 + 0.3}] [expr {$gy2 + 0.3}]
+    layout::tap_ring nsub $gx1 $gy1 $gx2 $gy2
     set group_centres {}
     for {set k 0} {$k < 3} {incr k} {
         set centre [expr {$x_group + $k * $group_pitch}]
         lappend group_centres $centre
-        device sky130_fd_pr__pfet_01v8 pass_cascode_$k $centre $o_g {1.115 5.32} \
+        layout::device_at_origin sky130_fd_pr__pfet_01v8 pass_cascode_$k $centre $o_g \
             {w 10 l 0.5 nf 2 guard 0 topc 0 botc 1}
     }
     set x_last [lindex $group_centres end]
 
     # Join the group's gates below it and bring the cascode bias across on metal2
-    rect metal1 [expr {$x_group - 0.625}] [expr {$o_g - 5.255}] [expr {$x_last + 0.625}] [expr {$o_g - 5.025}]
-    rect metal1 [expr {$x_group - 0.25}] [expr {$o_g - 6.2}] [expr {$x_group + 0.25}] [expr {$o_g - 5.025}]
-    via1 $x_group [expr {$o_g - 5.9}]
-    rect metal2 [expr {$cascode_connect - 0.3}] [expr {$o_g - 6.15}] [expr {$x_group + 0.2}] [expr {$o_g - 5.65}]
-    via2 [expr {$cascode_connect + 0.05}] [expr {$o_g - 5.9}]
+    layout::rect metal1 [expr {$x_group - 0.625}] [expr {$o_g - 5.255}] [expr {$x_last + 0.625}] [expr {$o_g - 5.025}]
+    layout::rect metal1 [expr {$x_group - 0.25}] [expr {$o_g - 6.2}] [expr {$x_group + 0.25}] [expr {$o_g - 5.025}]
+    layout::via via1 $x_group [expr {$o_g - 5.9}]
+    layout::rect metal2 [expr {$cascode_connect - 0.3}] [expr {$o_g - 6.15}] [expr {$x_group + 0.2}] [expr {$o_g - 5.65}]
+    layout::via via2 [expr {$cascode_connect + 0.05}] [expr {$o_g - 5.9}]
 
     # Join the group's sources above it and bring drain0 across on metal2
     set y_source [expr {$o_g + 5.73}]
-    rect metal1 [expr {$x_group - 0.15}] [expr {$y_source - 0.25}] [expr {$x_last + 0.15}] [expr {$y_source + 0.25}]
+    layout::rect metal1 [expr {$x_group - 0.15}] [expr {$y_source - 0.25}] [expr {$x_last + 0.15}] [expr {$y_source + 0.25}]
     foreach centre $group_centres {
-        rect metal1 [expr {$centre - 0.15}] [expr {$o_g + 4.98}] [expr {$centre + 0.15}] $y_source
+        layout::rect metal1 [expr {$centre - 0.15}] [expr {$o_g + 4.98}] [expr {$centre + 0.15}] $y_source
     }
-    via1 $x_group $y_source
+    layout::via via1 $x_group $y_source
     set x_drain0 [expr {[lindex $drain_connect 0] + 0.05}]
-    rect metal2 [expr {$x_drain0 - 0.35}] [expr {$y_source - 0.25}] [expr {$x_group + 0.2}] [expr {$y_source + 0.25}]
-    via2 $x_drain0 $y_source
+    layout::rect metal2 [expr {$x_drain0 - 0.35}] [expr {$y_source - 0.25}] [expr {$x_group + 0.2}] [expr {$y_source + 0.25}]
+    layout::via via2 $x_drain0 $y_source
 
     # Join the group's drains across the middle into the bias pin
     set y_bias [expr {$o_g + 0.18}]
-    rect metal2 [expr {$x_group - 1.0}] [expr {$y_bias - 0.5}] $width [expr {$y_bias + 0.5}]
+    layout::rect metal2 [expr {$x_group - 1.0}] [expr {$y_bias - 0.5}] $width [expr {$y_bias + 0.5}]
     foreach centre $group_centres {
         foreach x [list [expr {$centre - 0.79}] [expr {$centre + 0.79}]] {
-            via1 $x $y_bias
+            layout::via via1 $x $y_bias
         }
     }
 
     # Tie the group's ring to the first supply strap
     foreach x [list [expr {$gx1 + 1.0}] [expr {($gx1 + $gx2) / 2.0}] [expr {$gx2 - 1.0}]] {
-        tie $x [expr {$gy2 - 0.205}]
-        via1 $x [expr {$gy2 - 0.205}]
+        layout::li_contact $x [expr {$gy2 - 0.205}]
+        layout::via via1 $x [expr {$gy2 - 0.205}]
     }
-    rect metal2 [expr {$vdd_connect + 0.4}] [lindex $straps 0] [expr {$gx2 + 0.2}] [lindex $straps 1]
+    layout::rect metal2 [expr {$vdd_connect + 0.4}] [lindex $straps 0] [expr {$gx2 + 0.2}] [lindex $straps 1]
 
     # Draw the supply rail and the output pin stubs
     # The outputs leave above the gate pin, the highest nearest the bank, so
     # that core.tcl takes them up and BIAS and the gate down without a crossing.
-    rect metal2 0 [expr {$height - 1.2}] $width $height
-    rect metal3 [expr {$vdd_connect - 0.4}] [expr {$o_b - 1.5}] [expr {$vdd_connect + 0.4}] $height
-    via2 $vdd_connect [expr {$height - 0.6}]
+    layout::rect metal2 0 [expr {$height - 1.2}] $width $height
+    layout::rect metal3 [expr {$vdd_connect - 0.4}] [expr {$o_b - 1.5}] [expr {$vdd_connect + 0.4}] $height
+    layout::via via2 $vdd_connect [expr {$height - 0.6}]
     set pin_y [dict create M [expr {$y_bias - 0.5}] U 40.2 T 43.4 O 46.6]
     foreach group $outputs {
         set xc [expr {[lindex $output_connect [dict get $drain_net $group]] + 0.05}]
         set y [dict get $pin_y $group]
-        rect metal2 [expr {$xc - 0.4}] $y $width [expr {$y + 1.0}]
-        via2 $xc [expr {$y + 0.5}]
+        layout::rect metal2 [expr {$xc - 0.4}] $y $width [expr {$y + 1.0}]
+        layout::via via2 $xc [expr {$y + 0.5}]
     }
-    rect metal2 [expr {$width - 1.2}] [expr {$y_gate - 0.25}] $width [expr {$y_gate + 0.75}]
+    layout::rect metal2 [expr {$width - 1.2}] [expr {$y_gate - 0.25}] $width [expr {$y_gate + 0.75}]
 
     # Flatten the draft into mirror_bank
     select top cell
@@ -564,17 +471,14 @@ proc mirror_bank::draw {} {
     # Label the ports
     # vdd is a metal2 rail along the whole top side, and the others are
     # metal2 pins on the bottom and right sides.
+    layout::pin mirror_bank vdd metal2 0 [expr {$height - 1.2}] $width $height
+    layout::pin mirror_bank vss metal2 0 0 14.7 1.2
+    layout::pin mirror_bank gate metal2 [expr {$width - 1.2}] [expr {$y_gate - 0.25}] $width [expr {$y_gate + 0.75}]
+    layout::pin mirror_bank ibias_casc metal2 15.3 0 16.5 1.2
 
-    pin vdd 1 0 [expr {$height - 1.2}] $width $height
-    pin vss 2 0 0 14.7 1.2
-    pin gate 3 [expr {$width - 1.2}] [expr {$y_gate - 0.25}] $width [expr {$y_gate + 0.75}]
-    pin ibias_casc 4 15.3 0 16.5 1.2
-
-    set number 5
     foreach group {M U T O} {
         set y [dict get $pin_y $group]
-        pin [dict get $names $group] $number [expr {$width - 1.2}] $y $width [expr {$y + 1.0}]
-        incr number
+        layout::pin mirror_bank [dict get $names $group] metal2 [expr {$width - 1.2}] $y $width [expr {$y + 1.0}]
     }
 
     # Fix the outline, in Magic's lambda of 0.01 um
