@@ -6,8 +6,8 @@
 * point 0 is the nominal rate, 1 the slowest, 2 the fastest and 3 the stopped clock
 .param point=0
 .param rate={point == 1 ? slow : point == 2 ? fast : point == 3 ? 1e-3 : fclk}
-.param cb_units=2 cb_side=22.21
-.param cb={cb_units*sw_cap_mim_ca*(cb_side+sw_cap_mim_dw*1e6)*(cb_side+sw_cap_mim_dw*1e6)}
+.param cb_units=2 cb_width=29.99 cb_length=16.44
+.param cb={cb_units*sw_cap_mim_ca*(cb_width+sw_cap_mim_dw*1e6)*(cb_length+sw_cap_mim_dw*1e6)}
 
 * supply through 10 Ohm, with a ramp from cold for the transient
 * The operating points take the dc value, and the transient starts from the

@@ -9,8 +9,8 @@
 .include ../cells/hohscal.spice
 .include tails.spice
 .param fclk=10e6
-.param cb_units=2 cb_side=22.21
-.param cb={cb_units*sw_cap_mim_ca*(cb_side+sw_cap_mim_dw*1e6)*(cb_side+sw_cap_mim_dw*1e6)}
+.param cb_units=2 cb_width=29.99 cb_length=16.44
+.param cb={cb_units*sw_cap_mim_ca*(cb_width+sw_cap_mim_dw*1e6)*(cb_length+sw_cap_mim_dw*1e6)}
 .param cb_resistor_noisy=0
 
 * supply through 10 Ohm, the noise analysis's input source

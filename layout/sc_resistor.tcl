@@ -1,6 +1,7 @@
 # Switched-capacitor resistor layout
 namespace eval sc_resistor {
-    variable side 22.21
+    variable width 29.99
+    variable length 16.44
     variable ring_depth 8.0
     variable channel 6.0
     variable column_gap 1.61
@@ -19,9 +20,10 @@ proc sc_resistor::half_size {width length} {
 # The two active units fill the middle column, and a ring of narrow dummies
 # surrounds them, as deep as the ring is and as long as the edge they face.
 proc sc_resistor::sizes {} {
-    variable side
+    variable width
+    variable length
     variable ring_depth
-    return [list [list $ring_depth $side $ring_depth] [list $ring_depth $side $side $ring_depth]]
+    return [list [list $ring_depth $width $ring_depth] [list $ring_depth $length $length $ring_depth]]
 }
 
 # Return the metal3 edges of every array column and row
@@ -84,7 +86,8 @@ proc sc_resistor::draw {} {
     # draw the two C_B units in the middle column
     # Draw the top plate's metal4 as the narrowest strip the generator allows,
     # because the extraction counts metal4 over metal3 through the MIM as
-    # wiring capacitance on the top plate.
+    # wiring capacitance on the top plate. The strip runs along the unit's
+    # length, so the units lie wide and short.
     unit cb1 $active_left $row1_bottom $active_right $row1_top 1
     unit cb2 $active_left $row2_bottom $active_right $row2_top 1
 
