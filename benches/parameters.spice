@@ -8,8 +8,8 @@ vparameter_clock parameter_clock_hz 0 {fclk}
 * C_B at the corner's MIM parameters
 * The units follow cells/sc_resistor.spice. post.tcl compares them with the
 * simulated netlist and refuses a run whose C_B differs.
-.param cb_units=4 cb_side=15.66
-.param cb={cb_units*sw_cap_mim_ca*(cb_side+sw_cap_mim_dw*1e6)*(cb_side+sw_cap_mim_dw*1e6)}
+.param cb_units=2 cb_width=29.99 cb_length=16.44
+.param cb={cb_units*sw_cap_mim_ca*(cb_width+sw_cap_mim_dw*1e6)*(cb_length+sw_cap_mim_dw*1e6)}
 vparameter_cb parameter_cb 0 {cb}
 
 * extracted wiring of C_B's switched top plate

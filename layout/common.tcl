@@ -136,13 +136,17 @@ proc layout::tap {kind x1 y1 x2 y2} {
 }
 
 # Draw a tap ring of strips on locali, with no metal1
-# kind is psub or nsub, as in layout::tap. Contacts stop short of the
-# corners, which stay free for layout::tie. Metal1 may cross the ring anywhere.
+# kind is psub or nsub, as in layout::tap. Each strip's contact runs along
+# its middle, 0.17 um wide, and stops short of the corners, which stay free
+# for layout::tie. Metal1 may cross the ring anywhere.
 proc layout::ring {kind x1 y1 x2 y2 {width 0.6}} {
     switch -- $kind {
         psub {set diffusion psd; set contact psc}
         nsub {set diffusion nsd; set contact nsc}
         default {error "layout::ring: unknown kind '$kind'"}
+    }
+    if {$width < 0.41} {
+        error "layout::ring: strip width $width um below 0.41 um"
     }
     set strips [list \
         [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
@@ -156,9 +160,9 @@ proc layout::ring {kind x1 y1 x2 y2 {width 0.6}} {
     }
 
     # contact each strip along its middle, clear of the corners
-    set inner [expr {$width / 2.0 - 0.1}]
-    set outer [expr {$width / 2.0 + 0.1}]
-    set end [expr {$width + 0.2}]
+    set inner [expr {$width / 2.0 - 0.085}]
+    set outer [expr {$width / 2.0 + 0.085}]
+    set end [expr {$width + 0.21}]
     layout::rect $contact [expr {$x1 + $end}] [expr {$y1 + $inner}] [expr {$x2 - $end}] [expr {$y1 + $outer}]
     layout::rect $contact [expr {$x1 + $end}] [expr {$y2 - $outer}] [expr {$x2 - $end}] [expr {$y2 - $inner}]
     layout::rect $contact [expr {$x1 + $inner}] [expr {$y1 + $end}] [expr {$x1 + $outer}] [expr {$y2 - $end}]
@@ -166,9 +170,39 @@ proc layout::ring {kind x1 y1 x2 y2 {width 0.6}} {
 }
 
 # Tie locali to metal1 through one mcon centred on a point
-# The metal1 pad meets the mcon's enclosure rules in both directions.
-proc layout::tie {x y} {
-    layout::rect locali [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# The pads are square, size um a side, and the metal1 pad is at least
+# 0.29 um tall for the mcon's enclosure rules. Take a size of 0.4 where the
+# pad stands alone, for metal1's least area.
+proc layout::tie {x y {size 0.26}} {
+    set half [expr {$size / 2.0}]
+    set tall [expr {max($half, 0.145)}]
+    layout::rect locali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     layout::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    layout::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+    layout::rect metal1 [expr {$x - $half}] [expr {$y - $tall}] [expr {$x + $half}] [expr {$y + $tall}]
+}
+
+# Place a kit device with its own origin on a point and return its bounding box in um
+# The generator draws each device about its own origin, which is not the
+# centre of the bounding box where gate contacts stand on one side only.
+# Wires can then be drawn from the generator's own device coordinates.
+proc layout::device_at_origin {kind name x y parameters} {
+    set parent [cellname list window]
+    lassign [layout::device $kind $name 0 0 $parameters] placed_left placed_bottom
+
+    # find the origin's place inside the device's own cell
+    # Compare bounding boxes of paint on both sides, because the generator
+    # may place the instance by a fixed outline that the paint overhangs.
+    select clear
+    select cell $name
+    set definition [instance list celldef]
+    select clear
+    load $definition
+    select top cell
+    lassign [layout::to_um [select bbox]] left bottom
+    select clear
+    load $parent
+
+    layout::move_instance $name [expr {$x + $left - $placed_left}] [expr {$y + $bottom - $placed_bottom}]
+    return [layout::instance_outline $name]
+}
 }

@@ -151,7 +151,7 @@ proc post::precharge_capacitance {log} {
     if {abs($difference) > 0.1} {
         error "the pre-charge's C_B [expr {$deck * 1e12}] pF differs from the\
             netlist's [expr {$capacitance * 1e12}] pF by $difference %; set\
-            cb_units and cb_side in benches/parameters.spice"
+            cb_units, cb_width and cb_length in benches/parameters.spice"
     }
     set deck_wiring [measure::log_value $log precharge_wiring]
     set wiring [dict get $parts wiring]
