@@ -16,5 +16,5 @@ vparameter_cb parameter_cb 0 {cb}
 * The wiring charges and empties with C_B, so the pre-charge counts it. Take
 * the figure from the extracted core. post.tcl refuses a run on the extracted
 * core whose wiring differs by more than 5 fF.
-.param top_plate_wiring=31.8f
+.param top_plate_wiring=9.4f
 vparameter_top_plate_wiring parameter_top_plate_wiring 0 {top_plate_wiring}

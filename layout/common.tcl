@@ -205,4 +205,3 @@ proc layout::device_at_origin {kind name x y parameters} {
     layout::move_instance $name [expr {$x + $left - $placed_left}] [expr {$y + $bottom - $placed_bottom}]
     return [layout::instance_outline $name]
 }
-}
