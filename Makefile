@@ -80,7 +80,8 @@ match-2mhz:
 	tclsh sweeps/sweep.tcl match_2mhz
 
 # Record the unit error over 30 samples at slow_cold and fast_hot, outside CI
-# Each corner runs at 2 and 20 MHz with the clk duty at 45 and 55 %.
+# Each corner runs at 2 and 20 MHz with the clk duty at 45 and 55 %. Name
+# the cores for each run with SWEEP_CORES, 3 unless set.
 mismatch-corners: layout
 	tclsh sweeps/sweep.tcl mismatch_corners
 

@@ -257,6 +257,114 @@ Device reads in the extracted core
    extracted, and writes the reads into the deck. The unit bench no longer
    reads M0's current, and judges the unit output alone.
 
+Accuracy over mismatch
+----------------------
+
+The match bench prints each sample's unit output against C_B * f_CLK *
+V_BIAS of that sample, with V_BIAS averaged over the sample's own window.
+Row unit_accuracy_mismatch holds the mean plus 3 sigma of the 30 samples at
+tt, 10 MHz, on the extracted core, to 3 %. Each attempt below is a
+``signoff sim`` of the match bench, or of the whole configuration, at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 16 20
+
+   * - design
+     - mean
+     - sigma
+     - mean + 3 sigma
+     - run
+   * - OTA pair 4/0.5 um, 31.8 fF on C_B's top plate
+     - 2.03 %
+     - 1.82 %
+     - 7.49 %
+     - match bench, 30 samples
+   * - OTA sized for 1.27 mV sigma, 31.8 fF
+     - 1.50 %
+     - 0.74 %
+     - 3.72 %
+     - match bench, 10 samples, V_BIAS from the operating point
+   * - OTA sized, C_B redrawn with 9.4 fF
+     - 0.843 %
+     - 0.553 %
+     - 2.50 %
+     - ``signoff run`` of commit 2e199d8, 30 samples
+
+OTA offset of 8.6 mV sigma
+   The OTA's input pair was 4/0.5 um, two fingers of 2 um a side. The new
+   offset bench (benches/offset.sp, row ota_input_offset) gave 8.62 mV
+   sigma over 30 samples at tt, against an estimate of 6 mV, because the
+   kit scales the PMOS mismatch by about 1.48 for fingers of 2/0.5 um. The
+   pair is now 96/1 um a side in eight fingers of 12 um, the folding sinks
+   8.6/16 um and the top mirror 4/8 um, each interdigitated with dummies at
+   the ends. The offset is 1.27 mV sigma. The bench gives -0.0165 mV with
+   no mismatch, the operating bench's BIAS less V_BIAS, and -5.016 mV in a
+   copy with 5 mV in series with the core's vbias.
+
+Sinks on a short reference
+   The first 9.6/16 um sinks, mirrored from the 4/4 um reference diode,
+   carried 0.435 uA in place of 0.28 uA, because NMOS of equal W/L but
+   different length do not carry equal currents. Every NMOS on ibias is now
+   16 um long, with widths fitted to the former currents at tt.
+
+Phase margin lost to the larger pair
+   With the 96/1 um pair and an 8/16 um top mirror, the schematic loop had
+   52.8 deg at fast_hot, 2 MHz, against 66.5 deg before. The pair's gm/I
+   rose from 17.2 to 21.3, which moved the crossover from 71 to 88 kHz, and
+   the top mirror's gate capacitance is a pole in the sense path. A 6/12 um
+   mirror gave 54.1 deg and the 4/8 um mirror gives 56.7 deg on the
+   extracted core, for 0.2 mV more offset. A third Cc unit would give
+   68.4 deg on the schematic, but it slows the start-up and was not taken.
+
+Top-plate wiring of C_B
+   The switched top plate carried 31.8 fF of extracted wiring, 1.55 % of
+   the unit output. A scratch extraction with signoff's settings, cut into
+   labelled pieces, put 14.4 fF in the four units' own metal4 strips, about
+   0.2 fF per um of strip, 13.1 fF in the metal5 bus and riser, and the
+   rest in straps, vias and the switches. C_B is now two units of
+   29.99 x 16.44 um in one column, whose strips are the generator's
+   narrowest and only 16 um long. The top node runs up a channel between
+   the dummies on metal4 alone, with no metal5, to the switches just above
+   the ring. The wiring is 9.4 fF, of which 6.4 fF are the two strips. Two
+   square units of 22.21 um gave 11.6 fF.
+
+Benches that declared C_B themselves
+   After the first redraw of C_B the loop row failed at slow_cold, because
+   the loop deck still declared four units of 15.66 um and differed from
+   the netlist by 0.34 %. benches/parameters.spice now declares C_B's units
+   and its top plate's wiring once for every bench. LVS passed with the
+   stale schematic of four units too, since netgen merges parallel MIM
+   units and their areas differed by 0.58 %, inside its 1 %, so only the
+   benches' check of C_B against the extracted netlist (0.1 %) caught it.
+
+Pre-charge from the nominal C_B
+   The pre-charged benches loaded BIAS with 1/(f_CLK * 2 pF) to find the
+   gate, while C_B with its wiring is 2.29 pF at slow_cold. At slow_cold,
+   20 MHz, both 25 us runs then came from below the settled output: 0.999
+   and 0.917 % against 1.166 % after 60 us (CI run of 488ef4b and
+   ``make unit-long``). The pre-charge now takes the corner's C_B and the
+   wiring from benches/parameters.spice, and post.tcl refuses a run whose
+   C_B differs from the netlist's by more than 0.1 % or whose wiring differs
+   from the extracted by more than 5 fF. The two runs then give 1.218 and
+   1.134 %, either side of 1.166 % (``signoff sim`` of the unit bench at
+   slow_cold, 20 MHz, on the layout with 31.8 fF).
+
+Mismatch draws follow the netlist
+   The first match run after benches/parameters.spice gained C_B's
+   parameters drew other samples than the CI runs before it, with the same
+   seeds (sample 1's two-thirds error went from 0.565 to -0.081 %). ngspice
+   draws the mismatch in the order in which it evaluates parameters, so a
+   change of the deck can change every sample. Compare sigma and mean
+   across versions, never single samples.
+
+Generator origin of the resistor
+   The first common procedure that places a kit device by its own origin
+   moved R_F by 0.265 um, because the resistor generator places its
+   instance by a fixed outline that its paint overhangs. A layer-by-layer
+   comparison with the former GDS showed it before DRC. layout::device_at_origin
+   now compares the paint's bounding boxes on both sides.
+
 Bandgap
 -------
 
@@ -357,12 +465,10 @@ Benches
 -------
 
 make sim in a fresh clone
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In a fresh clone with an empty HOME, ``make sim`` stopped at once with
-"layout of core: there is no file build/layout/core.gds", since only
-``make test`` drew the core first. ``make sim`` and ``make bench`` now
-depend on ``make layout``.
+   In a fresh clone with an empty HOME, ``make sim`` stopped at once with
+   "layout of core: there is no file build/layout/core.gds", since only
+   ``make test`` drew the core first. ``make sim`` and ``make bench`` now
+   depend on ``make layout``.
 
 A parameter measure evaluated twice
    A ``.meas ... param`` line in a deck that also runs from its control

@@ -5,11 +5,21 @@ package require Tcl 8.6
 set project_root [file dirname [file dirname [file normalize [info script]]]]
 cd $project_root
 
+# Take the cores for each signoff sim, 3 unless SWEEP_CORES names more
+set sweep_cores 3
+if {[info exists env(SWEEP_CORES)]} {
+    if {![string is integer -strict $env(SWEEP_CORES)] || $env(SWEEP_CORES) < 1} {
+        puts stderr "sweep: SWEEP_CORES '$env(SWEEP_CORES)' is not a whole number of at least 1"
+        exit 2
+    }
+    set sweep_cores $env(SWEEP_CORES)
+}
+
 # Run one signoff sim and keep the lines that carry figures and rows
 # A sim that prints no figure line fails the sweep, so that a broken run can
 # never read as a quiet one.
 proc run_sim {config bench corner at {options {}}} {
-    set command [list signoff sim -j 3 {*}$options $config $bench --corner $corner]
+    set command [list signoff sim -j $::sweep_cores {*}$options $config $bench --corner $corner]
     if {$at ne ""} {
         lappend command --at $at
     }
@@ -106,7 +116,7 @@ proc switch_width {args} {
 
 # Run the match bench at 2 MHz with the specification's 30 samples
 proc match_2mhz {args} {
-    set command [list signoff sim -j 3 signoff/hohscal.toml match --corner tt --samples 30 --at fclk=2e6]
+    set command [list signoff sim -j $::sweep_cores signoff/hohscal.toml match --corner tt --samples 30 --at fclk=2e6]
     puts "sweep: match at tt fclk=2e6, 30 samples"
     set status [catch {exec -ignorestderr {*}$command << "" 2>@1} output]
     set kept {}
@@ -142,7 +152,7 @@ proc mismatch_corners {args} {
             foreach duty {0.45 0.55} {
                 set at fclk=$rate,duty=$duty
                 puts "sweep: match at $corner $at, 30 samples"
-                set command [list signoff sim -j 3 signoff/hohscal.toml match --corner $corner --samples 30 --at fclk=$rate --at duty=$duty]
+                set command [list signoff sim -j $::sweep_cores signoff/hohscal.toml match --corner $corner --samples 30 --at fclk=$rate --at duty=$duty]
                 set status [catch {exec -ignorestderr {*}$command << "" 2>@1} output]
                 set kept {}
                 foreach line [split $output "\n"] {

@@ -265,10 +265,10 @@ schematic.
 | cell | file | size (um) | arrangement |
 |---|---|---|---|
 | mirror_bank | layout/mirror_bank.tcl | 175.8 x 61.8 | cells in two rows of eleven columns, each cell as two fingers of 10/4 um, rows in mirrored order so that every output's centroid is the array's centre, dummies at both ends, output cascodes matched the same way, M0's cascodes in a well of their own beside the output joins, a vss track between the cascode gate bar and the output tracks |
-| ota | layout/ota.tcl | 91.2 x 105.9 | input pair A B B A in its own well, folding sinks A B B A, Rz from the resistor generator, Cc and Cg as a 2 x 2 MIM array |
-| sc_resistor | layout/sc_resistor.tcl | 74.9 x 84.3 | four C_B units of 15.66 um ringed by twelve dummies, top plates joined on metal4 and metal5, the two switches above |
+| ota | layout/ota.tcl | 107.0 x 140.9 | four device rows, each in its own tap ring: the input pair as eight 12 um fingers a side, A B B A four times, in its own well, the folding sinks and the top mirror A B B A, dummies at every row's ends, Rz from the resistor generator, Cc and Cg as a 2 x 2 MIM array |
+| sc_resistor | layout/sc_resistor.tcl | 54.8 x 65.3 | two C_B units of 29.99 x 16.44 um in one column, ringed by dummies, the top node up a channel between the dummies on metal4 alone to the two switches above the ring |
 | hold_capacitor | layout/core.tcl | 128.9 x 96.7 | C_H as twelve MIM units of 28.75 um |
-| core | layout/core.tcl | 287.0 x 235.0 | the four cells, the routing channel, and the three outputs on tracks above the mirror bank, clear of BIAS |
+| core | layout/core.tcl | 302.8 x 270.0 | the four cells, the routing channel, and the three outputs on tracks above the mirror bank, clear of BIAS |
 
 signoff/core.toml judges the drawn core alone: zero DRC errors in the
 kit's KLayout deck and in Magic's rules, an LVS match, and the OTA loop's
