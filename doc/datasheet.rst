@@ -12,7 +12,7 @@ capacitance, so the ADC's amplifiers draw only the current that their load
 and rate need. The technique is the switched-capacitor bias current circuit
 of *A 12-bit, 110 MS/s pipeline ADC in 0.18 um digital CMOS*, section 3.
 
-An OTA holds node BIAS at V_BIAS from the bandgap. C_B, four cap_mim_m3_1
+An OTA holds node BIAS at V_BIAS from the bandgap. C_B, two cap_mim_m3_1
 units, is charged from BIAS on phi1 and emptied to vss on phi2, so BIAS sees
 1/(f_CLK * C_B). The pass device M0 supplies that current, and a common
 centroid mirror bank copies it to the three outputs. A small controller
@@ -118,9 +118,9 @@ the project's own.
      - View
    * - unit_accuracy, 2 and 20 MHz
      - at most 3 %
-     - 1.64
-     - 1.49
-     - 1.81
+     - 0.6
+     - 0.582
+     - 0.609
      - extracted core
    * - bandgap_startup, 10 us and 1 ms ramps
      - at most 50 us
@@ -130,19 +130,19 @@ the project's own.
      - schematic
    * - ota_phase_margin, 2 and 20 MHz
      - at least 50 deg
-     - 72.8
-     - 79.5
-     - 65.7
+     - 64.2
+     - 72.5
+     - 56.7
      - extracted core
    * - output_mismatch_two_thirds, sigma of 30 samples
      - at most 1.5 %
-     - 0.47
+     - 0.552
      - 
      - 
      - extracted core
    * - output_mismatch_one_third, sigma of 30 samples
      - at most 1.5 %
-     - 0.702
+     - 0.913
      - 
      - 
      - extracted core
@@ -160,33 +160,33 @@ the project's own.
      - schematic
    * - power, 10 MHz
      - at most 165 uW
-     - 42.2
+     - 42.3
      - 
      - 
      - extracted core
    * - line_regulation (stretch)
      - at most 0.5 %
-     - 0.0306
-     - 0.0263
-     - 0.00913
+     - 0.0326
+     - 0.0317
+     - 0.0102
      - extracted core
    * - output_ripple, 2 MHz (stretch)
      - at most 1 %
-     - 0.525
-     - 0.309
-     - 0.794
+     - 0.536
+     - 0.31
+     - 0.8
      - extracted core
    * - function_typical
      - at most 3 %
-     - 1.57
+     - 0.467
      - 
      - 
      - extracted core
    * - function
      - at most 3 %
-     - 1.57
-     - 1.35
-     - 1.74
+     - 0.467
+     - 0.358
+     - 0.503
      - extracted core
    * - bandgap_phase_margin
      - at least 50 deg
@@ -196,9 +196,9 @@ the project's own.
      - schematic
    * - model_agreement, 10 MHz unit output
      - at most 2 %
-     - 0.0171
-     - 0.167
-     - 0.0706
+     - 2.79e-05
+     - 0.0506
+     - 0.0623
      - model against extracted core
    * - logic_bench, failures
      - at most 0
@@ -238,20 +238,20 @@ the project's own.
      - schematic
    * - unit_precharge_agreement, gate pre-charged 2 mV low and high
      - at most 0.2 %
-     - 0.0416
-     - 0.082
-     - 0.0171
+     - 0.0297
+     - 0.069
+     - 0.0106
      - extracted core
    * - unit_accuracy_duty, clk duty 45 and 55 %
      - at most 3 %
-     - 2.12
-     - 1.96
-     - 2.28
+     - 1.06
+     - 1.04
+     - 1.06
      - extracted core
    * - function_settled, 10 us before the end
      - at most 0.2 %
-     - 0.000197
-     - 0.0469
+     - 0
+     - 0.0148
      - 0
      - extracted core
    * - clock_gap_max
@@ -280,45 +280,51 @@ the project's own.
      - schematic
    * - cascode_saturation, 2, 10 and 20 MHz
      - at least 0 mV
-     - 431
-     - 180
-     - 520
+     - 433
+     - 181
+     - 528
      - extracted core
    * - source_saturation, 2, 10 and 20 MHz
      - at least 0 mV
-     - 88.3
-     - 87.2
-     - 87.3
+     - 85.8
+     - 88.8
+     - 82.2
      - extracted core
    * - cascode_saturation_vbias_high
      - at least 0 mV
-     - 428
-     - 177
-     - 522
+     - 431
+     - 179
+     - 530
      - extracted core
    * - source_saturation_vbias_high
      - at least 0 mV
-     - 88.3
-     - 72.9
-     - 87.3
+     - 85.8
+     - 85.9
+     - 82.2
      - extracted core
    * - first_stage_tail, V_BIAS 3 sigma high
      - at least 120 mV
-     - 451
-     - 156
-     - 767
+     - 508
+     - 217
+     - 814
      - extracted core
    * - gate_above_floor, V_BIAS 3 sigma high
      - at least 100 mV
-     - 428
-     - 177
-     - 693
+     - 431
+     - 179
+     - 696
      - extracted core
    * - gate_below_ceiling, V_BIAS 3 sigma low
      - at least 100 mV
-     - 712
-     - 888
-     - 518
+     - 713
+     - 881
+     - 526
+     - extracted core
+   * - ota_input_offset, sigma of 30 samples, operating point
+     - at most 2.5 mV
+     - 1.54
+     - 
+     - 
      - extracted core
    * - unit_on_extracted_core
      - at least 1
@@ -338,6 +344,12 @@ the project's own.
      - 
      - 
      - extracted core
+   * - unit_accuracy_mismatch, 10 MHz, mean plus 3 sigma of 30 samples
+     - at most 3 %
+     - 2.5
+     - 
+     - 
+     - extracted core
    * - model_on_extracted_core
      - at least 1
      - 1.00
@@ -352,15 +364,15 @@ the project's own.
      - schematic
    * - model_gain_error, mirror gains
      - at most 3 %
-     - 0.017
-     - 0.0219
-     - 0.0171
+     - 0.0187
+     - 0.0235
+     - 0.018
      - extracted core
    * - model_start_agreement, 3 % times of a cold start, a gap and a step
      - at most 20 %
-     - 11.1
-     - 14.2
-     - 11.1
+     - 7.97
+     - 17.8
+     - 7.94
      - model against extracted core
    * - ripple_on_extracted_core
      - at least 1
@@ -412,15 +424,15 @@ the project's own.
      - controller transistors
    * - supply_bounce, 10 MHz
      - at most 1 mV
-     - 0.678
+     - 0.682
      - 
      - 
      - extracted core, controller transistors
    * - output_noise_estimate (stretch), rms over DC
      - none
-     - 0.00077
-     - 0.000677
-     - 0.000898
+     - 0.000827
+     - 0.000701
+     - 0.00098
      - .noise, extracted core
 
 In that run both configurations ended SIGNOFF PASS, and all four planted
@@ -430,24 +442,55 @@ core. signoff/core.toml judges the drawn core alone: zero DRC
 errors, an LVS match, and an OTA loop margin of at least 65.7 deg (fast_hot,
 2 MHz) on its extracted netlist.
 
-At 10 MHz the function run's unit output is 10.15 uA at tt, 11.42 uA at
-slow_cold and 8.92 uA at fast_hot, because C_B follows the MIM corner
-(2.000, 2.256 and 1.758 pF). The extracted wiring on C_B's top plate, about
-32 fF, adds about 1.5 % to every unit figure.
+At 10 MHz the function run's unit output is 10.04 uA at tt, 11.28 uA at
+slow_cold and 8.84 uA at fast_hot, because C_B follows the MIM corner
+(2.000, 2.250 and 1.764 pF). The extracted wiring on C_B's top plate,
+9.4 fF, adds about 0.47 % to every unit figure.
 
-The nominal-seed accuracy rows do not see random mismatch. The review of
-the plan estimated the short PMOS input pair's offset at about 1 % of the
-output per sigma, which no run of this version measures. The V_BIAS spread
-(sigma 4.84 mV, about 1 %) adds to it, and the mirror cells give the two
-smaller outputs 0.57 and 0.77 % sigma against the unit (30 samples each).
+Accuracy over mismatch
+----------------------
+
+The nominal-seed rows above see no random mismatch. Two rows of the
+project's own hold the accuracy over 30 mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Row
+     - Limit
+     - Mean
+     - Sigma
+     - Figure
+   * - unit_accuracy_mismatch, unit output against C_B * f_CLK * V_BIAS of
+       each sample, 10 MHz, match bench
+     - 3 %
+     - 0.843 %
+     - 0.553 %
+     - 2.50 % (mean plus 3 sigma)
+   * - ota_input_offset, BIAS against V_BIAS in the operating point,
+       offset bench
+     - 2.5 mV
+     -
+     - 1.54 mV
+     - 1.54 mV (sigma)
+
+The match bench reads its window from 5 to 10 us after the pre-charge,
+where three samples run on to 25 us read 0.20 % above their settled output,
+so the row's figure stands about that much high. The V_BIAS spread (sigma
+4.84 mV, about 1 %) comes on top of these figures, since the rows compare
+each sample with its own V_BIAS. The mirror cells give the two smaller
+outputs 0.55 and 0.91 % sigma against the unit.
 
 Recovery and ready
 ------------------
 
 Two whole-circuit runs outside CI give the times for the rules above. Both
-simulate the schematic core, whose extracted wiring only offsets the outputs
-by about 1.5 %, and co-simulate the controller's RTL through d_cosim. Their
-records are in doc/design_notes.rst, section Recorded runs.
+simulate the schematic core and co-simulate the controller's RTL through
+d_cosim. Their records are in doc/design_notes.rst, section Recorded runs.
+Both were recorded before the OTA was resized and C_B redrawn (section
+Accuracy over mismatch of doc/design_notes.rst), which moved the OTA
+loop's crossover, and neither has been run again on this version.
 
 .. list-table::
    :header-rows: 1
@@ -516,8 +559,9 @@ Output noise
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient, so the output noise is an estimate from ``.noise`` of the
 linearised circuit: the bandgap and the core with C_B replaced by its mean
-resistance 1/(f_CLK * C_B) at 10 MHz (benches/noise.sp, ``make noise``, which
-runs ``signoff sim`` of the noise bench at tt on the extracted core). The
+resistance 1/(f_CLK * C_B) at 10 MHz (benches/noise.sp, which ``make
+noise`` runs at tt on the extracted core). The figures below come from the
+noise bench's tt run in the same run as the results table. The
 estimate leaves out the sampled kT/C noise of C_B and the folding of noise by
 the clock, so treat it as a lower bound.
 
@@ -527,20 +571,21 @@ the clock, so treat it as a lower bound.
 
    * - Figure at tt, 10 MHz
      - Value
-     - Against the 9.995 uA output
+     - Against the 10.00 uA output
    * - iout_unit noise density at 1 kHz
-     - 38.4 pA/sqrt(Hz)
-     - 3.85e-6 /sqrt(Hz)
+     - 33.7 pA/sqrt(Hz)
+     - 3.37e-6 /sqrt(Hz)
    * - iout_unit noise density at 100 kHz
-     - 14.7 pA/sqrt(Hz)
-     - 1.47e-6 /sqrt(Hz)
+     - 17.1 pA/sqrt(Hz)
+     - 1.71e-6 /sqrt(Hz)
    * - iout_unit rms noise, 1 kHz to 1 MHz
-     - 7.70 nA
-     - 0.077 %
+     - 8.27 nA
+     - 0.083 %
 
-At 1 kHz about 60 % of the noise power comes from the bandgap (its
-amplifier, resistor chains and the pnps' flicker noise), and at 1 MHz
-nearly all of it from the core's output mirror cells and resistors. The
+On the version before the OTA's pair was widened, about 60 % of the noise
+power at 1 kHz came from the bandgap (its amplifier, resistor chains and
+the pnps' flicker noise), and at 1 MHz nearly all of it from the core's
+output mirror cells and resistors. That breakdown was not run again. The
 stretch row output_noise_estimate prints the rms fraction at every corner
 in CI.
 
@@ -569,7 +614,7 @@ time to come within 3 % with the model's, driven the same way.
 
 The model bench (``model`` in signoff/hohscal.toml) takes the parameters
 from block runs at each corner. C_B comes from the kit's MIM parameters and
-the four drawn units, V_BIAS from the bandgap alone, the gains from the
+the two drawn units, V_BIAS from the bandgap alone, the gains from the
 extracted core's operating point with C_B replaced by 1/(f_CLK * C_B), and
 the time constant from that loop's crossover at 10 MHz. The extracted
 wiring on C_B's switched top plate is charged and emptied with C_B, so the
@@ -588,14 +633,14 @@ be302ad and 461e1b2 to the digits shown.
      - tt
      - slow_cold
      - fast_hot
-   * - C_B of the four MIM units (pF)
-     - 1.9996
-     - 2.2565
-     - 1.7584
+   * - C_B of the two MIM units (pF)
+     - 2.0001
+     - 2.2499
+     - 1.7643
    * - extracted wiring on the top plate (fF)
-     - 31.78
-     - 31.78
-     - 31.78
+     - 9.40
+     - 9.40
+     - 9.40
    * - V_BIAS of the bandgap alone (V)
      - 0.4999
      - 0.4995
@@ -613,25 +658,25 @@ be302ad and 461e1b2 to the digits shown.
      - 0.3334
      - 0.3334
    * - loop time constant at 10 MHz (us)
-     - 2.1334
-     - 2.2838
-     - 1.9188
+     - 1.5928
+     - 1.9081
+     - 1.4152
    * - C_H with the wiring on BIAS (pF)
-     - 21.06
-     - 23.51
-     - 18.74
+     - 21.07
+     - 23.52
+     - 18.75
    * - pass gate at 10 MHz (V)
      - 0.69
-     - 0.418
-     - 0.9839
+     - 0.4182
+     - 0.9836
    * - M0 current at 10 MHz (uA)
-     - 9.9958
-     - 11.27
-     - 8.7647
+     - 9.9982
+     - 11.239
+     - 8.7944
    * - gate slope, per e-fold of current (mV)
      - 66.14
-     - 59.37
-     - 73.89
+     - 59.34
+     - 73.93
    * - pass gate with the clock stopped (V)
      - 1.7999
      - 1.6199
@@ -639,39 +684,39 @@ be302ad and 461e1b2 to the digits shown.
    * - BIAS with the clock stopped (V)
      - 1.5525
      - 1.5536
-     - 0.4986
+     - 0.49855
    * - gate slew up (mV/us)
-     - 16.95
-     - 13.55
-     - 22.91
+     - 18.61
+     - 14.83
+     - 23.98
    * - gate slew down (mV/us)
-     - 16.67
-     - 12.56
-     - 22.60
+     - 18.09
+     - 14.66
+     - 23.05
    * - gate coupling to BIAS through Cc
-     - 0.3346
-     - 0.3464
-     - 0.3023
+     - 0.3714
+     - 0.3435
+     - 0.3350
    * - gate filter time constant (us)
-     - 3.5547
-     - 4.1549
-     - 2.9824
+     - 3.5549
+     - 4.1542
+     - 2.9832
    * - bandgap_ok delay after 1.62 V (us)
      - 0
      - 0
      - 0
    * - model unit output at 10 MHz (uA)
-     - 10.16
-     - 11.43
-     - 8.9262
+     - 10.047
+     - 11.289
+     - 8.8444
    * - extracted core unit output at 10 MHz (uA)
-     - 10.16
-     - 11.41
-     - 8.9199
+     - 10.047
+     - 11.283
+     - 8.8389
    * - model against core (%)
-     - 0.01713
-     - 0.1669
-     - 0.07061
+     - 2.787e-05
+     - 0.05057
+     - 0.06229
 
 .. list-table::
    :header-rows: 1
@@ -684,51 +729,51 @@ be302ad and 461e1b2 to the digits shown.
    * - V_BIAS delay after 1.62 V (us)
      - 6.9370
      - 7.5777
-     - 0.419
+     - 0.4190
    * - pass gate after a cold ramp (V)
-     - 1.2465
-     - 1.1605
-     - 1.3412
+     - 1.2942
+     - 1.1953
+     - 1.4122
    * - cold start, core (us)
-     - 52.28
-     - 71.02
-     - 26.56
+     - 51.26
+     - 67.59
+     - 26.94
    * - cold start, model (us)
-     - 50.26
-     - 73.65
-     - 24.71
+     - 50.25
+     - 66.74
+     - 27.22
    * - after the gap, core (us)
-     - 32.63
-     - 31.77
-     - 32.58
+     - 32.08
+     - 31.78
+     - 31.68
    * - after the gap, model (us)
-     - 30.25
-     - 27.25
-     - 31.19
+     - 29.60
+     - 26.12
+     - 30.04
    * - after the step, core (us)
-     - 20.98
-     - 23.84
-     - 17.95
+     - 19.45
+     - 22.29
+     - 16.75
    * - after the step, model (us)
-     - 18.65
-     - 21.45
-     - 15.97
+     - 17.90
+     - 20.64
+     - 15.42
    * - worst error of the model (%)
-     - 11.09
-     - 14.23
-     - 11.06
+     - 7.97
+     - 17.81
+     - 7.94
 
 ``make model-sweep MODEL_PARAMETERS=FILE`` runs the model over 2 to 20 MHz,
 clock stops and rate steps, with a parameter file that the model bench
-wrote. With the tt parameters that the model bench wrote in the CI run of
-commit 461e1b2, the unit output was 2.031 uA at 2 MHz, 10.157 uA at 10 MHz and
-20.313 uA at 20 MHz. From power-up the model came within 3 % of its final
-value 50 to 62 us after the supply was valid (2 to 20 MHz). It came back
-within 3 % 30.0 to 30.2 us after a 20 us clock stop at 2, 10 and 20 MHz,
-66.3 us after a 200 us stop at 2 MHz, 18.6 us after a step from 2 to
-20 MHz and 15.2 us after a step from 20 to 2 MHz. The recovery run of the
-whole circuit at tt gave 31.7 and 19.6 us for the first stop and step
-(``make recovery-run``, schematic core).
+wrote. With the tt parameters of the run in the tables above, the unit
+output was 2.009 uA at 2 MHz, 10.047 uA at 10 MHz and 20.095 uA at 20 MHz.
+From power-up the model came within 3 % of its final value 48 to 62 us
+after the supply was valid (2 to 20 MHz). It came back within 3 % 29.6 to
+29.9 us after a 20 us clock stop at 2, 10 and 20 MHz, 60.9 us after a
+200 us stop at 2 MHz, 17.9 us after a step from 2 to 20 MHz and 13.3 us
+after a step from 20 to 2 MHz. The recovery run of the whole circuit at tt,
+recorded before the OTA was resized, gave 31.7 and 19.6 us for the first
+stop and step (``make recovery-run``, schematic core).
 
 What the port changed
 ---------------------
@@ -744,10 +789,11 @@ What the port changed
      - SKY130, 2 to 20 MHz
      - the ADC of a wearable chip runs slower
    * - two-stage Miller OTA driving M0
-     - folded-cascode first stage with a PMOS pair of L = 0.5 um, its well on
-       the common source
-     - a 0.5 V input common mode leaves no headroom for a long PMOS pair at
-       1.62 V and -20 C
+     - folded-cascode first stage with a wide PMOS pair of 96/1 um a side,
+       its well on the common source
+     - a 0.5 V input common mode leaves little headroom for a PMOS pair at
+       1.62 V and -20 C, so the pair takes its area (1.27 mV offset sigma)
+       in width at a short length
    * - Miller capacitor
      - Cc from BIAS through Rz (pole at about 185 kHz)
      - keeps the clock ripple off the pass gate, which M0 would rectify into
@@ -756,10 +802,10 @@ What the port changed
      - R_F and C_F between the pass gate and the mirror gates (about 46 kHz)
      - the outputs see the mean of the gate, not its ripple
    * - C_B of unspecified type
-     - four cap_mim_m3_1 units of 15.66 um in a ring of dummies, bottom plate
-       on vss
-     - tracks the ADC's MIM sampling capacitors, and few large units carry
-       little extracted top-plate wiring
+     - two cap_mim_m3_1 units of 29.99 x 16.44 um in a ring of dummies,
+       bottom plate on vss
+     - tracks the ADC's MIM sampling capacitors, and two short units carry
+       9.4 fF of extracted top-plate wiring, 0.47 % of C_B
    * - V_BIAS from the chip's bandgap
      - own current-mode Banba bandgap with start-up and bandgap_ok
      - the IP stands alone
@@ -791,8 +837,10 @@ Plots
 
 .. figure:: core_layout.png
 
-   The drawn core, 277.8 x 242.5 um. ``make picture`` renders
-   build/layout/core.gds through KLayout.
+   The drawn core, 302.8 x 270.0 um, with the OTA at the top right, the
+   mirror bank at the left, C_H at the bottom left and C_B with its
+   switches beside it. ``make picture`` renders build/layout/core.gds
+   through KLayout.
 
 The curves were drawn by ``make plots`` from runs of the unit, start-up and
 loop benches, whose circuits this version leaves as they were when the

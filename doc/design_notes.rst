@@ -691,7 +691,7 @@ Delay buffers that break licon.8a
 The resizer chose clkdlybuf4s15_1 as a port buffer. Magic's full DRC of the
 finished GDS found 10 licon.8a errors in that cell's own layout. The s15
 and s18 delay buffers are on the flow's DONT_USE_CELLS, and Magic's DRC of
-the final GDS then showed none (one check by hand, not part of CI).
+the final GDS then showed none (one run of Magic's DRC outside CI).
 
 Slow Liberty corner
 ~~~~~~~~~~~~~~~~~~~
@@ -851,6 +851,14 @@ Output mismatch at 2 MHz (``make match-2mhz``)
    Sigma is 0.683 % for the 2/3 output and 0.922 % for the 1/3 output,
    against 1.5 %.
 
+Unit bench to 60 us (``make unit-long``)
+   The unit bench at slow_cold, 20 MHz, with the run and its window moved
+   to 60 us and 55 to 60 us, on the layout with 31.8 fF of top-plate wiring
+   and the pre-charge from the corner's C_B. The two pre-charges read
+   1.1658 and 1.1656 % at duty 50 % (0.6998 and 0.6997 % at 45 %, 1.6331
+   and 1.6330 % at 55 %), a spread below 0.0002 %. The 25 us runs read
+   1.218 and 1.134 %, either side of it.
+
 Recovery from a clock gap and a rate step (``make recovery-run``)
    The whole circuit at tt on the schematic core, with the controller's RTL
    co-simulated, powered up with a 10 us ramp and clocked at 2 MHz. The clock
@@ -889,6 +897,15 @@ Model sweep (``make model-sweep``)
    200 us stop at 2 MHz, 18.6 us after a step from 2 to 20 MHz and 15.2 us
    after a step from 20 to 2 MHz. The recovery run of the whole circuit at
    tt gave 31.7 and 19.6 us for the first stop and step.
+
+   With the tt parameters of the ``signoff run`` of commit 2e199d8, after
+   the OTA was resized and C_B redrawn (C_B 2.0001 pF with 9.4 fF of
+   wiring, tau 1.59 us), the unit output was 2.009 uA at 2 MHz, 10.047 uA
+   at 10 MHz and 20.095 uA at 20 MHz. From power-up it came within 3 % 48.4
+   to 61.5 us after the supply was valid. It came back within 3 % 29.6 to
+   29.9 us after a 20 us clock stop, 60.9 us after a 200 us stop at 2 MHz,
+   17.9 us after the step from 2 to 20 MHz and 13.3 us after the step from
+   20 to 2 MHz.
 
 Function run with the controller as transistors (``make function-transistors``)
    The function bench at tt with hohscal, whose controller is the

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design by reading it against the specification
-and working concrete cases by hand. This table keeps each finding, how the
+and working concrete cases out on paper. This table keeps each finding, how the
 design answers it, and the run or test that covers it. Status describes the
 state of the repository, and a figure in it names the run that made it. "CI
 run", where no commit is named, is ``make test`` on a clean clone of commit
@@ -293,7 +293,8 @@ Review of the controller and the model
 The placement of bias_ctrl in the top level, the co-simulated controller in
 the long whole-circuit runs and the model's parameter runs were read against
 the specification by a reviewer who had no part in them. The reviewer ran
-two ripple decks at tt on the schematic core and worked the rest by hand.
+two ripple decks at tt on the schematic core and reasoned the rest from
+the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +391,104 @@ two ripple decks at tt on the schematic core and worked the rest by hand.
      - The recovery and ready records.
      - Accepted, stated in the datasheet.
 
+Review of the drawn core, the model and the controller
+------------------------------------------------------
+
+The drawn core, the model and the controller were run from a clean clone
+and read by a reviewer who had no part in them, with more runs beside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - 24
+     - The unit output misses 3 % over mismatch. 10 samples of the unit
+       bench at tt, 10 MHz, on the extracted core gave -0.91 to 3.11 %
+       against C_B * f_CLK * V_BIAS of each sample, a mean plus 3 sigma of
+       4.8 %. The OTA pair was 4/0.5 um, and C_B's switched top plate
+       carried 31 fF of wiring.
+     - serious
+     - The OTA's pair is 96/1 um a side, its folding sinks 8.6/16 um and its
+       top mirror 4/8 um, for an input offset of 1.27 mV sigma, against
+       8.62 mV before. C_B is two units of 29.99 x 16.44 um with the top
+       node on metal4 alone, which cut its wiring from 31.8 to 9.4 fF. M0's
+       cells share the centroid of the unit output's cells in the drawn
+       array, read from the extracted devices, so they were left in place.
+     - Rows unit_accuracy_mismatch (match bench, mean plus 3 sigma of 30
+       samples at tt, at most 3 %) and ota_input_offset (offset bench,
+       sigma of 30 samples, at most 2.5 mV). ``make mismatch-corners``
+       records 30 samples at slow_cold and fast_hot, 2 and 20 MHz, both
+       duty ends (doc/design_notes.rst, Recorded runs).
+     - Fixed at tt. 2.50 % (mean 0.843 %, sigma 0.553 %) and 1.54 mV in
+       the ``signoff run`` of commit 2e199d8. The attempts are in
+       doc/design_notes.rst, Accuracy over mismatch.
+   * - 25
+     - bandgap_ok toggles during start-up and V_BIAS overshoots to 1.08 to
+       1.16 V on the 10 us ramp.
+     - serious
+     - Not built yet.
+     - None yet.
+     - Open.
+   * - 26
+     - CI had 3 minutes to spare in 30.
+     - serious risk
+     - CI_FIX
+     - The CI log's wall time and bench times.
+     - CI_STATUS
+   * - 27
+     - The unit bench's pre-charges did not straddle the settled gate at
+       slow_cold, because they were found with the nominal 2 pF against
+       2.29 pF of C_B with its wiring.
+     - minor
+     - The pre-charge takes the corner's C_B and the top plate's wiring
+       from benches/parameters.spice, and post.tcl refuses a run whose C_B
+       differs from the netlist's by more than 0.1 %, or whose wiring
+       differs from the extracted by more than 5 fF.
+     - Row unit_precharge_agreement, post tests post-precharge-1.1 to 1.6,
+       and ``make unit-long`` (the unit bench at slow_cold, 20 MHz, for
+       60 us).
+     - Fixed. At slow_cold, 20 MHz, on the layout with 31.8 fF, the two
+       25 us runs read 1.218 and 1.134 %, either side of the 1.166 % of
+       the 60 us run, where the nominal pre-charge gave 0.999 and 0.917 %.
+   * - 28
+     - The ripple row is read without the controller.
+     - minor, stretch
+     - Not built yet.
+     - Row output_ripple at every corner.
+     - Open.
+   * - 29
+     - layout/mirror_bank.tcl and layout/ota.tcl each defined their own
+       rect, via, device, ring and pin procedures.
+     - minor
+     - One set in layout/common.tcl, with layout::ring, layout::tie and
+       layout::device_at_origin added, serves the OTA, mirror bank, C_B and
+       core scripts, which define no primitives of their own.
+     - ``make layout`` and the DRC and LVS of signoff/core.toml.
+     - Fixed. signoff/core.toml passed DRC, LVS and its fault on the
+       merged layout (commit 320f5df).
+   * - 30
+     - bandgap_ok, not the outputs, gates nothing during start-up, and the
+       outputs follow the V_BIAS overshoot.
+     - minor
+     - Not built yet, follows finding 25.
+     - The function run's first 60 us, recorded.
+     - Open.
+   * - 31
+     - ``make sim`` failed in a fresh clone, because it did not draw the
+       core first.
+     - serious for a new user
+     - Every target that simulates the core depends on ``make layout``.
+     - ``make sim`` in a fresh clone with an empty HOME.
+     - Fixed. In a fresh clone of commit aed6515 with an empty HOME, it
+       drew the core, printed the three output currents and a worst error
+       of 0.467 %, in 13 min 28 s.
+
 Planted faults
 --------------
 
@@ -423,11 +522,12 @@ Its first lines say that it is a deliberate test bug.
        three of the model's outputs.
      - Row model_vbias_level (bench model_blocks)
      - Caught in the CI runs of eb8ff90 and 461e1b2 (faults check of
-       signoff/hohscal.toml). By hand, V_BIAS fell to 0.404 V at tt,
-       19.1 % against 3 %.
+       signoff/hohscal.toml). With the patch applied to a copy, V_BIAS fell
+       to 0.404 V at tt, 19.1 % against 3 %.
    * - bias_ctrl_ready_clear (signoff/hohscal.toml)
      - The controller's settle counter and ready are cleared by rst_n alone,
        so ready stays high when en or bandgap_ok falls.
      - Row logic_bench
      - Caught in the CI runs of eb8ff90 and 461e1b2 (faults check of
-       signoff/hohscal.toml). By hand, the logic bench counted 18 failures.
+       signoff/hohscal.toml). With the patch applied to a copy, the logic bench
+       counted 18 failures.

@@ -262,6 +262,10 @@ test post-precharge-1.4 {fails for a log without the pre-charge C_B} -body {
     failure [run_post unit {post_unit_no_precharge.log run.log post_cells.spice cells.spice}]
 } -match glob -result {*precharge_cb*}
 
+test post-precharge-1.6 {fails for a garbled wiring figure} -body {
+    failure [run_post unit {post_unit_garbled_wiring.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*precharge_wiring*}
+
 test post-precharge-1.5 {checks the pre-charge of the match bench too} -body {
     failure [run_post match {post_unit_other_cb.log run.log post_cells.spice cells.spice}]
 } -match glob -result {*pre-charge's C_B 2.5 pF differs*}

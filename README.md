@@ -44,20 +44,20 @@ results with the recorded runs, the noise estimate and the plots.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| unit_accuracy, 2 and 20 MHz | at most 3 % | 1.64 | 1.49 | 1.81 | extracted core |
+| unit_accuracy, 2 and 20 MHz | at most 3 % | 0.6 | 0.582 | 0.609 | extracted core |
 | bandgap_startup, 10 us and 1 ms ramps | at most 50 us | 32.4 | 39.7 | 17.1 | schematic |
-| ota_phase_margin, 2 and 20 MHz | at least 50 deg | 72.8 | 79.5 | 65.7 | extracted core |
-| output_mismatch_two_thirds, sigma of 30 samples | at most 1.5 % | 0.47 |  |  | extracted core |
-| output_mismatch_one_third, sigma of 30 samples | at most 1.5 % | 0.702 |  |  | extracted core |
+| ota_phase_margin, 2 and 20 MHz | at least 50 deg | 64.2 | 72.5 | 56.7 | extracted core |
+| output_mismatch_two_thirds, sigma of 30 samples | at most 1.5 % | 0.552 |  |  | extracted core |
+| output_mismatch_one_third, sigma of 30 samples | at most 1.5 % | 0.913 |  |  | extracted core |
 | vbias_mismatch, sigma of 30 samples | at most 8 mV | 4.84 |  |  | schematic |
 | vbias_drift, -20 to 85 C | at most 70 ppm/C | 17.5 | 17.5 | 17.2 | schematic |
-| power, 10 MHz | at most 165 uW | 42.2 |  |  | extracted core |
-| line_regulation (stretch) | at most 0.5 % | 0.0306 | 0.0263 | 0.00913 | extracted core |
-| output_ripple, 2 MHz (stretch) | at most 1 % | 0.525 | 0.309 | 0.794 | extracted core |
-| function_typical | at most 3 % | 1.57 |  |  | extracted core |
-| function | at most 3 % | 1.57 | 1.35 | 1.74 | extracted core |
+| power, 10 MHz | at most 165 uW | 42.3 |  |  | extracted core |
+| line_regulation (stretch) | at most 0.5 % | 0.0326 | 0.0317 | 0.0102 | extracted core |
+| output_ripple, 2 MHz (stretch) | at most 1 % | 0.536 | 0.31 | 0.8 | extracted core |
+| function_typical | at most 3 % | 0.467 |  |  | extracted core |
+| function | at most 3 % | 0.467 | 0.358 | 0.503 | extracted core |
 | bandgap_phase_margin | at least 50 deg | 65.5 | 67.5 | 63.4 | schematic |
-| model_agreement, 10 MHz unit output | at most 2 % | 0.0171 | 0.167 | 0.0706 | model against extracted core |
+| model_agreement, 10 MHz unit output | at most 2 % | 2.79e-05 | 0.0506 | 0.0623 | model against extracted core |
 | logic_bench, failures | at most 0 | 0 |  |  | RTL in Icarus |
 | logic_reset, unknown outputs | at most 0 | 0 |  |  | RTL in Icarus |
 | logic_slack, slow and fast, 5 % derate | at least 0 ns | 0.155 |  |  | routed controller |
@@ -81,27 +81,29 @@ the model's parameters and the controller's transistor netlist.
 |---|---|---|---|---|---|
 | bandgap_startup_level, final V_BIAS against 0.5 V | at most 5 % | 0.0211 | 0.0946 | 0.306 | schematic |
 | bandgap_startup_ready, bandgap_ok at the end | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
-| unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0416 | 0.082 | 0.0171 | extracted core |
-| unit_accuracy_duty, clk duty 45 and 55 % | at most 3 % | 2.12 | 1.96 | 2.28 | extracted core |
-| function_settled, 10 us before the end | at most 0.2 % | 0.000197 | 0.0469 | 0 | extracted core |
+| unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0297 | 0.069 | 0.0106 | extracted core |
+| unit_accuracy_duty, clk duty 45 and 55 % | at most 3 % | 1.06 | 1.04 | 1.06 | extracted core |
+| function_settled, 10 us before the end | at most 0.2 % | 0 | 0.0148 | 0 | extracted core |
 | clock_gap_max | at most 1 ns | 0.406 | 0.678 | 0.308 | schematic |
 | clock_gap_min | at least 0.2 ns | 0.405 | 0.678 | 0.307 | schematic |
 | clock_hold, run low | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
 | core_connected, lone nets of core | at most 0 | 0 |  |  | schematic |
-| cascode_saturation, 2, 10 and 20 MHz | at least 0 mV | 431 | 180 | 520 | extracted core |
-| source_saturation, 2, 10 and 20 MHz | at least 0 mV | 88.3 | 87.2 | 87.3 | extracted core |
-| cascode_saturation_vbias_high | at least 0 mV | 428 | 177 | 522 | extracted core |
-| source_saturation_vbias_high | at least 0 mV | 88.3 | 72.9 | 87.3 | extracted core |
-| first_stage_tail, V_BIAS 3 sigma high | at least 120 mV | 451 | 156 | 767 | extracted core |
-| gate_above_floor, V_BIAS 3 sigma high | at least 100 mV | 428 | 177 | 693 | extracted core |
-| gate_below_ceiling, V_BIAS 3 sigma low | at least 100 mV | 712 | 888 | 518 | extracted core |
+| cascode_saturation, 2, 10 and 20 MHz | at least 0 mV | 433 | 181 | 528 | extracted core |
+| source_saturation, 2, 10 and 20 MHz | at least 0 mV | 85.8 | 88.8 | 82.2 | extracted core |
+| cascode_saturation_vbias_high | at least 0 mV | 431 | 179 | 530 | extracted core |
+| source_saturation_vbias_high | at least 0 mV | 85.8 | 85.9 | 82.2 | extracted core |
+| first_stage_tail, V_BIAS 3 sigma high | at least 120 mV | 508 | 217 | 814 | extracted core |
+| gate_above_floor, V_BIAS 3 sigma high | at least 100 mV | 431 | 179 | 696 | extracted core |
+| gate_below_ceiling, V_BIAS 3 sigma low | at least 100 mV | 713 | 881 | 526 | extracted core |
+| ota_input_offset, sigma of 30 samples, operating point | at most 2.5 mV | 1.54 |  |  | extracted core |
 | unit_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | loop_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | match_on_extracted_core, every sample | at least 1 | 1.00 |  |  | extracted core |
+| unit_accuracy_mismatch, 10 MHz, mean plus 3 sigma of 30 samples | at most 3 % | 2.5 |  |  | extracted core |
 | model_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | model_vbias_level, V_BIAS of the bandgap alone | at most 3 % | 0.0211 | 0.0946 | 0.306 | schematic |
-| model_gain_error, mirror gains | at most 3 % | 0.017 | 0.0219 | 0.0171 | extracted core |
-| model_start_agreement, 3 % times of a cold start, a gap and a step | at most 20 % | 11.1 | 14.2 | 11.1 | model against extracted core |
+| model_gain_error, mirror gains | at most 3 % | 0.0187 | 0.0235 | 0.018 | extracted core |
+| model_start_agreement, 3 % times of a cold start, a gap and a step | at most 20 % | 7.97 | 17.8 | 7.94 | model against extracted core |
 | ripple_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | line_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | noise_resistor_check, poly resistor noise over 4kTR | 0.9 to 1.1 | 1 | 1.00 | 1 | .noise |
@@ -110,19 +112,20 @@ the model's parameters and the controller's transistor netlist.
 | control_run_clear | at most 5 ns | 0.392 | 0.545 | 0.306 | controller transistors |
 | control_run_through_dip, fraction of vdd | at least 0.9 | 0.995 | 0.997 | 0.993 | controller transistors |
 | control_ready_low, fraction of vdd | at most 0.1 | 0.000481 | 0.000358 | 0.000452 | controller transistors |
-| supply_bounce, 10 MHz | at most 1 mV | 0.678 |  |  | extracted core, controller transistors |
-| output_noise_estimate (stretch), rms over DC | none | 0.00077 | 0.000677 | 0.000898 | .noise, extracted core |
+| supply_bounce, 10 MHz | at most 1 mV | 0.682 |  |  | extracted core, controller transistors |
+| output_noise_estimate (stretch), rms over DC | none | 0.000827 | 0.000701 | 0.00098 | .noise, extracted core |
 
 signoff/core.toml judges the drawn core alone. In the same CI run it passed
 DRC (KLayout deck and Magic's rules), LVS and its planted layout fault, and
-its loop row core_loop_margin read 65.7 deg at fast_hot, 2 MHz (72.8 and 79.5 deg at tt and slow_cold, and at least 101.6 deg at 20 MHz) on the
+its loop row core_loop_margin read 56.7 deg at fast_hot, 2 MHz (64.2 and
+72.5 deg at tt and slow_cold, and at least 96.0 deg at 20 MHz) on the
 extracted core, with the netlist "layout" in signoff's table.
 
-The unit output at 10 MHz in the function run is 10.15 uA at tt, 11.42 uA
-at slow_cold and 8.92 uA at fast_hot, because C_B follows the MIM corner
-(2.000, 2.256 and 1.758 pF). The extracted core adds about 1.5 % to every
-unit figure, mostly the 31 fF that its wiring puts on the switched top plate
-of C_B. Items that are not built or not run yet are listed in
+The unit output at 10 MHz in the function run is 10.04 uA at tt, 11.28 uA
+at slow_cold and 8.84 uA at fast_hot, because C_B follows the MIM corner
+(2.000, 2.250 and 1.764 pF). The extracted core adds about 0.5 % to every
+unit figure, mostly the 9.4 fF that its wiring puts on the switched top
+plate of C_B. Items that are not built or not run yet are listed in
 signoff/pending.
 
 ## Getting started
@@ -140,6 +143,11 @@ failed is on the pending list in signoff/pending, which `make test` prints.
 make sim     # function bench at tt, prints the three output currents
 make test    # everything that CI runs: sign-off, bench times, pending list, tests
 ```
+
+In a fresh clone with an empty HOME, `make sim` drew the core and printed a
+worst output error of 0.467 % in 13 min 28 s, on one core of a machine that
+ran other simulations on six more. Most of it is the function bench's
+125 us of the whole circuit at tt.
 
 `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner.
 `make test` draws the core first (`make layout`), synthesises the
@@ -159,6 +167,8 @@ doc/design_notes.rst:
 | `make crossed` | each block's shortest bench at four crossed corners (sweeps/crossed.toml) |
 | `make switch-sweep` | the unit bench at slow_cold, 20 MHz, with both switch widths scaled by 0.5 to 2 |
 | `make match-2mhz` | the match bench at 2 MHz with 30 samples |
+| `make mismatch-corners` | the match bench run to 25 us with 30 samples at slow_cold and fast_hot, 2 and 20 MHz, clk duty 45 and 55 % (SWEEP_CORES cores at a time, 3 unless set) |
+| `make unit-long` | the unit bench at slow_cold, 20 MHz, run to 60 us |
 | `make picture` | doc/core_layout.png from the drawn core |
 | `make plots` | the datasheet's curves, doc/unit_vs_clock.png, doc/startup.png and doc/loop_gain.png |
 | `make noise` | the .noise estimate of the output noise |
