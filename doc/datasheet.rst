@@ -843,5 +843,8 @@ Plots
    through KLayout.
 
 The curves were drawn by ``make plots`` from runs of the unit, start-up and
-loop benches, whose circuits this version leaves as they were when the
-plots were made.
+loop benches on the cells and benches of commit 2e199d8, which the later
+commits of this version leave as they are. At tt the unit output's error
+runs from 0.60 % at 2 MHz to 0.33 % at 20 MHz, and the loop crosses over
+at 79.1 kHz with 64.2 deg at 2 MHz and at 93.0 kHz with 99.7 deg at
+20 MHz.

@@ -19,7 +19,7 @@ equation 1), ported to SKY130 as doc/datasheet.rst describes in its section What
  vdd ------>|  bandgap  |-------------->| ota: folded cascode, PMOS pair --gate--+--> M0 (3 cells)     |
             | Banba +   |--bias currents|      ^ sense           Rz + Cc <--BIAS |    + cascode -> BIAS |
             | start-up  |--bandgap_ok   |      |                                 +-R_F--> mirror gates |--> iout_unit       (3 cells)
-            +-----------+               |   sc_resistor: C_B (4 MIM units) + switches, C_H = 20 pF   |--> iout_two_thirds  (2 cells)
+            +-----------+               |   sc_resistor: C_B (2 MIM units) + switches, C_H = 20 pF   |--> iout_two_thirds  (2 cells)
  clk (2-20 MHz) -> clock_gen -phi1/phi2->                                                             |--> iout_one_third   (1 cell)
  rst_n, en -> bias_ctrl -run-^          +-------------------------------------------------------------+
               (bandgap_ok in, ready out)
