@@ -93,9 +93,10 @@ Results
 -------
 
 Every figure is the worst of its runs at each corner, from the CI run of
-commit df589bb (``make test`` on a clean clone with an empty HOME, which runs
+commit 89660c1 (``make test`` on a clean clone with an empty HOME, which runs
 ``signoff run`` on signoff/core.toml and signoff/hohscal.toml).
-``make function-transistors`` gave 1.548 % at tt with the controller as
+On an earlier version, before the OTA was resized and C_B redrawn, ``make
+function-transistors`` gave 1.548 % at tt with the controller as
 transistors. The corners
 are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors
 high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The
@@ -439,8 +440,9 @@ In that run both configurations ended SIGNOFF PASS, and all four planted
 faults were caught, the layout fault by signoff/core.toml and the other
 three by signoff/hohscal.toml. Every stretch row is met with the extracted
 core. signoff/core.toml judges the drawn core alone: zero DRC
-errors, an LVS match, and an OTA loop margin of at least 65.7 deg (fast_hot,
-2 MHz) on its extracted netlist.
+errors, an LVS match, and an OTA loop margin of at least 56.7 deg (fast_hot,
+2 MHz) on its extracted netlist. The run took 37 min 19 s on 8 cores, over
+the 30 minute aim.
 
 At 10 MHz the function run's unit output is 10.04 uA at tt, 11.28 uA at
 slow_cold and 8.84 uA at fast_hot, because C_B follows the MIM corner
@@ -462,14 +464,14 @@ project's own hold the accuracy over 30 mismatch samples at tt.
      - Mean
      - Sigma
      - Figure
-   * - unit_accuracy_mismatch, unit output against C_B * f_CLK * V_BIAS of
-       each sample, 10 MHz, match bench
+   * - Unit output against C_B * f_CLK * V_BIAS of each sample, 10 MHz,
+       match bench (row unit_accuracy_mismatch)
      - 3 %
      - 0.843 %
      - 0.553 %
      - 2.50 % (mean plus 3 sigma)
-   * - ota_input_offset, BIAS against V_BIAS in the operating point,
-       offset bench
+   * - BIAS against V_BIAS in the operating point, offset bench (row
+       ota_input_offset)
      - 2.5 mV
      -
      - 1.54 mV
@@ -481,6 +483,31 @@ so the row's figure stands about that much high. The V_BIAS spread (sigma
 4.84 mV, about 1 %) comes on top of these figures, since the rows compare
 each sample with its own V_BIAS. The mirror cells give the two smaller
 outputs 0.55 and 0.91 % sigma against the unit.
+
+``make mismatch-corners`` runs the same bench to 25 us with 30 samples at
+slow_cold and fast_hot, 2 and 20 MHz, and both ends of the clk duty range,
+outside CI. Seven of the eight points hold 3 %, and slow_cold at 2 MHz with
+55 % duty misses it. signoff/pending lists the miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Mean plus 3 sigma
+     - 2 MHz, 45 %
+     - 2 MHz, 55 %
+     - 20 MHz, 45 %
+     - 20 MHz, 55 %
+   * - slow_cold
+     - 2.57 %
+     - 3.51 %
+     - 1.31 %
+     - 2.21 %
+   * - fast_hot
+     - 2.05 %
+     - 2.97 %
+     - 1.38 %
+     - 2.28 %
 
 Recovery and ready
 ------------------
@@ -622,8 +649,8 @@ model counts it in C_B. The bench then compares the model's 10 MHz unit
 output with the whole circuit's extracted core (row model_agreement) and
 runs the start comparison above. The tables give the parameters that it
 wrote and the times of the start comparison in the CI run of commit
-df589bb. The parameters and times are equal to those of the CI runs of
-be302ad and 461e1b2 to the digits shown.
+89660c1. They are equal to those of the ``signoff run`` of commit 2e199d8
+to the digits shown.
 
 .. list-table::
    :header-rows: 1

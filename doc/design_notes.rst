@@ -53,11 +53,26 @@ takes as their largest time step. In trial runs with a 5 ns step
 CI run of 461e1b2, and three unit runs at 20 MHz 411 s each against about
 590 s, with figures within 0.003 %. The three decks now print every 5 ns.
 The CI run of df589bb took 33 min 25 s on an idle machine and used 14383 s
-of bench time. That is 30 minutes of the 8 cores before signoff's own
-steps, the core's configuration and the tests, so no order of the runs
-could bring the whole within 30 minutes. Its function and power runs took
-a fifth longer than in the run of 763d496, so its unit and match runs,
-13 and 15 % shorter than there, did not shorten the total. The table gives that run's times.
+of bench time, and that of 488ef4b 28 min 19 s and 12010 s. That is about
+30 minutes of the 8 cores before signoff's own steps, the core's
+configuration and the tests, so no order of the runs could bring the whole
+within 30 minutes. The same deck took up to a fifth longer in one run than
+in another.
+
+The resized OTA and the redrawn C_B added the offset bench (30 operating
+points) and row unit_accuracy_mismatch, which reads the match bench's runs.
+The power bench now prints every 5 ns, which took 539 s against 693 s in
+trial runs at tt, for figures within 0.1 %. A trial of the unit bench at 10 ns ran 9 % faster at
+slow_cold, 20 MHz, but moved the 2 MHz figure by 0.004 % and its pre-charge
+spread from 0.00006 to 0.0025 %, so the unit bench stays at 5 ns. A line
+bench that stepped the supply at 20 us in place of 40 us read its first
+window 0.028 % above the settled output, more than the 0.020 % figure at
+slow_cold, and was not taken.
+
+The CI run of 89660c1 took 37 min 19 s on an idle machine and used 15597 s
+of bench time. The ``signoff run`` of 2e199d8, with the same benches and
+three more unit runs beside it for its first 12 minutes, used 13106 s an
+hour before. The table gives the CI run's times.
 
 .. list-table::
    :header-rows: 1
@@ -70,42 +85,42 @@ a fifth longer than in the run of 763d496, so its unit and match runs,
    * - unit
      - two runs of 25 us
      - 100 at 2 MHz, 1000 at 20 MHz
-     - 4095 s, 18 runs
+     - 4677 s, 18 runs
    * - function
      - 125 us at 10 MHz, controller as RTL
      - 1250
-     - 3055 s, 3 runs
+     - 3248 s, 3 runs
    * - model
      - block runs, a 25 us run at 10 MHz and the 225 us start comparison
      - 250 and about 1120
-     - 2489 s, 3 runs
+     - 2626 s, 3 runs
    * - match
      - 10 us at 10 MHz, each of 30 samples
      - 100
-     - 1434 s, 30 runs
+     - 1519 s, 30 runs
    * - line
      - 90 us at 10 MHz
      - 900
-     - 1251 s, 3 runs
+     - 1467 s, 3 runs
    * - power
      - 20 us at 10 MHz, controller as transistors
      - 200
-     - 961 s, 1 run
+     - 837 s, 1 run
    * - control
      - 2 us at 20 MHz, controller as transistors
      - 40
-     - 313 s, 3 runs
+     - 331 s, 3 runs
    * - ripple
      - 30 us at 2 MHz
      - 60
-     - 237 s, 3 runs
+     - 244 s, 3 runs
    * - flow
      - the stock OpenROAD flow on 2 threads
      -
-     - 151 s, 1 run
+     - 143 s, 1 run
 
-The other benches take 397 s together. The bandgap benches are unclocked,
-and the operating bench runs operating points.
+The other benches take 505 s together. The bandgap benches are unclocked,
+and the offset and operating benches run operating points.
 
 Core
 ----
@@ -290,6 +305,10 @@ tt, 10 MHz, on the extracted core, to 3 %. Each attempt below is a
      - 0.553 %
      - 2.50 %
      - ``signoff run`` of commit 2e199d8, 30 samples
+
+The match bench reads 5 to 10 us after the pre-charge. Three samples of the
+last design run on to 25 us read 0.20 % lower there, so the row's figure
+stands about 0.2 % high, and ``make mismatch-corners`` reads 20 to 25 us.
 
 OTA offset of 8.6 mV sigma
    The OTA's input pair was 4/0.5 um, two fingers of 2 um a side. The new
@@ -858,6 +877,68 @@ Unit bench to 60 us (``make unit-long``)
    1.1658 and 1.1656 % at duty 50 % (0.6998 and 0.6997 % at 45 %, 1.6331
    and 1.6330 % at 55 %), a spread below 0.0002 %. The 25 us runs read
    1.218 and 1.134 %, either side of it.
+
+Unit error over mismatch at the corners (``make mismatch-corners``)
+   The match bench run to 25 us and read from 20 to 25 us, 30 samples at
+   each point, on the extracted core of commit 2e199d8 (the cells of the
+   later commits are the same). Each figure is the unit output against
+   C_B * f_CLK * V_BIAS of its own sample. One point misses 3 %: slow_cold,
+   2 MHz, duty 55 %, with 3.51 %. The duty moves the mean by about 0.45 %
+   each way, as in the nominal unit runs, and the sigma is largest at
+   2 MHz, where the mirror cells carry 2 uA and their gm/I is highest.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 16 16 18 16
+
+      * - corner, f_CLK, duty
+        - mean
+        - sigma
+        - mean + 3 sigma
+        - two-thirds sigma
+      * - slow_cold, 2 MHz, 45 %
+        - 0.313 %
+        - 0.752 %
+        - 2.57 %
+        - 0.766 %
+      * - slow_cold, 2 MHz, 55 %
+        - 1.235 %
+        - 0.759 %
+        - 3.51 %, missed
+        - 0.766 %
+      * - slow_cold, 20 MHz, 45 %
+        - -0.168 %
+        - 0.493 %
+        - 1.31 %
+        - 0.480 %
+      * - slow_cold, 20 MHz, 55 %
+        - 0.728 %
+        - 0.496 %
+        - 2.21 %
+        - 0.478 %
+      * - fast_hot, 2 MHz, 45 %
+        - 0.321 %
+        - 0.576 %
+        - 2.05 %
+        - 0.582 %
+      * - fast_hot, 2 MHz, 55 %
+        - 1.225 %
+        - 0.581 %
+        - 2.97 %
+        - 0.582 %
+      * - fast_hot, 20 MHz, 45 %
+        - 0.077 %
+        - 0.433 %
+        - 1.38 %
+        - 0.428 %
+      * - fast_hot, 20 MHz, 55 %
+        - 0.971 %
+        - 0.437 %
+        - 2.28 %
+        - 0.427 %
+
+   The one-third output's sigma against the unit reached 1.26 % at
+   slow_cold, 2 MHz. The run took about 80 minutes on six cores.
 
 Recovery from a clock gap and a rate step (``make recovery-run``)
    The whole circuit at tt on the schematic core, with the controller's RTL

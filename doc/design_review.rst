@@ -123,12 +123,12 @@ Findings on the plan
      - The CI log prints each bench's run time, and doc/design_notes.rst
        records the seconds per clock cycle.
      - Open. The CI run of commit af1e936 took 24 min 31 s on eight cores
-       of an idle machine, and that of df589bb 33 min 25 s with 14383 s of
-       bench time, over the 30 minute aim (doc/design_notes.rst, Simulation
-       cost). The unit and match runs were shortened under the pre-charge
-       agreement row, the function bench co-simulates the controller's RTL,
-       the transient benches solve with KLU, and the function run ends at
-       125 us.
+       of an idle machine, that of df589bb 33 min 25 s with 14383 s of
+       bench time, and that of 89660c1 37 min 19 s with 15597 s, over the
+       30 minute aim (doc/design_notes.rst, Simulation cost). The unit and
+       match runs were shortened under the pre-charge agreement row, the
+       function bench co-simulates the controller's RTL, the transient
+       benches solve with KLU, and the function run ends at 125 us.
    * - 10
      - The port table did not close.
      - minor
@@ -427,7 +427,10 @@ and read by a reviewer who had no part in them, with more runs beside CI.
        duty ends (doc/design_notes.rst, Recorded runs).
      - Fixed at tt. 2.50 % (mean 0.843 %, sigma 0.553 %) and 1.54 mV in
        the ``signoff run`` of commit 2e199d8. The attempts are in
-       doc/design_notes.rst, Accuracy over mismatch.
+       doc/design_notes.rst, Accuracy over mismatch. Open at the corners.
+       ``make mismatch-corners`` holds 3 % at seven of its eight points
+       and gives 3.51 % at slow_cold, 2 MHz, 55 % duty, which
+       signoff/pending lists.
    * - 25
      - bandgap_ok toggles during start-up and V_BIAS overshoots to 1.08 to
        1.16 V on the 10 us ramp.
@@ -438,9 +441,15 @@ and read by a reviewer who had no part in them, with more runs beside CI.
    * - 26
      - CI had 3 minutes to spare in 30.
      - serious risk
-     - CI_FIX
+     - The unit and power decks print every 5 ns, the transient decks solve
+       with KLU, and the new rows read existing runs or operating points.
+       No product feature shortens the settling yet, since the unit
+       output's settling is set by the mirror gate filter (3.6 us at tt),
+       which holds the output ripple.
      - The CI log's wall time and bench times.
-     - CI_STATUS
+     - Open. The CI run of 89660c1 took 37 min 19 s on an idle machine,
+       with 15597 s of bench time, and an earlier run of the same benches
+       used 13106 s (doc/design_notes.rst, Simulation cost).
    * - 27
      - The unit bench's pre-charges did not straddle the settled gate at
        slow_cold, because they were found with the nominal 2 pF against

@@ -28,7 +28,7 @@ equation 1), ported to SKY130 as doc/datasheet.rst describes in its section What
 ## Results
 
 Every figure below is the worst of its runs at each corner, from the CI run
-of commit df589bb (`make test` on a clean clone with an empty HOME, which
+of commit 89660c1 (`make test` on a clean clone with an empty HOME, which
 runs `signoff run` on signoff/core.toml and signoff/hohscal.toml). The view says which netlist
 made it. "extracted core" means that the core is the netlist extracted from
 its drawn layout, with its wiring capacitance, while the bandgap and the
@@ -66,13 +66,14 @@ results with the recorded runs, the noise estimate and the plots.
 Both stretch rows are met with the extracted core, since M0's cascodes
 left the output rows of the drawn mirror bank (doc/design_notes.rst).
 
-That run ended SIGNOFF PASS on both configurations, caught all four
-planted faults and passed 324 of 324 measurement tests. It took 33 min 25 s
-on an idle machine with 8 cores, over the 30 minute aim.
-doc/design_notes.rst (Simulation cost) gives the bench times and those of
-earlier CI runs. `make function-transistors` gave 1.548 % at tt with the
-controller as transistors. Only SIGNOFF PASS on both configurations signs
-the IP off.
+That run ended SIGNOFF PASS on both configurations, passed all 50 row
+items of signoff/hohscal.toml, caught all four planted faults and passed
+331 of 331 measurement tests. It took 37 min 19 s on an idle machine with
+8 cores, over the 30 minute aim. doc/design_notes.rst (Simulation cost)
+gives the bench times and those of earlier CI runs. On an earlier version,
+before the OTA was resized and C_B redrawn, `make function-transistors` gave
+1.548 % at tt with the controller as transistors. Only SIGNOFF PASS on both
+configurations signs the IP off.
 
 The project's own rows guard the benches, the operating point, the view,
 the model's parameters and the controller's transistor netlist.
@@ -283,7 +284,7 @@ schematic.
 signoff/core.toml judges the drawn core alone: zero DRC errors in the
 kit's KLayout deck and in Magic's rules, an LVS match, and the OTA loop's
 phase margin on the extracted netlist. In the CI run signoff gives the drawn
-core an area of 67439 um2 (core.area_um2) and 3457 fF of extracted wiring
+core an area of 81750 um2 (core.area_um2) and 3754 fF of extracted wiring
 capacitance (core.wiring_fF).
 
 ![Drawn core](doc/core_layout.png)
