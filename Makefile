@@ -85,7 +85,7 @@ match-2mhz:
 mismatch-corners: layout
 	tclsh sweeps/sweep.tcl mismatch_corners
 
-# Run the unit bench at slow_cold, 20 MHz, for 60 us, outside CI
+# Run the unit bench at slow_cold, 20 MHz, for 60 us at three duties, outside CI
 unit-long: layout
 	tclsh sweeps/sweep.tcl unit_long
 

@@ -133,9 +133,10 @@ proc match_2mhz {args} {
 }
 
 # Record the unit error over 30 samples at the extreme corners
-# A copy of the match bench runs 25 us, as the unit bench does, since the
-# loop settles slowest at slow_cold and 2 MHz. Each corner, rate and duty end
-# writes its row's sigma and mean into one record, misses too.
+# A copy of the match bench runs 25 us and reads 20 to 25 us, as the unit
+# bench does, because its own 5 to 10 us window reads about 0.2 % above the
+# settled output. Each corner, rate and duty end writes its rows into one
+# record, misses too.
 proc mismatch_corners {args} {
     global project_root
     set copy [project_copy mismatch_corners]
@@ -174,6 +175,7 @@ proc mismatch_corners {args} {
 
 # Run the unit bench at slow_cold and 20 MHz for 60 us
 # The long run shows whether the two pre-charges straddle the settled gate.
+# The duty rows add runs at 45 and 55 % beside the one at 50 %.
 proc unit_long {args} {
     global project_root
     set copy [project_copy unit_long]

@@ -169,7 +169,7 @@ doc/design_notes.rst:
 | `make switch-sweep` | the unit bench at slow_cold, 20 MHz, with both switch widths scaled by 0.5 to 2 |
 | `make match-2mhz` | the match bench at 2 MHz with 30 samples |
 | `make mismatch-corners` | the match bench run to 25 us with 30 samples at slow_cold and fast_hot, 2 and 20 MHz, clk duty 45 and 55 % (SWEEP_CORES cores at a time, 3 unless set) |
-| `make unit-long` | the unit bench at slow_cold, 20 MHz, run to 60 us |
+| `make unit-long` | the unit bench at slow_cold, 20 MHz, clk duty 45, 50 and 55 %, run to 60 us |
 | `make picture` | doc/core_layout.png from the drawn core |
 | `make plots` | the datasheet's curves, doc/unit_vs_clock.png, doc/startup.png and doc/loop_gain.png |
 | `make noise` | the .noise estimate of the output noise |
