@@ -86,8 +86,10 @@ Clock duty
 
 The OTA regulates the mean of BIAS, while the current follows the voltage on
 C_B when phi1 opens, so the output depends slightly on the duty of clk.
-Supply a duty between 45 and 55 %. The unit output is held to its 3 % limit
-at both ends of that range.
+Supply a duty between 45 and 55 %. With the nominal seed the unit output is
+held to its 3 % limit at both ends of that range. Over mismatch, 30 samples
+at slow_cold, 2 MHz and 55 % duty reach 3.51 % as mean plus 3 sigma
+(section Accuracy over mismatch).
 
 Results
 -------
@@ -819,7 +821,7 @@ What the port changed
      - folded-cascode first stage with a wide PMOS pair of 96/1 um a side,
        its well on the common source
      - a 0.5 V input common mode leaves little headroom for a PMOS pair at
-       1.62 V and -20 C, so the pair takes its area (1.27 mV offset sigma)
+       1.62 V and -20 C, so the pair takes its area (1.54 mV offset sigma)
        in width at a short length
    * - Miller capacitor
      - Cc from BIAS through Rz (pole at about 185 kHz)

@@ -317,7 +317,9 @@ OTA offset of 8.6 mV sigma
    kit scales the PMOS mismatch by about 1.48 for fingers of 2/0.5 um. The
    pair is now 96/1 um a side in eight fingers of 12 um, the folding sinks
    8.6/16 um and the top mirror 4/8 um, each interdigitated with dummies at
-   the ends. The offset is 1.27 mV sigma. The bench gives -0.0165 mV with
+   the ends. The offset was 1.27 mV sigma in the bench's first draw and is
+   1.54 mV in the CI run of 89660c1, whose deck draws other samples (see
+   Mismatch draws follow the netlist). The bench gives -0.0165 mV with
    no mismatch, the operating bench's BIAS less V_BIAS, and -5.016 mV in a
    copy with 5 mV in series with the core's vbias.
 

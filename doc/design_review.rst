@@ -415,8 +415,8 @@ and read by a reviewer who had no part in them, with more runs beside CI.
        carried 31 fF of wiring.
      - serious
      - The OTA's pair is 96/1 um a side, its folding sinks 8.6/16 um and its
-       top mirror 4/8 um, for an input offset of 1.27 mV sigma, against
-       8.62 mV before. C_B is two units of 29.99 x 16.44 um with the top
+       top mirror 4/8 um, for an input offset of 1.27 to 1.54 mV sigma in
+       two draws of 30 samples, against 8.62 mV before. C_B is two units of 29.99 x 16.44 um with the top
        node on metal4 alone, which cut its wiring from 31.8 to 9.4 fF. M0's
        cells share the centroid of the unit output's cells in the drawn
        array, read from the extracted devices, so they were left in place.

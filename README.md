@@ -195,8 +195,10 @@ doc/design_notes.rst:
 The output current depends slightly on the clock's duty cycle, because the
 OTA regulates the mean of BIAS while the current follows the voltage on C_B
 when phi1 opens. You must therefore supply a clock whose duty lies between
-45 and 55 %. The unit output is held to its 3 % limit at both ends of that
-range.
+45 and 55 %. With the nominal seed the unit output is held to its 3 % limit
+at both ends of that range. Over mismatch, 30 samples at slow_cold, 2 MHz
+and 55 % duty reach 3.51 % as mean plus 3 sigma (doc/datasheet.rst,
+Accuracy over mismatch).
 
 The controller bias_ctrl (rtl/bias_ctrl.sv) sequences the outputs. Each of
 rst_n, en and the bandgap's internal bandgap_ok passes a two-flop
