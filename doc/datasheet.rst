@@ -455,7 +455,8 @@ Accuracy over mismatch
 ----------------------
 
 The nominal-seed rows above see no random mismatch. Two rows of the
-project's own hold the accuracy over 30 mismatch samples at tt.
+project's own hold the accuracy over 30 mismatch samples at tt. The table
+gives their figures in the CI run of 89660c1, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +489,8 @@ outputs 0.55 and 0.91 % sigma against the unit.
 
 ``make mismatch-corners`` runs the same bench to 25 us with 30 samples at
 slow_cold and fast_hot, 2 and 20 MHz, and both ends of the clk duty range,
-outside CI. Seven of the eight points hold 3 %, and slow_cold at 2 MHz with
+outside CI, on the extracted core. The figures below come from its run on
+commit 2e199d8. Seven of the eight points hold 3 %, and slow_cold at 2 MHz with
 55 % duty misses it. signoff/pending lists the miss.
 
 .. list-table::

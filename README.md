@@ -145,8 +145,9 @@ make sim     # function bench at tt, prints the three output currents
 make test    # everything that CI runs: sign-off, bench times, pending list, tests
 ```
 
-In a fresh clone with an empty HOME, `make sim` drew the core and printed a
-worst output error of 0.467 % in 13 min 28 s, on one core of a machine that
+In a fresh clone of commit aed6515 with an empty HOME, `make sim` drew the
+core and printed a worst output error of 0.467 % (function bench at tt,
+extracted core) in 13 min 28 s, on one core of a machine that
 ran other simulations on six more. Most of it is the function bench's
 125 us of the whole circuit at tt.
 
