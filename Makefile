@@ -16,11 +16,18 @@ sim: layout
 	tclsh scripts/show_function.tcl $(SIM).function/spec/function/tt
 
 # Run everything that CI runs
-# The test summary comes last, so that its count line closes the log.
+# The core's own sign-off runs beside the whole circuit's, which keeps every
+# core busy while the whole circuit's first checks run one at a time. Its log
+# is printed when both have ended. The test summary comes last, so that its
+# count line closes the log.
 test: layout logic
 	@status=0; \
-	$(SIGNOFF) run $(CORE_CONFIG) || status=$$?; \
+	echo "Running $(CORE_CONFIG) in the background, its log in build/core_signoff.log"; \
+	( $(SIGNOFF) run $(CORE_CONFIG) > build/core_signoff.log 2>&1 ) & core=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	wait $$core || status=1; \
+	echo "Sign-off of $(CORE_CONFIG):"; \
+	cat build/core_signoff.log || status=1; \
 	tclsh scripts/bench_times.tcl build/signoff/hohscal || status=1; \
 	echo "Pending list (signoff/pending):"; \
 	cat signoff/pending || status=1; \

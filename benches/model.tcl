@@ -568,11 +568,10 @@ proc model::agreement {path} {
     set model_unit [expr {[runner_figure $output model.unit_ua] * 1e-6}]
     figure unit_ua [expr {$model_unit * 1e6}]
 
-    # Run the extracted core at 10 MHz from the pre-charge below the gate
-    # The second pre-charge of the unit bench is cut, since the unit bench's
-    # own row holds the two within 0.2 %.
-    set log [simulate core unit.sp [list fclk $clock_hz] {* run from the gate above the expected value}]
-    set core_unit [measure::log_value $log unit_below]
+    # Run the extracted core at 10 MHz once, from the expected gate
+    # The unit bench's own row holds its two pre-charges within 0.2 %.
+    set log [simulate core unit.sp [list fclk $clock_hz precharges 1]]
+    set core_unit [measure::log_value $log unit_expected]
     figure core_unit_ua [expr {$core_unit * 1e6}]
     figure agreement_pct [agreement_pct $model_unit $core_unit]
 }

@@ -192,13 +192,24 @@ proc post::function {bench} {
 }
 
 # Judge the unit output after pre-charges below and above the expected gate
+# A run with one pre-charge starts from the expected gate and prints no spread.
 proc post::unit {bench} {
     set log [measure::read_log [run_file run.log]]
     set capacitance [precharge_capacitance $log]
     set clock [measure::log_value $log clock_hz]
 
+    # Take the runs that the deck made
+    set precharges [measure::log_value $log precharges]
+    if {$precharges == 2} {
+        set sides {below above}
+    } elseif {$precharges == 1} {
+        set sides {expected}
+    } else {
+        error "the unit deck made $precharges pre-charges, not 1 or 2"
+    }
+
     set errors {}
-    foreach side {below above} {
+    foreach side $sides {
         set reference [expr {$capacitance * $clock \
             * [measure::log_value $log vbias_$side]}]
         set unit [measure::log_value $log unit_$side]
@@ -208,6 +219,9 @@ proc post::unit {bench} {
         lappend errors $error
     }
     figure error_pct [measure::worst_magnitude $errors]
+    if {$sides eq "expected"} {
+        return
+    }
 
     # Require both pre-charges to end at the same current
     set spread [measure::relative_error_pct \

@@ -241,6 +241,26 @@ test post-unit-1.3 {fails for a log without the run from above} -body {
     failure [run_post unit {post_unit_no_above.log run.log post_cells.spice cells.spice}]
 } -match glob -result {*vbias_above*}
 
+# Expect 1.98 uA against the reference of 1.9998784 uA, about 1 % low
+test post-unit-1.6 {takes one run from the expected gate, with no spread} -body {
+    set values [figures [run_post unit {post_unit_expected.log run.log post_cells.spice cells.spice}]]
+    list [figure_near $values error_expected_pct -0.99398 1e-4] \
+        [figure_near $values error_pct 0.99398 1e-4] \
+        [dict exists $values precharge_spread_pct]
+} -result {ok ok 0}
+
+test post-unit-1.7 {fails for one pre-charge without its run} -body {
+    failure [run_post unit {post_unit_expected_missing.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*vbias_expected*}
+
+test post-unit-1.8 {fails for a log that does not give the pre-charges} -body {
+    failure [run_post unit {post_unit_no_precharges.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*precharges*}
+
+test post-unit-1.9 {fails for three pre-charges} -body {
+    failure [run_post unit {post_unit_precharges_three.log run.log post_cells.spice cells.spice}]
+} -match glob -result {*not 1 or 2*}
+
 puts "post.test: pre-charge"
 
 # Expect the schematic's wiring as zero, whatever the deck declares
