@@ -498,6 +498,18 @@ and read by a reviewer who had no part in them, with more runs beside CI.
        drew the core, printed the three output currents and a worst error
        of 0.467 %, in 13 min 28 s.
 
+   * - 32
+     - Row supply_bounce reads the power bench over counts 100 to 200 of
+       the ready counter, where at most 8 of its 12 bits toggle on one clk
+       edge. The edges where 11 or 12 bits toggle draw more charge from the
+       controller's decoupling and are not simulated.
+     - minor
+     - Not built yet. Shortening the power bench's window to 50 cycles
+       lowered the bounce from 0.682 to 0.651 mV, which showed the
+       dependence.
+     - None yet. signoff/pending lists it as bounce_counter_rollover.
+     - Open.
+
 Planted faults
 --------------
 
