@@ -16,14 +16,16 @@ sim: layout
 	tclsh scripts/show_function.tcl $(SIM).function/spec/function/tt
 
 # Run everything that CI runs
-# The core's own sign-off runs beside the whole circuit's, which keeps every
-# core busy while the whole circuit's first checks run one at a time. Its log
-# is printed when both have ended. The test summary comes last, so that its
-# count line closes the log.
+# The core's own sign-off and the measurement tests run beside the whole
+# circuit's sign-off, which keeps every core busy while its first checks run
+# one at a time. Their logs are printed when it has ended. The test summary
+# comes last, so that its count line closes the log.
 test: layout logic
 	@status=0; \
 	echo "Running $(CORE_CONFIG) in the background, its log in build/core_signoff.log"; \
 	( $(SIGNOFF) run $(CORE_CONFIG) > build/core_signoff.log 2>&1 ) & core=$$!; \
+	echo "Running tests/all.tcl in the background, its log in build/unit_tests.log"; \
+	( tclsh tests/all.tcl > build/unit_tests.log 2>&1 ) & tests=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=$$?; \
 	wait $$core || status=1; \
 	echo "Sign-off of $(CORE_CONFIG):"; \
@@ -32,7 +34,8 @@ test: layout logic
 	echo "Pending list (signoff/pending):"; \
 	cat signoff/pending || status=1; \
 	echo "Measurement tests (tests/all.tcl):"; \
-	tclsh tests/all.tcl || status=1; \
+	wait $$tests || status=1; \
+	cat build/unit_tests.log || status=1; \
 	exit $$status
 
 # Run the measurement tests alone

@@ -2,6 +2,13 @@
 * The controller runs as rtl/bias_ctrl.sv in Icarus through ngspice's d_cosim,
 * which the deck compiles into bias_ctrl.vvp in its run folder first. The
 * ports and inner names are those of hohscal, so probes read the same nets.
+
+* truncation tolerance of the other benches
+* ngspice lowers trtol from 7 to 1 in a deck that holds XSPICE devices, such
+* as the bridges below, which took 1.8 times as many time steps for figures
+* within 0.005 %. This option keeps 7.
+.option xtrtol=7
+
 .subckt hohscal_cosim vdd vss clk rst_n en ready iout_unit iout_two_thirds iout_one_third
 
 * enable, start-up and ready sequencing, as RTL

@@ -3,7 +3,7 @@
 .include tails.spice
 .param fclk=2e6 fast=20e6
 .param ramp=10u
-.param gap_start=105.3u gap_end=125.3u step=185.28u stop=225u
+.param gap_start=90.3u gap_end=110.3u step=155.28u stop=195u
 .include parameters.spice
 
 * run rises as the supply crosses 1.62 V, where the model's power turns valid

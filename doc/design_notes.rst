@@ -122,6 +122,76 @@ hour before. The table gives the CI run's times.
 The other benches take 505 s together. The bandgap benches are unclocked,
 and the offset and operating benches run operating points.
 
+The CI run of 0e817e0 then took 34 min 8 s with 15192 s of bench time. It
+already ran the duty points and the line ends from one pre-charge each (see
+below), but the machine ran about a fifth slower than in the run of 89660c1
+(the match bench took 1809 s against 1519 s). The changes below cut the
+bench time without changing a limit, a corner or the settling that a window
+is read after.
+
+* The co-simulated benches keep ngspice's truncation tolerance. ngspice
+  lowers trtol from 7 to 1 in any deck that holds an XSPICE device, and
+  prints "Reducing trtol to 1 for xspice 'A' devices". 5 us of the unit
+  bench at tt, 10 MHz, took 3950 time steps alone and 7223 with one
+  unconnected digital inverter added, and 3950 again with ``.option
+  xtrtol=7``, at the same current to 7 digits. benches/cosim.spice sets
+  that option. The function bench then took 540 to 560 s a corner against
+  910 to 1010 s (``signoff sim``, three corners at once), and its worst
+  errors moved by at most 0.005 % (0.4719, 0.3527 and 0.4999 % at tt,
+  slow_cold and fast_hot) with row function_settled at 0.0147 %.
+* The duty rows run the unit bench once, from the expected gate
+  (``precharges = 1`` in row unit_accuracy_duty), in place of the two runs
+  from 2 mV below and above it. The loop is close to linear over those
+  4 mV, so the one run ends near the mean of the two. At slow_cold, 20 MHz
+  and 45 % duty (``signoff sim``) it read 22.404 uA, against 22.412 and
+  22.397 uA from the two pre-charges in the CI run of 89660c1, and an
+  error of 0.328 % against their worst of 0.36 %. Its 10 to 15, 15 to 20
+  and 20 to 25 us windows read 22.430, 22.413 and 22.407 uA, so its last
+  window is about 0.02 % above the settled current. Row
+  unit_precharge_agreement still holds the two pre-charges at 50 % duty,
+  where the loop is the same. The model bench's 10 MHz run of the core
+  also starts from the expected gate now.
+* The line bench runs each end of the supply range from its own
+  pre-charge for 25 us and reads 20 to 25 us, as the unit bench does, in
+  place of one 90 us run with a step. At slow_cold (``signoff sim``) it
+  read 0.0262 %, against 0.0317 % from the 90 us run in the CI run of
+  89660c1. The two runs differ by 0.009 % at the low end and 0.004 % at
+  the high end, which is the settling that the 20 us leave.
+* The start comparison of the model bench runs 195 us in place of 225 us.
+  Its cold start and its recovery from the clock gap each end 15 us
+  earlier, and the 20 MHz step keeps its 40 us. At slow_cold (``signoff
+  sim``) the core's final currents of those two parts came 0.10 and
+  0.12 % above those of the 225 us run, well inside the 3 % band, each
+  part still held its band for the 10 us that the measure asks for, and
+  row model_start_agreement read 17.30 % against 17.81 %. At fast_hot it
+  read 7.94 % as before.
+* ``make test`` runs signoff/core.toml and the measurement tests beside
+  signoff/hohscal.toml and prints their logs when it has ended, since the
+  whole circuit's first checks keep only one core busy.
+
+Four other cuts were tried and dropped.
+
+* A clock source with the same 100 ps edges written as a behavioural
+  source, which sets no breakpoints, took 0.5 to 0.75 of the time of the
+  pulse source at 20 MHz with largest steps of 1 to 5 ns. It read the unit
+  output 0.07 to 0.2 % high at slow_cold, 20 MHz and 45 % duty, and came
+  within 0.02 % only with 0.5 ns steps, where it took longer than the
+  pulse source. A pulse source run with 1 and 2 ns largest steps read
+  within 0.013 % of the 5 ns run, so the pulse source stays.
+* The power bench read over 5 to 10 us in place of 10 to 20 us gave the
+  power within 0.01 %, but a supply bounce of 0.651 mV against 0.682 mV.
+  The bounce depends on how many of the ready counter's bits toggle in
+  the window (doc/design_review.rst, finding 32), so the window stays at
+  100 cycles.
+* The function bench with en raised at 11.56 us in place of 20.06 us, and
+  its run and windows 8.5 us earlier, gave the same worst errors within
+  0.006 % at the three corners (``signoff sim``), but its two windows at
+  slow_cold differed by 0.060 % against 0.015 %, so the outputs were less
+  settled at its end. The function bench keeps its timing.
+* The control bench with a 5 ns largest step in place of 1 ns took 24 %
+  less time, with its edge times within 0.005 ns, but read the largest
+  glitch on ready as 0.76 mV against 0.87 mV, so it keeps 1 ns.
+
 Core
 ----
 
