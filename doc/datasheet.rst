@@ -95,7 +95,7 @@ Results
 -------
 
 Every figure is the worst of its runs at each corner, from the CI run of
-commit 89660c1 (``make test`` on a clean clone with an empty HOME, which runs
+commit ea42cb4 (``make test`` on a clean clone with an empty HOME, which runs
 ``signoff run`` on signoff/core.toml and signoff/hohscal.toml).
 On an earlier version, before the OTA was resized and C_B redrawn, ``make
 function-transistors`` gave 1.548 % at tt with the controller as
@@ -169,9 +169,9 @@ the project's own.
      - extracted core
    * - line_regulation (stretch)
      - at most 0.5 %
-     - 0.0326
-     - 0.0317
-     - 0.0102
+     - 0.0342
+     - 0.0262
+     - 0.00812
      - extracted core
    * - output_ripple, 2 MHz (stretch)
      - at most 1 %
@@ -181,15 +181,15 @@ the project's own.
      - extracted core
    * - function_typical
      - at most 3 %
-     - 0.467
+     - 0.472
      - 
      - 
      - extracted core
    * - function
      - at most 3 %
-     - 0.467
-     - 0.358
-     - 0.503
+     - 0.472
+     - 0.353
+     - 0.5
      - extracted core
    * - bandgap_phase_margin
      - at least 50 deg
@@ -199,9 +199,9 @@ the project's own.
      - schematic
    * - model_agreement, 10 MHz unit output
      - at most 2 %
-     - 2.79e-05
-     - 0.0506
-     - 0.0623
+     - 0.0104
+     - 0.0775
+     - 0.0655
      - model against extracted core
    * - logic_bench, failures
      - at most 0
@@ -245,7 +245,7 @@ the project's own.
      - 0.069
      - 0.0106
      - extracted core
-   * - unit_accuracy_duty, clk duty 45 and 55 %
+   * - unit_accuracy_duty, clk duty 45 and 55 %, one run from the expected gate
      - at most 3 %
      - 1.06
      - 1.04
@@ -253,8 +253,8 @@ the project's own.
      - extracted core
    * - function_settled, 10 us before the end
      - at most 0.2 %
-     - 0
-     - 0.0148
+     - 9.95e-05
+     - 0.0147
      - 0
      - extracted core
    * - clock_gap_max
@@ -374,7 +374,7 @@ the project's own.
    * - model_start_agreement, 3 % times of a cold start, a gap and a step
      - at most 20 %
      - 7.97
-     - 17.8
+     - 17.3
      - 7.94
      - model against extracted core
    * - ripple_on_extracted_core
@@ -443,8 +443,8 @@ faults were caught, the layout fault by signoff/core.toml and the other
 three by signoff/hohscal.toml. Every stretch row is met with the extracted
 core. signoff/core.toml judges the drawn core alone: zero DRC
 errors, an LVS match, and an OTA loop margin of at least 56.7 deg (fast_hot,
-2 MHz) on its extracted netlist. The run took 37 min 19 s on 8 cores, over
-the 30 minute aim.
+2 MHz) on its extracted netlist. The run took 21 min 47 s on 8 cores,
+within the 30 minute aim.
 
 At 10 MHz the function run's unit output is 10.04 uA at tt, 11.28 uA at
 slow_cold and 8.84 uA at fast_hot, because C_B follows the MIM corner
@@ -456,7 +456,7 @@ Accuracy over mismatch
 
 The nominal-seed rows above see no random mismatch. Two rows of the
 project's own hold the accuracy over 30 mismatch samples at tt. The table
-gives their figures in the CI run of 89660c1, on the extracted core.
+gives their figures in the CI run of ea42cb4, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -521,7 +521,10 @@ simulate the schematic core and co-simulate the controller's RTL through
 d_cosim. Their records are in doc/design_notes.rst, section Recorded runs.
 Both were recorded before the OTA was resized and C_B redrawn (section
 Accuracy over mismatch of doc/design_notes.rst), which moved the OTA
-loop's crossover, and neither has been run again on this version.
+loop's crossover, and neither has been run again on this version. They
+also ran with ngspice's truncation tolerance lowered to 1 by the
+co-simulation, which benches/cosim.spice now holds at 7
+(doc/design_notes.rst, Simulation cost).
 
 .. list-table::
    :header-rows: 1
@@ -653,8 +656,7 @@ model counts it in C_B. The bench then compares the model's 10 MHz unit
 output with the whole circuit's extracted core (row model_agreement) and
 runs the start comparison above. The tables give the parameters that it
 wrote and the times of the start comparison in the CI run of commit
-89660c1. They are equal to those of the ``signoff run`` of commit 2e199d8
-to the digits shown.
+ea42cb4.
 
 .. list-table::
    :header-rows: 1
@@ -741,13 +743,13 @@ to the digits shown.
      - 11.289
      - 8.8444
    * - extracted core unit output at 10 MHz (uA)
-     - 10.047
-     - 11.283
-     - 8.8389
+     - 10.046
+     - 11.28
+     - 8.8386
    * - model against core (%)
-     - 2.787e-05
-     - 0.05057
-     - 0.06229
+     - 0.01042
+     - 0.07754
+     - 0.06547
 
 .. list-table::
    :header-rows: 1
@@ -767,23 +769,23 @@ to the digits shown.
      - 1.4122
    * - cold start, core (us)
      - 51.26
-     - 67.59
+     - 67.43
      - 26.94
    * - cold start, model (us)
      - 50.25
      - 66.74
      - 27.22
    * - after the gap, core (us)
-     - 32.08
-     - 31.78
-     - 31.68
+     - 32.05
+     - 31.57
+     - 31.67
    * - after the gap, model (us)
-     - 29.60
-     - 26.12
-     - 30.04
+     - 29.59
+     - 26.11
+     - 30.05
    * - after the step, core (us)
      - 19.45
-     - 22.29
+     - 22.28
      - 16.75
    * - after the step, model (us)
      - 17.90
@@ -791,7 +793,7 @@ to the digits shown.
      - 15.42
    * - worst error of the model (%)
      - 7.97
-     - 17.81
+     - 17.30
      - 7.94
 
 ``make model-sweep MODEL_PARAMETERS=FILE`` runs the model over 2 to 20 MHz,

@@ -72,55 +72,7 @@ slow_cold, and was not taken.
 The CI run of 89660c1 took 37 min 19 s on an idle machine and used 15597 s
 of bench time. The ``signoff run`` of 2e199d8, with the same benches and
 three more unit runs beside it for its first 12 minutes, used 13106 s an
-hour before. The table gives the CI run's times.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 16 14 14
-
-   * - bench
-     - simulated time
-     - clock cycles
-     - CI run time, all runs
-   * - unit
-     - two runs of 25 us
-     - 100 at 2 MHz, 1000 at 20 MHz
-     - 4677 s, 18 runs
-   * - function
-     - 125 us at 10 MHz, controller as RTL
-     - 1250
-     - 3248 s, 3 runs
-   * - model
-     - block runs, a 25 us run at 10 MHz and the 225 us start comparison
-     - 250 and about 1120
-     - 2626 s, 3 runs
-   * - match
-     - 10 us at 10 MHz, each of 30 samples
-     - 100
-     - 1519 s, 30 runs
-   * - line
-     - 90 us at 10 MHz
-     - 900
-     - 1467 s, 3 runs
-   * - power
-     - 20 us at 10 MHz, controller as transistors
-     - 200
-     - 837 s, 1 run
-   * - control
-     - 2 us at 20 MHz, controller as transistors
-     - 40
-     - 331 s, 3 runs
-   * - ripple
-     - 30 us at 2 MHz
-     - 60
-     - 244 s, 3 runs
-   * - flow
-     - the stock OpenROAD flow on 2 threads
-     -
-     - 143 s, 1 run
-
-The other benches take 505 s together. The bandgap benches are unclocked,
-and the offset and operating benches run operating points.
+hour before.
 
 The CI run of 0e817e0 then took 34 min 8 s with 15192 s of bench time. It
 already ran the duty points and the line ends from one pre-charge each (see
@@ -191,6 +143,69 @@ Four other cuts were tried and dropped.
 * The control bench with a 5 ns largest step in place of 1 ns took 24 %
   less time, with its edge times within 0.005 ns, but read the largest
   glitch on ready as 0.76 mV against 0.87 mV, so it keeps 1 ns.
+
+The CI run of ea42cb4 took 21 min 47 s on an idle machine and used 9585 s
+of bench time, of which its spec check took 1228 s. The table gives both CI
+runs' times. The machine ran faster in the second run as well: the match
+bench, which did not change, took 1422 s against 1519 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 14 14 14
+
+   * - bench
+     - simulated time in ea42cb4
+     - clock cycles
+     - 89660c1, all runs
+     - ea42cb4, all runs
+   * - unit
+     - two runs of 25 us at 50 % duty, one at 45 and 55 %
+     - 100 or 50 at 2 MHz, 1000 or 500 at 20 MHz
+     - 4677 s, 18 runs
+     - 2706 s, 18 runs
+   * - model
+     - block runs, a 25 us run at 10 MHz and the 195 us start comparison
+     - 250 and about 1070
+     - 2626 s, 3 runs
+     - 1784 s, 3 runs
+   * - match
+     - 10 us at 10 MHz, each of 30 samples
+     - 100
+     - 1519 s, 30 runs
+     - 1422 s, 30 runs
+   * - function
+     - 125 us at 10 MHz, controller as RTL
+     - 1250
+     - 3248 s, 3 runs
+     - 1353 s, 3 runs
+   * - line
+     - two runs of 25 us at 10 MHz
+     - 500
+     - 1467 s, 3 runs
+     - 651 s, 3 runs
+   * - power
+     - 20 us at 10 MHz, controller as transistors
+     - 200
+     - 837 s, 1 run
+     - 647 s, 1 run
+   * - ripple
+     - 30 us at 2 MHz
+     - 60
+     - 244 s, 3 runs
+     - 260 s, 3 runs
+   * - control
+     - 2 us at 20 MHz, controller as transistors
+     - 40
+     - 331 s, 3 runs
+     - 224 s, 3 runs
+   * - flow
+     - the stock OpenROAD flow on 2 threads
+     -
+     - 143 s, 1 run
+     - 110 s, 1 run
+
+The other benches took 505 and 428 s together. The bandgap benches are
+unclocked, and the offset and operating benches run operating points.
 
 Core
 ----

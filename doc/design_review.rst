@@ -122,13 +122,13 @@ Findings on the plan
        is unclocked, and run lengths are set from the measured cost.
      - The CI log prints each bench's run time, and doc/design_notes.rst
        records the seconds per clock cycle.
-     - Open. The CI run of commit af1e936 took 24 min 31 s on eight cores
-       of an idle machine, that of df589bb 33 min 25 s with 14383 s of
-       bench time, and that of 89660c1 37 min 19 s with 15597 s, over the
-       30 minute aim (doc/design_notes.rst, Simulation cost). The unit and
-       match runs were shortened under the pre-charge agreement row, the
-       function bench co-simulates the controller's RTL, the transient
-       benches solve with KLU, and the function run ends at 125 us.
+     - Fixed. The CI run of commit ea42cb4 took 21 min 47 s on eight
+       cores of an idle machine with 9585 s of bench time, against 37 min
+       19 s and 15597 s for 89660c1 (doc/design_notes.rst, Simulation
+       cost). The co-simulated benches keep ngspice's truncation tolerance
+       of 7, the duty points and the line ends run from one pre-charge
+       each, and the core's sign-off and the tests run beside the whole
+       circuit's.
    * - 10
      - The port table did not close.
      - minor
@@ -441,15 +441,19 @@ and read by a reviewer who had no part in them, with more runs beside CI.
    * - 26
      - CI had 3 minutes to spare in 30.
      - serious risk
-     - The unit and power decks print every 5 ns, the transient decks solve
-       with KLU, and the new rows read existing runs or operating points.
-       No product feature shortens the settling yet, since the unit
-       output's settling is set by the mirror gate filter (3.6 us at tt),
-       which holds the output ripple.
+     - The co-simulated benches set ``.option xtrtol=7``, since ngspice
+       otherwise lowers its truncation tolerance to 1 when a deck holds an
+       XSPICE device. The duty points and the line ends run from one
+       pre-charge each, the start comparison's settled parts end 15 us
+       earlier, and ``make test`` runs the core's sign-off and the tests
+       beside the whole circuit's. No limit, corner or window settling
+       changed.
      - The CI log's wall time and bench times.
-     - Open. The CI run of 89660c1 took 37 min 19 s on an idle machine,
-       with 15597 s of bench time, and an earlier run of the same benches
-       used 13106 s (doc/design_notes.rst, Simulation cost).
+     - Fixed. The CI run of ea42cb4 took 21 min 47 s on an idle machine
+       with 9585 s of bench time, and that of 0e817e0, before the
+       truncation tolerance and the start comparison changed, 34 min 8 s
+       with 15192 s on a machine that ran about a fifth slower
+       (doc/design_notes.rst, Simulation cost).
    * - 27
      - The unit bench's pre-charges did not straddle the settled gate at
        slow_cold, because they were found with the nominal 2 pF against
@@ -496,7 +500,8 @@ and read by a reviewer who had no part in them, with more runs beside CI.
      - ``make sim`` in a fresh clone with an empty HOME.
      - Fixed. In a fresh clone of commit aed6515 with an empty HOME, it
        drew the core, printed the three output currents and a worst error
-       of 0.467 %, in 13 min 28 s.
+       of 0.467 %, in 13 min 28 s. In a fresh clone of ea42cb4 it took
+       6 min 43 s on an otherwise idle machine, with 0.472 %.
 
    * - 32
      - Row supply_bounce reads the power bench over counts 100 to 200 of

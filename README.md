@@ -28,7 +28,7 @@ equation 1), ported to SKY130 as doc/datasheet.rst describes in its section What
 ## Results
 
 Every figure below is the worst of its runs at each corner, from the CI run
-of commit 89660c1 (`make test` on a clean clone with an empty HOME, which
+of commit ea42cb4 (`make test` on a clean clone with an empty HOME, which
 runs `signoff run` on signoff/core.toml and signoff/hohscal.toml). The view says which netlist
 made it. "extracted core" means that the core is the netlist extracted from
 its drawn layout, with its wiring capacitance, while the bandgap and the
@@ -52,12 +52,12 @@ results with the recorded runs, the noise estimate and the plots.
 | vbias_mismatch, sigma of 30 samples | at most 8 mV | 4.84 |  |  | schematic |
 | vbias_drift, -20 to 85 C | at most 70 ppm/C | 17.5 | 17.5 | 17.2 | schematic |
 | power, 10 MHz | at most 165 uW | 42.3 |  |  | extracted core |
-| line_regulation (stretch) | at most 0.5 % | 0.0326 | 0.0317 | 0.0102 | extracted core |
+| line_regulation (stretch) | at most 0.5 % | 0.0342 | 0.0262 | 0.00812 | extracted core |
 | output_ripple, 2 MHz (stretch) | at most 1 % | 0.536 | 0.31 | 0.8 | extracted core |
-| function_typical | at most 3 % | 0.467 |  |  | extracted core |
-| function | at most 3 % | 0.467 | 0.358 | 0.503 | extracted core |
+| function_typical | at most 3 % | 0.472 |  |  | extracted core |
+| function | at most 3 % | 0.472 | 0.353 | 0.5 | extracted core |
 | bandgap_phase_margin | at least 50 deg | 65.5 | 67.5 | 63.4 | schematic |
-| model_agreement, 10 MHz unit output | at most 2 % | 2.79e-05 | 0.0506 | 0.0623 | model against extracted core |
+| model_agreement, 10 MHz unit output | at most 2 % | 0.0104 | 0.0775 | 0.0655 | model against extracted core |
 | logic_bench, failures | at most 0 | 0 |  |  | RTL in Icarus |
 | logic_reset, unknown outputs | at most 0 | 0 |  |  | RTL in Icarus |
 | logic_slack, slow and fast, 5 % derate | at least 0 ns | 0.155 |  |  | routed controller |
@@ -68,8 +68,8 @@ left the output rows of the drawn mirror bank (doc/design_notes.rst).
 
 That run ended SIGNOFF PASS on both configurations, passed all 50 row
 items of signoff/hohscal.toml, caught all four planted faults and passed
-331 of 331 measurement tests. It took 37 min 19 s on an idle machine with
-8 cores, over the 30 minute aim. doc/design_notes.rst (Simulation cost)
+335 of 335 measurement tests. It took 21 min 47 s on an idle machine with
+8 cores, within the 30 minute aim. doc/design_notes.rst (Simulation cost)
 gives the bench times and those of earlier CI runs. On an earlier version,
 before the OTA was resized and C_B redrawn, `make function-transistors` gave
 1.548 % at tt with the controller as transistors. Only SIGNOFF PASS on both
@@ -83,8 +83,8 @@ the model's parameters and the controller's transistor netlist.
 | bandgap_startup_level, final V_BIAS against 0.5 V | at most 5 % | 0.0211 | 0.0946 | 0.306 | schematic |
 | bandgap_startup_ready, bandgap_ok at the end | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
 | unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0297 | 0.069 | 0.0106 | extracted core |
-| unit_accuracy_duty, clk duty 45 and 55 % | at most 3 % | 1.06 | 1.04 | 1.06 | extracted core |
-| function_settled, 10 us before the end | at most 0.2 % | 0 | 0.0148 | 0 | extracted core |
+| unit_accuracy_duty, clk duty 45 and 55 %, one run from the expected gate | at most 3 % | 1.06 | 1.04 | 1.06 | extracted core |
+| function_settled, 10 us before the end | at most 0.2 % | 9.95e-05 | 0.0147 | 0 | extracted core |
 | clock_gap_max | at most 1 ns | 0.406 | 0.678 | 0.308 | schematic |
 | clock_gap_min | at least 0.2 ns | 0.405 | 0.678 | 0.307 | schematic |
 | clock_hold, run low | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
@@ -104,7 +104,7 @@ the model's parameters and the controller's transistor netlist.
 | model_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | model_vbias_level, V_BIAS of the bandgap alone | at most 3 % | 0.0211 | 0.0946 | 0.306 | schematic |
 | model_gain_error, mirror gains | at most 3 % | 0.0187 | 0.0235 | 0.018 | extracted core |
-| model_start_agreement, 3 % times of a cold start, a gap and a step | at most 20 % | 7.97 | 17.8 | 7.94 | model against extracted core |
+| model_start_agreement, 3 % times of a cold start, a gap and a step | at most 20 % | 7.97 | 17.3 | 7.94 | model against extracted core |
 | ripple_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | line_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | noise_resistor_check, poly resistor noise over 4kTR | 0.9 to 1.1 | 1 | 1.00 | 1 | .noise |
@@ -145,11 +145,10 @@ make sim     # function bench at tt, prints the three output currents
 make test    # everything that CI runs: sign-off, bench times, pending list, tests
 ```
 
-In a fresh clone of commit aed6515 with an empty HOME, `make sim` drew the
-core and printed a worst output error of 0.467 % (function bench at tt,
-extracted core) in 13 min 28 s, on one core of a machine that
-ran other simulations on six more. Most of it is the function bench's
-125 us of the whole circuit at tt.
+In a fresh clone of commit ea42cb4 with an empty HOME, `make sim` drew the
+core and printed a worst output error of 0.472 % (function bench at tt,
+extracted core) in 6 min 43 s on an otherwise idle machine. Most of it is
+the function bench's 125 us of the whole circuit at tt.
 
 `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner.
 `make test` draws the core first (`make layout`), synthesises the
