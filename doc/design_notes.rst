@@ -78,28 +78,37 @@ The CI run of 0e817e0 then took 34 min 8 s with 15192 s of bench time. It
 already ran the duty points and the line ends from one pre-charge each (see
 below), but the machine ran about a fifth slower than in the run of 89660c1
 (the match bench took 1809 s against 1519 s). The changes below cut the
-bench time without changing a limit, a corner or the settling that a window
-is read after.
+bench time without changing a limit, a corner or a sample count. Three of
+them change what a row reads, and each says by how much.
 
 * The co-simulated benches keep ngspice's truncation tolerance. ngspice
   lowers trtol from 7 to 1 in any deck that holds an XSPICE device, and
-  prints "Reducing trtol to 1 for xspice 'A' devices". 5 us of the unit
-  bench at tt, 10 MHz, took 3950 time steps alone and 7223 with one
-  unconnected digital inverter added, and 3950 again with ``.option
-  xtrtol=7``, at the same current to 7 digits. benches/cosim.spice sets
-  that option. The function bench then took 540 to 560 s a corner against
-  910 to 1010 s (``signoff sim``, three corners at once), and its worst
-  errors moved by at most 0.005 % (0.4719, 0.3527 and 0.4999 % at tt,
-  slow_cold and fast_hot) with row function_settled at 0.0147 %.
+  prints "Reducing trtol to 1 for xspice 'A' devices". In ngspice runs of
+  a 5 us copy of the model bench's 10 MHz core deck at tt, the deck took
+  3950 time steps alone, and 7223 with either an adc_bridge on a constant
+  input or an unconnected digital inverter added. With the bridge and
+  ``.option xtrtol=7`` it took 3950 again, at the same current to 7
+  digits. benches/cosim.spice sets that option. The function bench then
+  took 540 to 560 s a corner (``signoff sim``, three corners at once), where
+  a copy 8.5 us shorter without the option had taken 910 to 1010 s, and
+  its worst errors moved by at most 0.005 % from the CI run of 0e817e0
+  (0.4719, 0.3527 and 0.4999 % at tt, slow_cold and fast_hot), with row
+  function_settled at 0.0147 %.
 * The duty rows run the unit bench once, from the expected gate
   (``precharges = 1`` in row unit_accuracy_duty), in place of the two runs
   from 2 mV below and above it. The loop is close to linear over those
   4 mV, so the one run ends near the mean of the two. At slow_cold, 20 MHz
   and 45 % duty (``signoff sim``) it read 22.404 uA, against 22.412 and
   22.397 uA from the two pre-charges in the CI run of 89660c1, and an
-  error of 0.328 % against their worst of 0.36 %. Its 10 to 15, 15 to 20
-  and 20 to 25 us windows read 22.430, 22.413 and 22.407 uA, so its last
-  window is about 0.02 % above the settled current. Row
+  error of 0.328 % against their worst of 0.362 %. The row's figure at
+  this point is therefore 0.034 % lower than the worse pre-charge gave. An
+  ngspice run of a copy of that deck, outside signoff, read its 10 to 15,
+  15 to 20 and 20 to 25 us windows as 22.430, 22.413 and 22.407 uA, so the
+  last window is about 0.02 % above the settled current. An unchanged copy
+  of the deck, run with signoff's command line outside signoff, also read
+  22.407 uA, 0.013 % above signoff's own run, so the offset lies in how
+  signoff starts ngspice. It was not traced.
+  Row
   unit_precharge_agreement still holds the two pre-charges at 50 % duty,
   where the loop is the same. The model bench's 10 MHz run of the core
   also starts from the expected gate now.
@@ -107,8 +116,9 @@ is read after.
   pre-charge for 25 us and reads 20 to 25 us, as the unit bench does, in
   place of one 90 us run with a step. At slow_cold (``signoff sim``) it
   read 0.0262 %, against 0.0317 % from the 90 us run in the CI run of
-  89660c1. The two runs differ by 0.009 % at the low end and 0.004 % at
-  the high end, which is the settling that the 20 us leave.
+  89660c1. The new windows read 0.009 % higher at the low end and 0.004 %
+  higher at the high end than the 90 us run's, which is taken as the
+  settling that the 20 us leave. No longer run of the new bench was made.
 * The start comparison of the model bench runs 195 us in place of 225 us.
   Its cold start and its recovery from the clock gap each end 15 us
   earlier, and the 20 MHz step keeps its 40 us. At slow_cold (``signoff
@@ -128,13 +138,15 @@ Four other cuts were tried and dropped.
   pulse source at 20 MHz with largest steps of 1 to 5 ns. It read the unit
   output 0.07 to 0.2 % high at slow_cold, 20 MHz and 45 % duty, and came
   within 0.02 % only with 0.5 ns steps, where it took longer than the
-  pulse source. A pulse source run with 1 and 2 ns largest steps read
-  within 0.013 % of the 5 ns run, so the pulse source stays.
+  pulse source. These runs were ngspice runs of copies of signoff's decks,
+  compared with the CI run's figures. Run the same way, the pulse source
+  with 1 and 2 ns largest steps read 0.013 % above the CI run, the same
+  offset as the untraced one above, so the pulse source stays at 5 ns.
 * The power bench read over 5 to 10 us in place of 10 to 20 us gave the
   power within 0.01 %, but a supply bounce of 0.651 mV against 0.682 mV.
-  The bounce depends on how many of the ready counter's bits toggle in
-  the window (doc/design_review.rst, finding 32), so the window stays at
-  100 cycles.
+  The bounce depends on the window, most likely through how many of the
+  ready counter's bits toggle in it (doc/design_review.rst, finding 32), so
+  the window stays at 100 cycles.
 * The function bench with en raised at 11.56 us in place of 20.06 us, and
   its run and windows 8.5 us earlier, gave the same worst errors within
   0.006 % at the three corners (``signoff sim``), but its two windows at

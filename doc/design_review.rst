@@ -446,8 +446,12 @@ and read by a reviewer who had no part in them, with more runs beside CI.
        XSPICE device. The duty points and the line ends run from one
        pre-charge each, the start comparison's settled parts end 15 us
        earlier, and ``make test`` runs the core's sign-off and the tests
-       beside the whole circuit's. No limit, corner or window settling
-       changed.
+       beside the whole circuit's. No limit, corner or sample count
+       changed. The duty rows now read one run in place of the worse of
+       two (0.034 % lower at slow_cold, 20 MHz, 45 %), the line ends are
+       read 20 us after their pre-charge, and the start comparison's cold
+       start and gap recovery end 15 us earlier (doc/design_notes.rst,
+       Simulation cost).
      - The CI log's wall time and bench times.
      - Fixed. The CI run of ea42cb4 took 21 min 47 s on an idle machine
        with 9585 s of bench time, and that of 0e817e0, before the
@@ -504,14 +508,16 @@ and read by a reviewer who had no part in them, with more runs beside CI.
        6 min 43 s on an otherwise idle machine, with 0.472 %.
 
    * - 32
-     - Row supply_bounce reads the power bench over counts 100 to 200 of
-       the ready counter, where at most 8 of its 12 bits toggle on one clk
-       edge. The edges where 11 or 12 bits toggle draw more charge from the
-       controller's decoupling and are not simulated.
+     - Row supply_bounce reads the power bench from 10 to 20 us, which by
+       the RTL and the bench's reset release holds counts of about 100 to
+       200 of the ready counter, where at most 8 of its 12 bits toggle on
+       one clk edge. The count was not read from the run. The edges where
+       11 or 12 bits toggle can draw more charge from the controller's
+       decoupling and are not simulated.
      - minor
      - Not built yet. Shortening the power bench's window to 50 cycles
-       lowered the bounce from 0.682 to 0.651 mV, which showed the
-       dependence.
+       lowered the bounce from 0.682 to 0.651 mV, which showed that the
+       figure depends on the window.
      - None yet. signoff/pending lists it as bounce_counter_rollover.
      - Open.
 
