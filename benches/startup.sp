@@ -3,6 +3,11 @@
 * Default ramp for a run by hand
 .param ramp=1e-5
 
+* Largest time step
+* Steps of 2 ns gave the same settling times within 0.6 us. Coarser steps
+* can miss the start-up's relaxation and report a settled run.
+.param maxstep=20n
+
 * Supply ramp through the source resistance
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 10
@@ -21,7 +26,7 @@ vparameter_ramp parameter_ramp 0 {ramp}
 vparameter_vdd parameter_vdd 0 {vdd}
 
 * Ramp plus 100 us
-.tran 0.1u {ramp+100u}
+.tran {maxstep} {ramp+100u} 0 {maxstep}
 .save v(vbias) v(bandgap_ok) v(parameter_ramp) v(parameter_vdd)
 
 .control

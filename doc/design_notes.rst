@@ -569,15 +569,49 @@ Larger Cc slows the start-up
    Cc of 2.3 pF stretched the 10 us start-up at slow_cold to 69.6 us: the
    kick overshoots V_BIAS to 0.87 V, the core collapses to 0.09 V and needs
    a second kick. Start-up time does not change steadily with Cc or the
-   load size, so each resize was checked at all three corners. 2.0 pF gives
-   39.7 us.
+   load size, so each resize was checked at all three corners. 2.0 pF gave
+   39.7 us with the bench's 0.1 us steps of that time.
 
 Start-up past 50 us at a crossed corner
    Before the resize above, the 10 us start-up took 56.8 us at ss, 1.98 V,
-   -20 C with passives high, against the 50 us limit. The resized bandgap
-   starts in 36.7 us there. The resize was made for the spread, and the
-   start-up time does not follow the sizes steadily, so the crossed corners
-   stay in the recorded runs below.
+   -20 C with passives high, against the 50 us limit. The resize was made
+   for the spread, and the start-up time does not follow the sizes
+   steadily, so the crossed corners stay in the recorded runs below.
+
+Relaxation oscillation after the kick
+   On 20 to 100 us supply ramps at tt, and on 10 us ramps to 1.98 V at
+   -20 C, V_BIAS swung between about 0.13 and 1.34 V with a period near
+   8 us and never settled, and 9 of 30 mismatch samples at tt did the same
+   on the 10 us ramp. The start-up stayed armed once the core ran. The
+   first-stage hold drove the source gates to near 0 V, V_BIAS overshot,
+   and the amplifier's return left the core at about a third of its
+   current, where the feed branch's sink no longer held sense low. sense
+   rose within a few hundred nanoseconds and fired the kick again. The
+   start-up bench ran only the two locked ramps at the locked corners, with
+   0.1 us steps that settled some of these runs. A 0.8 pF capacitor from
+   sense to vdd now makes the pull-up take 2 to 6.5 us to re-arm the kick,
+   longer than the loop takes to recover from its undershoot, while a
+   supply rise still lifts sense at once. The start-up rows now cover
+   ramps of 10 us to 1 ms, the supply and temperature crossings and 30
+   mismatch samples with 20 ns steps. In trial runs of a copy of the
+   start-up deck with plain ngspice, capacitors from 0.5 to 2 pF removed
+   the oscillation from every ramp and crossing and from 30 samples at each
+   corner, and 0.4 pF did not. A kick released at once by a second sense
+   node and re-armed through the delay oscillated more often, because the
+   slow fall of sense also lets the cascode kick act partly instead of all
+   at once.
+
+V_BIAS step at the end of a 1 ms ramp
+   At ss, 1.98 V and -20 C with passives high, V_BIAS rose 0.51 % above
+   its final value for about 4 us when the 1 ms supply ramp ended, 182 us
+   after the 1.62 V crossing, so the settling read 186 us. The ramp match's
+   current reaches the first stage through the mirror, while that of Cc
+   passes Rz, so the two stopped differently when the ramp did. Three
+   changes were tried in trial runs of the start-up deck with plain ngspice.
+   A match capacitor 15 % wider gave a worst step of 0.48 % over the 13
+   runs of 1 ms and cost 3 deg of loop margin, and 0.5 to 2 pF from the
+   source gates to vdd left 0.51 %. 1000 squares (325k) in series with the
+   match gave 0.21 % and raised the bandgap loop margin by 6 to 10 deg.
 
 Benches
 -------
@@ -863,7 +897,10 @@ Crossed corners (``make crossed``)
    fast_passives_high (ff, 1.98 V, 85 C, passives high) and
    slow_passives_low (ss, 1.62 V, -20 C, passives low). The loop bench was
    run again on its own (``tclsh sweeps/sweep.tcl crossed loop``) after its
-   C_B parameters followed the four-unit array. Every run gave its figures.
+   C_B parameters followed the four-unit array, and the start-up and bandgap
+   loop benches after the start-up repair (``tclsh sweeps/sweep.tcl crossed
+   startup bandgap_loop``), whose figures the table gives. Every run gave
+   its figures.
 
    .. list-table::
       :header-rows: 1
@@ -900,20 +937,20 @@ Crossed corners (``make crossed``)
         - 762.9
         - 126.0
       * - bandgap start-up, 10 us ramp (us)
-        - 36.7
-        - 17.2
-        - 28.8
-        - 30.5
+        - 18.9
+        - 10.6
+        - 24.6
+        - 15.2
       * - bandgap level against 0.5 V (%)
         - 0.070
         - 0.326
         - 0.161
         - 0.241
       * - bandgap loop margin (deg)
-        - 65.5
-        - 64.1
-        - 72.0
-        - 58.3
+        - 76.4
+        - 70.2
+        - 79.0
+        - 66.8
       * - clock gap, least (ns)
         - 0.421
         - 0.405
@@ -923,7 +960,10 @@ Crossed corners (``make crossed``)
    Nothing fails at the crossed corners. Before the V_BIAS spread work the
    bandgap started in 56.8 us at slow_cold_high_supply, which missed the
    50 us limit (see above), and before Cc grew the OTA loop had 51.2 deg at
-   fast_hot_low_supply. The thinnest figure is the OTA tail's source margin
+   fast_hot_low_supply. The start-up bench then took 0.1 us steps, and its
+   36.7 us at slow_cold_high_supply after the spread work was wrong. With
+   20 ns steps the bandgap of that version oscillated there (section
+   Relaxation oscillation after the kick). The thinnest figure is the OTA tail's source margin
    at slow_passives_low, set by the tail's V_SD at 1.62 V and -20 C.
 
 Switch width (``make switch-sweep``)

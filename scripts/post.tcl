@@ -75,6 +75,11 @@ proc post::startup {bench} {
 
     # Judge the ready flag against 90% of the supply
     figure bandgap_ok [expr {[lindex $ready end] >= 0.9 * $vdd ? 1 : 0}]
+
+    # Span V_BIAS over the last 20 us against its final value
+    set end_time [lindex $times end]
+    set span [measure::peak_to_peak $times $vbias [expr {$end_time - 20e-6}] $end_time]
+    figure vbias_steady_pct [expr {100.0 * $span / abs([lindex $vbias end])}]
 }
 
 # Measure the box drift of V_BIAS over temperature

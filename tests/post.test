@@ -95,7 +95,20 @@ test post-startup-1.1 {prints settling, error and ready flag} -body {
         [figure_near $values settle_us 28.38696 1e-4] \
         [figure_near $values vbias_error_pct 0.2 1e-6] \
         [figure_near $values bandgap_ok 1 0]
-} -result {{settle_us vbias_error_pct bandgap_ok} ok ok ok}
+} -result {{settle_us vbias_error_pct bandgap_ok vbias_steady_pct} ok ok ok}
+
+# Expect 0.0005 x 20 / 60 over the last 20 us against the final 0.501 V
+test post-startup-1.8 {spans V_BIAS over the last 20 us} -body {
+    set values [figures [run_post startup $startup_files]]
+    figure_near $values vbias_steady_pct 0.0332668 1e-6
+} -result ok
+
+# Expect 3 mV against 0.5 V from a swing that stays inside the 0.5 % band
+test post-startup-1.9 {spans a swing that the settling band lets pass} -body {
+    set values [figures [run_post startup {post_run.log run.log post_startup_swing.dat startup.dat}]]
+    list [figure_near $values settle_us 10.945 1e-6] \
+        [figure_near $values vbias_steady_pct 0.6 1e-9]
+} -result {ok ok}
 
 test post-startup-1.2 {prints a low ready flag as 0} -body {
     set values [figures [run_post startup {post_run.log run.log post_startup_not_ready.dat startup.dat}]]
