@@ -63,8 +63,11 @@ Power-up
 Hold rst_n low until vdd has reached 1.62 V, and start the clock. bandgap_ok
 rises early in the supply ramp, before V_BIAS has settled, so the ready
 count relies on rst_n for the supply, and its 4096 cycles then cover the
-settling of V_BIAS (at most 40 us after the supply passes 1.62 V) and of the
-outputs. Raise en. run rises
+settling of V_BIAS and of the outputs. In the start-up bench, which loads
+the bandgap alone with two diodes, V_BIAS settles within 0.5 % at most
+21.6 us after the supply passes 1.62 V, on ramps from 10 us to 1 ms, at the
+three corners, at 1.62 and 1.98 V with -20 and 85 C, and in 30 mismatch
+samples at tt. Raise en. run rises
 on the second clk edge after en, the switched capacitor starts, and the
 outputs rise. The bandgap raises its internal bandgap_ok once its core
 carries current, and ready rises on the 4096th clk edge after rst_n, en and
@@ -95,7 +98,7 @@ Results
 -------
 
 Every figure is the worst of its runs at each corner, from the CI run of
-commit ea42cb4 (``make test`` on a clean clone with an empty HOME, which runs
+commit d459051 (``make test`` on a clean clone with an empty HOME, which runs
 ``signoff run`` on signoff/core.toml and signoff/hohscal.toml).
 On an earlier version, before the OTA was resized and C_B redrawn, ``make
 function-transistors`` gave 1.548 % at tt with the controller as
@@ -127,9 +130,9 @@ the project's own.
      - extracted core
    * - bandgap_startup, 10 us and 1 ms ramps
      - at most 50 us
-     - 32.4
-     - 39.7
-     - 17.1
+     - 14.2
+     - 19.3
+     - 10.7
      - schematic
    * - ota_phase_margin, 2 and 20 MHz
      - at least 50 deg
@@ -139,19 +142,19 @@ the project's own.
      - extracted core
    * - output_mismatch_two_thirds, sigma of 30 samples
      - at most 1.5 %
-     - 0.552
+     - 0.454
      - 
      - 
      - extracted core
    * - output_mismatch_one_third, sigma of 30 samples
      - at most 1.5 %
-     - 0.913
+     - 0.787
      - 
      - 
      - extracted core
    * - vbias_mismatch, sigma of 30 samples
      - at most 8 mV
-     - 4.84
+     - 3.9
      - 
      - 
      - schematic
@@ -175,9 +178,9 @@ the project's own.
      - extracted core
    * - output_ripple, 2 MHz (stretch)
      - at most 1 %
-     - 0.536
-     - 0.31
-     - 0.8
+     - 0.539
+     - 0.312
+     - 0.808
      - extracted core
    * - function_typical
      - at most 3 %
@@ -188,14 +191,14 @@ the project's own.
    * - function
      - at most 3 %
      - 0.472
-     - 0.353
+     - 0.354
      - 0.5
      - extracted core
    * - bandgap_phase_margin
      - at least 50 deg
-     - 65.5
-     - 67.5
-     - 63.4
+     - 73.7
+     - 77.2
+     - 69.8
      - schematic
    * - model_agreement, 10 MHz unit output
      - at most 2 %
@@ -227,13 +230,61 @@ the project's own.
      - 
      - 
      - routed controller
-   * - bandgap_startup_level, final V_BIAS against 0.5 V
+   * - bandgap_startup_ramps, 20, 30, 50 and 100 us ramps
+     - at most 50 us
+     - 16.8
+     - 14.5
+     - 21.6
+     - schematic
+   * - bandgap_startup_crossings, 10 us and 1 ms ramps to 1.62 and 1.98 V at -20 and 85 C
+     - at most 50 us
+     - 15.1
+     - 19.3
+     - 15.4
+     - schematic
+   * - bandgap_startup_mismatch, 10 us ramp, each of 30 samples
+     - at most 50 us
+     - 14.7
+     - 
+     - 
+     - schematic
+   * - bandgap_startup_steady, V_BIAS peak to peak over the last 20 us, six ramps
+     - at most 0.5 %
+     - 5.6e-08
+     - 3.6e-08
+     - 3.41e-08
+     - schematic
+   * - bandgap_startup_steady_crossings
+     - at most 0.5 %
+     - 9.22e-08
+     - 5.8e-08
+     - 3.01e-08
+     - schematic
+   * - bandgap_startup_steady_mismatch, each of 30 samples
+     - at most 0.5 %
+     - 8.66e-08
+     - 
+     - 
+     - schematic
+   * - bandgap_startup_level, final V_BIAS against 0.5 V, six ramps
      - at most 5 %
      - 0.0211
      - 0.0946
      - 0.306
      - schematic
-   * - bandgap_startup_ready, bandgap_ok at the end
+   * - bandgap_startup_level_crossings
+     - at most 5 %
+     - 0.216
+     - 0.101
+     - 0.33
+     - schematic
+   * - bandgap_startup_level_mismatch, each of 30 samples
+     - at most 5 %
+     - 1.72
+     - 
+     - 
+     - schematic
+   * - bandgap_startup_ready, bandgap_ok at the end, six ramps
      - at least 1
      - 1.00
      - 1.00
@@ -241,8 +292,8 @@ the project's own.
      - schematic
    * - unit_precharge_agreement, gate pre-charged 2 mV low and high
      - at most 0.2 %
-     - 0.0297
-     - 0.069
+     - 0.0296
+     - 0.0689
      - 0.0106
      - extracted core
    * - unit_accuracy_duty, clk duty 45 and 55 %, one run from the expected gate
@@ -253,8 +304,8 @@ the project's own.
      - extracted core
    * - function_settled, 10 us before the end
      - at most 0.2 %
-     - 9.95e-05
-     - 0.0147
+     - 0
+     - 0.000975
      - 0
      - extracted core
    * - clock_gap_max
@@ -325,7 +376,7 @@ the project's own.
      - extracted core
    * - ota_input_offset, sigma of 30 samples, operating point
      - at most 2.5 mV
-     - 1.54
+     - 1.51
      - 
      - 
      - extracted core
@@ -349,7 +400,7 @@ the project's own.
      - extracted core
    * - unit_accuracy_mismatch, 10 MHz, mean plus 3 sigma of 30 samples
      - at most 3 %
-     - 2.5
+     - 2.51
      - 
      - 
      - extracted core
@@ -373,9 +424,9 @@ the project's own.
      - extracted core
    * - model_start_agreement, 3 % times of a cold start, a gap and a step
      - at most 20 %
-     - 7.97
+     - 7.96
      - 17.3
-     - 7.94
+     - 7.93
      - model against extracted core
    * - ripple_on_extracted_core
      - at least 1
@@ -427,15 +478,15 @@ the project's own.
      - controller transistors
    * - supply_bounce, 10 MHz
      - at most 1 mV
-     - 0.682
+     - 0.683
      - 
      - 
      - extracted core, controller transistors
    * - output_noise_estimate (stretch), rms over DC
      - none
-     - 0.000827
-     - 0.000701
-     - 0.00098
+     - 0.000785
+     - 0.00067
+     - 0.000931
      - .noise, extracted core
 
 In that run both configurations ended SIGNOFF PASS, and all four planted
@@ -443,10 +494,10 @@ faults were caught, the layout fault by signoff/core.toml and the other
 three by signoff/hohscal.toml. Every stretch row is met with the extracted
 core. signoff/core.toml judges the drawn core alone: zero DRC
 errors, an LVS match, and an OTA loop margin of at least 56.7 deg (fast_hot,
-2 MHz) on its extracted netlist. The run took 21 min 47 s on 8 cores,
+2 MHz) on its extracted netlist. The run took 12 min 34 s on 8 cores,
 within the 30 minute aim.
 
-At 10 MHz the function run's unit output is 10.04 uA at tt, 11.28 uA at
+At 10 MHz the function run's unit output is 10.05 uA at tt, 11.28 uA at
 slow_cold and 8.84 uA at fast_hot, because C_B follows the MIM corner
 (2.000, 2.250 and 1.764 pF). The extracted wiring on C_B's top plate,
 9.4 fF, adds about 0.47 % to every unit figure.
@@ -456,7 +507,7 @@ Accuracy over mismatch
 
 The nominal-seed rows above see no random mismatch. Two rows of the
 project's own hold the accuracy over 30 mismatch samples at tt. The table
-gives their figures in the CI run of ea42cb4, on the extracted core.
+gives their figures in the CI run of d459051, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -470,22 +521,22 @@ gives their figures in the CI run of ea42cb4, on the extracted core.
    * - Unit output against C_B * f_CLK * V_BIAS of each sample, 10 MHz,
        match bench (row unit_accuracy_mismatch)
      - 3 %
-     - 0.843 %
-     - 0.553 %
-     - 2.50 % (mean plus 3 sigma)
+     - 0.619 %
+     - 0.632 %
+     - 2.51 % (mean plus 3 sigma)
    * - BIAS against V_BIAS in the operating point, offset bench (row
        ota_input_offset)
      - 2.5 mV
      -
-     - 1.54 mV
-     - 1.54 mV (sigma)
+     - 1.51 mV
+     - 1.51 mV (sigma)
 
 The match bench reads its window from 5 to 10 us after the pre-charge,
 where three samples run on to 25 us read 0.20 % above their settled output,
 so the row's figure stands about that much high. The V_BIAS spread (sigma
-4.84 mV, about 1 %) comes on top of these figures, since the rows compare
+3.90 mV, about 0.8 %) comes on top of these figures, since the rows compare
 each sample with its own V_BIAS. The mirror cells give the two smaller
-outputs 0.55 and 0.91 % sigma against the unit.
+outputs 0.45 and 0.79 % sigma against the unit.
 
 ``make mismatch-corners`` runs the same bench to 25 us with 30 samples at
 slow_cold and fast_hot, 2 and 20 MHz, and both ends of the clk duty range,
@@ -610,11 +661,11 @@ the clock, so treat it as a lower bound.
      - 33.7 pA/sqrt(Hz)
      - 3.37e-6 /sqrt(Hz)
    * - iout_unit noise density at 100 kHz
-     - 17.1 pA/sqrt(Hz)
-     - 1.71e-6 /sqrt(Hz)
+     - 13.7 pA/sqrt(Hz)
+     - 1.37e-6 /sqrt(Hz)
    * - iout_unit rms noise, 1 kHz to 1 MHz
-     - 8.27 nA
-     - 0.083 %
+     - 7.85 nA
+     - 0.078 %
 
 On the version before the OTA's pair was widened, about 60 % of the noise
 power at 1 kHz came from the bandgap (its amplifier, resistor chains and
@@ -656,7 +707,9 @@ model counts it in C_B. The bench then compares the model's 10 MHz unit
 output with the whole circuit's extracted core (row model_agreement) and
 runs the start comparison above. The tables give the parameters that it
 wrote and the times of the start comparison in the CI run of commit
-ea42cb4.
+d459051. V_BIAS overshoots in the bandgap-alone run by more area than it
+falls short, so T_R is zero at every corner and the model's V_BIAS steps
+in at the supply's crossing of 1.62 V.
 
 .. list-table::
    :header-rows: 1
@@ -691,9 +744,9 @@ ea42cb4.
      - 0.3334
      - 0.3334
    * - loop time constant at 10 MHz (us)
-     - 1.5928
-     - 1.9081
-     - 1.4152
+     - 1.5936
+     - 1.9092
+     - 1.4157
    * - C_H with the wiring on BIAS (pF)
      - 21.07
      - 23.52
@@ -760,21 +813,21 @@ ea42cb4.
      - slow_cold
      - fast_hot
    * - V_BIAS delay after 1.62 V (us)
-     - 6.9370
-     - 7.5777
-     - 0.4190
+     - 0
+     - 0
+     - 0
    * - pass gate after a cold ramp (V)
-     - 1.2942
-     - 1.1953
-     - 1.4122
+     - 1.2347
+     - 1.1938
+     - 1.3183
    * - cold start, core (us)
-     - 51.26
-     - 67.43
-     - 26.94
+     - 37.39
+     - 56.87
+     - 22.42
    * - cold start, model (us)
-     - 50.25
-     - 66.74
-     - 27.22
+     - 40.03
+     - 59.08
+     - 22.76
    * - after the gap, core (us)
      - 32.05
      - 31.57
@@ -792,9 +845,9 @@ ea42cb4.
      - 20.64
      - 15.42
    * - worst error of the model (%)
-     - 7.97
-     - 17.30
-     - 7.94
+     - 7.96
+     - 17.31
+     - 7.93
 
 ``make model-sweep MODEL_PARAMETERS=FILE`` runs the model over 2 to 20 MHz,
 clock stops and rate steps, with a parameter file that the model bench
@@ -875,9 +928,10 @@ Plots
    switches beside it. ``make picture`` renders build/layout/core.gds
    through KLayout.
 
-The curves were drawn by ``make plots`` from runs of the unit, start-up and
-loop benches on the cells and benches of commit 2e199d8, which the later
-commits of this version leave as they are. At tt the unit output's error
+The unit and loop curves were drawn by ``make plots`` from runs of the unit
+and loop benches on commit 2e199d8, and were not drawn again after the
+bandgap's start-up repair. The start-up curve was drawn from runs of
+commit d459051. At tt the unit output's error
 runs from 0.60 % at 2 MHz to 0.33 % at 20 MHz, and the loop crosses over
 at 79.1 kHz with 64.2 deg at 2 MHz and at 93.0 kHz with 99.7 deg at
 20 MHz.

@@ -219,6 +219,13 @@ bench, which did not change, took 1422 s against 1519 s.
 The other benches took 505 and 428 s together. The bandgap benches are
 unclocked, and the offset and operating benches run operating points.
 
+The CI run of d459051 took 12 min 34 s on an idle machine and used 5415 s
+of bench time, of which its spec check took 696 s. The start-up bench there
+ran 72 runs with steps of at most 20 ns (six ramps at each corner, the
+supply and temperature crossings and 30 samples) in 296 s. The machine ran
+faster than in the runs above: the match bench, whose deck did not change,
+took 799 s.
+
 Core
 ----
 
@@ -474,7 +481,12 @@ Mismatch draws follow the netlist
    seeds (sample 1's two-thirds error went from 0.565 to -0.081 %). ngspice
    draws the mismatch in the order in which it evaluates parameters, so a
    change of the deck can change every sample. Compare sigma and mean
-   across versions, never single samples.
+   across versions, never single samples. The capacitor and resistor that
+   the start-up repair added to the bandgap moved the CI run's figures in
+   this way, from those of commit ea42cb4 to those of d459051: V_BIAS
+   sigma from 4.84 to 3.90 mV, the two smaller outputs from 0.552 and
+   0.913 % to 0.454 and 0.787 %, the unit accuracy's mean plus 3 sigma
+   from 2.50 to 2.51 %, and the OTA offset from 1.54 to 1.51 mV.
 
 Generator origin of the resistor
    The first common procedure that places a kit device by its own origin
@@ -552,8 +564,8 @@ V_BIAS spread from the amplifier
    lowers that gain to 7.5. R1 and R3 were retrimmed (510 and 1411 squares),
    the loads went from 4/20 to 6/20 um and the pair from 32/16 to 36/16 um,
    and Cc and the ramp-match capacitor went from 1.5 to 2.0 pF to keep the
-   crossover near 65 kHz. Sigma is now 4.84 mV, with the pair 3.33 mV, the
-   loads 2.00 mV and R2 1.41 mV.
+   crossover near 65 kHz. Sigma was then 4.84 mV, with the pair 3.33 mV,
+   the loads 2.00 mV and R2 1.41 mV.
 
 Stronger load degeneration
    Raising the amplifier's load degeneration from 200k to 800k put the
@@ -1019,8 +1031,10 @@ Unit bench to 60 us (``make unit-long``)
 
 Unit error over mismatch at the corners (``make mismatch-corners``)
    The match bench run to 25 us and read from 20 to 25 us, 30 samples at
-   each point, on the extracted core of commit 2e199d8 (the cells of the
-   later commits are the same). Each figure is the unit output against
+   each point, on the extracted core of commit 2e199d8. The cells stayed
+   the same until the bandgap's start-up repair of d459051, which gives
+   every sample other mismatch draws, and the run has not been repeated
+   since. Each figure is the unit output against
    C_B * f_CLK * V_BIAS of its own sample. One point misses 3 %: slow_cold,
    2 MHz, duty 55 %, with 3.51 %. The duty moves the mean by about 0.45 %
    each way, as in the nominal unit runs, and the sigma is largest at

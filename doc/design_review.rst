@@ -520,6 +520,14 @@ and read by a reviewer who had no part in them, with more runs beside CI.
        figure depends on the window.
      - None yet. signoff/pending lists it as bounce_counter_rollover.
      - Open.
+   * - 33
+     - The start-up kick refired on the loop's undershoot, so V_BIAS
+       oscillated on many ramps.
+     - fatal
+     - 0.8 pF on sense delays the re-arm.
+     - Rows bandgap_startup_ramps, _crossings, _mismatch and their steady
+       rows.
+     - Fixed, 21.6 us at most in CI of d459051.
 
 Planted faults
 --------------

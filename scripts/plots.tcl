@@ -258,12 +258,12 @@ proc plots::write_curves {name blocks marks} {
 }
 
 # Run one bench through signoff sim into build/plots
-proc plots::simulate {name bench corners at} {
+proc plots::simulate {name bench corners at {options {}}} {
     variable config
     variable out
     variable jobs
     set folder [file join $out $name]
-    set command [list signoff sim -j $jobs --out $folder $config $bench \
+    set command [list signoff sim -j $jobs {*}$options --out $folder $config $bench \
         --corner [join $corners ,]]
     foreach setting $at {
         lappend command --at $setting
@@ -291,6 +291,7 @@ proc plots::rate_list {rates} {
 # Run every simulation behind the plots
 proc plots::run {args} {
     variable corners
+    variable limits
     variable unit_rates
     variable loop_rates
     variable ramp
@@ -307,8 +308,12 @@ proc plots::run {args} {
                 }
             }
             startup {
+                # Pin the corner's own supply and temperature and leave out
+                # the samples, which the crossing and mismatch rows would add
                 foreach corner $corners {
-                    simulate startup_$corner startup [list $corner] [list ramp=$ramp]
+                    lassign [dict get [corner_table $limits] $corner] process vdd temp
+                    simulate startup_$corner startup [list $corner] \
+                        [list ramp=$ramp vdd=$vdd temp=$temp] {--samples 0}
                 }
             }
             loop {

@@ -28,7 +28,7 @@ equation 1), ported to SKY130 as doc/datasheet.rst describes in its section What
 ## Results
 
 Every figure below is the worst of its runs at each corner, from the CI run
-of commit ea42cb4 (`make test` on a clean clone with an empty HOME, which
+of commit d459051 (`make test` on a clean clone with an empty HOME, which
 runs `signoff run` on signoff/core.toml and signoff/hohscal.toml). The view says which netlist
 made it. "extracted core" means that the core is the netlist extracted from
 its drawn layout, with its wiring capacitance, while the bandgap and the
@@ -45,18 +45,18 @@ results with the recorded runs, the noise estimate and the plots.
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
 | unit_accuracy, 2 and 20 MHz | at most 3 % | 0.6 | 0.582 | 0.609 | extracted core |
-| bandgap_startup, 10 us and 1 ms ramps | at most 50 us | 32.4 | 39.7 | 17.1 | schematic |
+| bandgap_startup, 10 us and 1 ms ramps | at most 50 us | 14.2 | 19.3 | 10.7 | schematic |
 | ota_phase_margin, 2 and 20 MHz | at least 50 deg | 64.2 | 72.5 | 56.7 | extracted core |
-| output_mismatch_two_thirds, sigma of 30 samples | at most 1.5 % | 0.552 |  |  | extracted core |
-| output_mismatch_one_third, sigma of 30 samples | at most 1.5 % | 0.913 |  |  | extracted core |
-| vbias_mismatch, sigma of 30 samples | at most 8 mV | 4.84 |  |  | schematic |
+| output_mismatch_two_thirds, sigma of 30 samples | at most 1.5 % | 0.454 |  |  | extracted core |
+| output_mismatch_one_third, sigma of 30 samples | at most 1.5 % | 0.787 |  |  | extracted core |
+| vbias_mismatch, sigma of 30 samples | at most 8 mV | 3.9 |  |  | schematic |
 | vbias_drift, -20 to 85 C | at most 70 ppm/C | 17.5 | 17.5 | 17.2 | schematic |
 | power, 10 MHz | at most 165 uW | 42.3 |  |  | extracted core |
 | line_regulation (stretch) | at most 0.5 % | 0.0342 | 0.0262 | 0.00812 | extracted core |
-| output_ripple, 2 MHz (stretch) | at most 1 % | 0.536 | 0.31 | 0.8 | extracted core |
+| output_ripple, 2 MHz (stretch) | at most 1 % | 0.539 | 0.312 | 0.808 | extracted core |
 | function_typical | at most 3 % | 0.472 |  |  | extracted core |
-| function | at most 3 % | 0.472 | 0.353 | 0.5 | extracted core |
-| bandgap_phase_margin | at least 50 deg | 65.5 | 67.5 | 63.4 | schematic |
+| function | at most 3 % | 0.472 | 0.354 | 0.5 | extracted core |
+| bandgap_phase_margin | at least 50 deg | 73.7 | 77.2 | 69.8 | schematic |
 | model_agreement, 10 MHz unit output | at most 2 % | 0.0104 | 0.0775 | 0.0655 | model against extracted core |
 | logic_bench, failures | at most 0 | 0 |  |  | RTL in Icarus |
 | logic_reset, unknown outputs | at most 0 | 0 |  |  | RTL in Icarus |
@@ -66,9 +66,9 @@ results with the recorded runs, the noise estimate and the plots.
 Both stretch rows are met with the extracted core, since M0's cascodes
 left the output rows of the drawn mirror bank (doc/design_notes.rst).
 
-That run ended SIGNOFF PASS on both configurations, passed all 50 row
+That run ended SIGNOFF PASS on both configurations, passed all 58 row
 items of signoff/hohscal.toml, caught all four planted faults and passed
-335 of 335 measurement tests. It took 21 min 47 s on an idle machine with
+337 of 337 measurement tests. It took 12 min 34 s on an idle machine with
 8 cores, within the 30 minute aim. doc/design_notes.rst (Simulation cost)
 gives the bench times and those of earlier CI runs. On an earlier version,
 before the OTA was resized and C_B redrawn, `make function-transistors` gave
@@ -80,11 +80,19 @@ the model's parameters and the controller's transistor netlist.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| bandgap_startup_level, final V_BIAS against 0.5 V | at most 5 % | 0.0211 | 0.0946 | 0.306 | schematic |
-| bandgap_startup_ready, bandgap_ok at the end | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
-| unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0297 | 0.069 | 0.0106 | extracted core |
+| bandgap_startup_ramps, 20, 30, 50 and 100 us ramps | at most 50 us | 16.8 | 14.5 | 21.6 | schematic |
+| bandgap_startup_crossings, 10 us and 1 ms ramps to 1.62 and 1.98 V at -20 and 85 C | at most 50 us | 15.1 | 19.3 | 15.4 | schematic |
+| bandgap_startup_mismatch, 10 us ramp, each of 30 samples | at most 50 us | 14.7 |  |  | schematic |
+| bandgap_startup_steady, V_BIAS peak to peak over the last 20 us, six ramps | at most 0.5 % | 5.6e-08 | 3.6e-08 | 3.41e-08 | schematic |
+| bandgap_startup_steady_crossings | at most 0.5 % | 9.22e-08 | 5.8e-08 | 3.01e-08 | schematic |
+| bandgap_startup_steady_mismatch, each of 30 samples | at most 0.5 % | 8.66e-08 |  |  | schematic |
+| bandgap_startup_level, final V_BIAS against 0.5 V, six ramps | at most 5 % | 0.0211 | 0.0946 | 0.306 | schematic |
+| bandgap_startup_level_crossings | at most 5 % | 0.216 | 0.101 | 0.33 | schematic |
+| bandgap_startup_level_mismatch, each of 30 samples | at most 5 % | 1.72 |  |  | schematic |
+| bandgap_startup_ready, bandgap_ok at the end, six ramps | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
+| unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0296 | 0.0689 | 0.0106 | extracted core |
 | unit_accuracy_duty, clk duty 45 and 55 %, one run from the expected gate | at most 3 % | 1.06 | 1.04 | 1.06 | extracted core |
-| function_settled, 10 us before the end | at most 0.2 % | 9.95e-05 | 0.0147 | 0 | extracted core |
+| function_settled, 10 us before the end | at most 0.2 % | 0 | 0.000975 | 0 | extracted core |
 | clock_gap_max | at most 1 ns | 0.406 | 0.678 | 0.308 | schematic |
 | clock_gap_min | at least 0.2 ns | 0.405 | 0.678 | 0.307 | schematic |
 | clock_hold, run low | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
@@ -96,15 +104,15 @@ the model's parameters and the controller's transistor netlist.
 | first_stage_tail, V_BIAS 3 sigma high | at least 120 mV | 508 | 217 | 814 | extracted core |
 | gate_above_floor, V_BIAS 3 sigma high | at least 100 mV | 431 | 179 | 696 | extracted core |
 | gate_below_ceiling, V_BIAS 3 sigma low | at least 100 mV | 713 | 881 | 526 | extracted core |
-| ota_input_offset, sigma of 30 samples, operating point | at most 2.5 mV | 1.54 |  |  | extracted core |
+| ota_input_offset, sigma of 30 samples, operating point | at most 2.5 mV | 1.51 |  |  | extracted core |
 | unit_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | loop_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | match_on_extracted_core, every sample | at least 1 | 1.00 |  |  | extracted core |
-| unit_accuracy_mismatch, 10 MHz, mean plus 3 sigma of 30 samples | at most 3 % | 2.5 |  |  | extracted core |
+| unit_accuracy_mismatch, 10 MHz, mean plus 3 sigma of 30 samples | at most 3 % | 2.51 |  |  | extracted core |
 | model_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | model_vbias_level, V_BIAS of the bandgap alone | at most 3 % | 0.0211 | 0.0946 | 0.306 | schematic |
 | model_gain_error, mirror gains | at most 3 % | 0.0187 | 0.0235 | 0.018 | extracted core |
-| model_start_agreement, 3 % times of a cold start, a gap and a step | at most 20 % | 7.97 | 17.3 | 7.94 | model against extracted core |
+| model_start_agreement, 3 % times of a cold start, a gap and a step | at most 20 % | 7.96 | 17.3 | 7.93 | model against extracted core |
 | ripple_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | line_on_extracted_core | at least 1 | 1.00 | 1.00 | 1.00 | extracted core |
 | noise_resistor_check, poly resistor noise over 4kTR | 0.9 to 1.1 | 1 | 1.00 | 1 | .noise |
@@ -113,8 +121,8 @@ the model's parameters and the controller's transistor netlist.
 | control_run_clear | at most 5 ns | 0.392 | 0.545 | 0.306 | controller transistors |
 | control_run_through_dip, fraction of vdd | at least 0.9 | 0.995 | 0.997 | 0.993 | controller transistors |
 | control_ready_low, fraction of vdd | at most 0.1 | 0.000481 | 0.000358 | 0.000452 | controller transistors |
-| supply_bounce, 10 MHz | at most 1 mV | 0.682 |  |  | extracted core, controller transistors |
-| output_noise_estimate (stretch), rms over DC | none | 0.000827 | 0.000701 | 0.00098 | .noise, extracted core |
+| supply_bounce, 10 MHz | at most 1 mV | 0.683 |  |  | extracted core, controller transistors |
+| output_noise_estimate (stretch), rms over DC | none | 0.000785 | 0.00067 | 0.000931 | .noise, extracted core |
 
 signoff/core.toml judges the drawn core alone. In the same CI run it passed
 DRC (KLayout deck and Magic's rules), LVS and its planted layout fault, and
@@ -122,7 +130,7 @@ its loop row core_loop_margin read 56.7 deg at fast_hot, 2 MHz (64.2 and
 72.5 deg at tt and slow_cold, and at least 96.0 deg at 20 MHz) on the
 extracted core, with the netlist "layout" in signoff's table.
 
-The unit output at 10 MHz in the function run is 10.04 uA at tt, 11.28 uA
+The unit output at 10 MHz in the function run is 10.05 uA at tt, 11.28 uA
 at slow_cold and 8.84 uA at fast_hot, because C_B follows the MIM corner
 (2.000, 2.250 and 1.764 pF). The extracted core adds about 0.5 % to every
 unit figure, mostly the 9.4 fF that its wiring puts on the switched top
