@@ -63,12 +63,12 @@ Power-up
 Hold rst_n low until vdd has reached 1.62 V, and start the clock. bandgap_ok
 rises early in the supply ramp, before V_BIAS has settled, so the ready
 count relies on rst_n for the supply, and its 4096 cycles then cover the
-settling of V_BIAS and of the outputs. In the start-up bench, which loads
-the bandgap alone with two diodes, V_BIAS settles within 0.5 % at most
-21.6 us after the supply passes 1.62 V, on ramps from 10 us to 1 ms, at the
-three corners, at 1.62 and 1.98 V with -20 and 85 C, and in 30 mismatch
-samples at tt. Raise en. run rises
-on the second clk edge after en, the switched capacitor starts, and the
+settling of V_BIAS and of the outputs. In the start-up bench of the CI run
+of commit d459051, which loads the schematic bandgap alone with two diodes,
+V_BIAS settles within 0.5 % at most 21.6 us after the supply passes
+1.62 V, on ramps from 10 us to 1 ms, at the three corners, at 1.62 and
+1.98 V with -20 and 85 C, and in 30 mismatch samples at tt. Raise en. run
+rises on the second clk edge after en, the switched capacitor starts, and the
 outputs rise. The bandgap raises its internal bandgap_ok once its core
 carries current, and ready rises on the 4096th clk edge after rst_n, en and
 bandgap_ok are all high: 205 us at 20 MHz, 410 us at 10 MHz and 2 ms at

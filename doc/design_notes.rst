@@ -601,9 +601,12 @@ Relaxation oscillation after the kick
    rose within a few hundred nanoseconds and fired the kick again. The
    start-up bench ran only the two locked ramps at the locked corners, with
    0.1 us steps that settled some of these runs. A 0.8 pF capacitor from
-   sense to vdd now makes the pull-up take 2 to 6.5 us to re-arm the kick,
-   longer than the loop takes to recover from its undershoot, while a
-   supply rise still lifts sense at once. The start-up rows now cover
+   sense to vdd now makes the pull-up take 2 to 6.5 us to re-arm the kick
+   (a trial deck of the pull-up chain, the capacitor and the inverter
+   alone, plain ngspice, at the three corners, at tt and ff with 1.98 V and
+   -20 C, and at ss with 1.62 V and 85 C), longer than the loop takes to
+   recover, while a supply rise still lifts sense at once. The start-up
+   rows now cover
    ramps of 10 us to 1 ms, the supply and temperature crossings and 30
    mismatch samples with 20 ns steps. In trial runs of a copy of the
    start-up deck with plain ngspice, capacitors from 0.5 to 2 pF removed

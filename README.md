@@ -252,8 +252,8 @@ full emitter voltage at 1.62 V and -20 C. R2 of the single-pnp branch is
 pnps are off. A weak pull-up against a sink mirrored from the core holds a
 sense node high while the core is off, which pulls the source gates low and
 holds the amplifier's first stage high. The inverted sense node is
-bandgap_ok. A capacitor from the sense node to vdd makes the pull-up take 2
-to 6.5 us to raise it again when the core current falls, so that the kick
+bandgap_ok. A capacitor from the sense node to vdd makes the pull-up take
+microseconds to raise it again when the core current falls, so that the kick
 cannot fire on the undershoot that follows it, while a supply rise lifts
 the node at once. The bandgap also sources 0.5 uA each to the OTA and to the
 mirror bank's cascode bias.
