@@ -63,11 +63,9 @@ Power-up
 Hold rst_n low until vdd has reached 1.62 V, and start the clock. bandgap_ok
 rises early in the supply ramp, before V_BIAS has settled, so the ready
 count relies on rst_n for the supply, and its 4096 cycles then cover the
-settling of V_BIAS and of the outputs. In the start-up bench of the CI run
-of commit d459051, which loads the schematic bandgap alone with two diodes,
-V_BIAS settles within 0.5 % at most 21.6 us after the supply passes
-1.62 V, on ramps from 10 us to 1 ms, at the three corners, at 1.62 and
-1.98 V with -20 and 85 C, and in 30 mismatch samples at tt. Raise en. run
+settling of V_BIAS and of the outputs. The bandgap_startup rows of Results
+time the bandgap alone on two diode loads, not loaded by the core as in
+the circuit, so they give no start-up time of the whole IP. Raise en. run
 rises on the second clk edge after en, the switched capacitor starts, and the
 outputs rise. The bandgap raises its internal bandgap_ok once its core
 carries current, and ready rises on the 4096th clk edge after rst_n, en and
@@ -128,12 +126,12 @@ the project's own.
      - 0.582
      - 0.609
      - extracted core
-   * - bandgap_startup, 10 us and 1 ms ramps
+   * - bandgap_startup, V_BIAS within 0.5 % of its final value, 10 us and 1 ms ramps
      - at most 50 us
      - 14.2
      - 19.3
      - 10.7
-     - schematic
+     - schematic, bandgap alone on diode loads
    * - ota_phase_margin, 2 and 20 MHz
      - at least 50 deg
      - 64.2
@@ -235,61 +233,61 @@ the project's own.
      - 16.8
      - 14.5
      - 21.6
-     - schematic
+     - schematic, bandgap alone on diode loads
    * - bandgap_startup_crossings, 10 us and 1 ms ramps to 1.62 and 1.98 V at -20 and 85 C
      - at most 50 us
      - 15.1
      - 19.3
      - 15.4
-     - schematic
+     - schematic, bandgap alone on diode loads
    * - bandgap_startup_mismatch, 10 us ramp, each of 30 samples
      - at most 50 us
      - 14.7
      - 
      - 
-     - schematic
+     - schematic, bandgap alone on diode loads
    * - bandgap_startup_steady, V_BIAS peak to peak over the last 20 us, six ramps
      - at most 0.5 %
      - 5.6e-08
      - 3.6e-08
      - 3.41e-08
-     - schematic
+     - schematic, bandgap alone on diode loads
    * - bandgap_startup_steady_crossings
      - at most 0.5 %
      - 9.22e-08
      - 5.8e-08
      - 3.01e-08
-     - schematic
+     - schematic, bandgap alone on diode loads
    * - bandgap_startup_steady_mismatch, each of 30 samples
      - at most 0.5 %
      - 8.66e-08
      - 
      - 
-     - schematic
+     - schematic, bandgap alone on diode loads
    * - bandgap_startup_level, final V_BIAS against 0.5 V, six ramps
      - at most 5 %
      - 0.0211
      - 0.0946
      - 0.306
-     - schematic
+     - schematic, bandgap alone on diode loads
    * - bandgap_startup_level_crossings
      - at most 5 %
      - 0.216
      - 0.101
      - 0.33
-     - schematic
+     - schematic, bandgap alone on diode loads
    * - bandgap_startup_level_mismatch, each of 30 samples
      - at most 5 %
      - 1.72
      - 
      - 
-     - schematic
+     - schematic, bandgap alone on diode loads
    * - bandgap_startup_ready, bandgap_ok at the end, six ramps
      - at least 1
      - 1.00
      - 1.00
      - 1.00
-     - schematic
+     - schematic, bandgap alone on diode loads
    * - unit_precharge_agreement, gate pre-charged 2 mV low and high
      - at most 0.2 %
      - 0.0296
@@ -912,8 +910,8 @@ Plots
 .. figure:: startup.png
 
    V_BIAS and bandgap_ok after a 10 us supply ramp at the three corners.
-   ``make plots``: start-up bench, schematic bandgap alone. bandgap_ok
-   rises while the supply ramps, before V_BIAS settles.
+   ``make plots``: start-up bench, schematic bandgap alone on two diode
+   loads. bandgap_ok rises while the supply ramps, before V_BIAS settles.
 
 .. figure:: loop_gain.png
 

@@ -951,7 +951,7 @@ Crossed corners (``make crossed``)
         - 387.8
         - 762.9
         - 126.0
-      * - bandgap start-up, 10 us ramp (us)
+      * - bandgap start-up alone on diode loads, 10 us ramp (us)
         - 18.9
         - 10.6
         - 24.6

@@ -344,8 +344,8 @@ the netlists.
        1.41 ms at tt and 1.22 ms at slow_cold.
      - serious
      - rst_n must stay low until vdd reaches 1.62 V, as the port table
-       says. Then ready comes at least 4098 cycles after that, against
-       V_BIAS settling within 40 us. The datasheet says so.
+       and the datasheet's Power-up section say. Then ready comes at least
+       4098 cycles after that.
      - ``make ready-run`` with rst_n at 1.4 V, at tt, slow_cold and
        fast_hot.
      - Fixed. ready rose 183.2, 147.7 and 160.6 us after every output was
@@ -528,6 +528,13 @@ and read by a reviewer who had no part in them, with more runs beside CI.
      - Rows bandgap_startup_ramps, _crossings, _mismatch and their steady
        rows.
      - Fixed, 21.6 us at most in CI of d459051.
+   * - 34
+     - The start-up rows read as the circuit's, but their bench loads the
+       bandgap with two diodes, not the core.
+     - minor
+     - Results name the bandgap alone on diode loads.
+     - README and datasheet, Results.
+     - Fixed in the documents.
 
 Planted faults
 --------------

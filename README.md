@@ -45,7 +45,7 @@ results with the recorded runs, the noise estimate and the plots.
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
 | unit_accuracy, 2 and 20 MHz | at most 3 % | 0.6 | 0.582 | 0.609 | extracted core |
-| bandgap_startup, 10 us and 1 ms ramps | at most 50 us | 14.2 | 19.3 | 10.7 | schematic |
+| bandgap_startup, V_BIAS within 0.5 % of its final value, 10 us and 1 ms ramps | at most 50 us | 14.2 | 19.3 | 10.7 | schematic, bandgap alone on diode loads |
 | ota_phase_margin, 2 and 20 MHz | at least 50 deg | 64.2 | 72.5 | 56.7 | extracted core |
 | output_mismatch_two_thirds, sigma of 30 samples | at most 1.5 % | 0.454 |  |  | extracted core |
 | output_mismatch_one_third, sigma of 30 samples | at most 1.5 % | 0.787 |  |  | extracted core |
@@ -80,16 +80,16 @@ the model's parameters and the controller's transistor netlist.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| bandgap_startup_ramps, 20, 30, 50 and 100 us ramps | at most 50 us | 16.8 | 14.5 | 21.6 | schematic |
-| bandgap_startup_crossings, 10 us and 1 ms ramps to 1.62 and 1.98 V at -20 and 85 C | at most 50 us | 15.1 | 19.3 | 15.4 | schematic |
-| bandgap_startup_mismatch, 10 us ramp, each of 30 samples | at most 50 us | 14.7 |  |  | schematic |
-| bandgap_startup_steady, V_BIAS peak to peak over the last 20 us, six ramps | at most 0.5 % | 5.6e-08 | 3.6e-08 | 3.41e-08 | schematic |
-| bandgap_startup_steady_crossings | at most 0.5 % | 9.22e-08 | 5.8e-08 | 3.01e-08 | schematic |
-| bandgap_startup_steady_mismatch, each of 30 samples | at most 0.5 % | 8.66e-08 |  |  | schematic |
-| bandgap_startup_level, final V_BIAS against 0.5 V, six ramps | at most 5 % | 0.0211 | 0.0946 | 0.306 | schematic |
-| bandgap_startup_level_crossings | at most 5 % | 0.216 | 0.101 | 0.33 | schematic |
-| bandgap_startup_level_mismatch, each of 30 samples | at most 5 % | 1.72 |  |  | schematic |
-| bandgap_startup_ready, bandgap_ok at the end, six ramps | at least 1 | 1.00 | 1.00 | 1.00 | schematic |
+| bandgap_startup_ramps, 20, 30, 50 and 100 us ramps | at most 50 us | 16.8 | 14.5 | 21.6 | schematic, bandgap alone on diode loads |
+| bandgap_startup_crossings, 10 us and 1 ms ramps to 1.62 and 1.98 V at -20 and 85 C | at most 50 us | 15.1 | 19.3 | 15.4 | schematic, bandgap alone on diode loads |
+| bandgap_startup_mismatch, 10 us ramp, each of 30 samples | at most 50 us | 14.7 |  |  | schematic, bandgap alone on diode loads |
+| bandgap_startup_steady, V_BIAS peak to peak over the last 20 us, six ramps | at most 0.5 % | 5.6e-08 | 3.6e-08 | 3.41e-08 | schematic, bandgap alone on diode loads |
+| bandgap_startup_steady_crossings | at most 0.5 % | 9.22e-08 | 5.8e-08 | 3.01e-08 | schematic, bandgap alone on diode loads |
+| bandgap_startup_steady_mismatch, each of 30 samples | at most 0.5 % | 8.66e-08 |  |  | schematic, bandgap alone on diode loads |
+| bandgap_startup_level, final V_BIAS against 0.5 V, six ramps | at most 5 % | 0.0211 | 0.0946 | 0.306 | schematic, bandgap alone on diode loads |
+| bandgap_startup_level_crossings | at most 5 % | 0.216 | 0.101 | 0.33 | schematic, bandgap alone on diode loads |
+| bandgap_startup_level_mismatch, each of 30 samples | at most 5 % | 1.72 |  |  | schematic, bandgap alone on diode loads |
+| bandgap_startup_ready, bandgap_ok at the end, six ramps | at least 1 | 1.00 | 1.00 | 1.00 | schematic, bandgap alone on diode loads |
 | unit_precharge_agreement, gate pre-charged 2 mV low and high | at most 0.2 % | 0.0296 | 0.0689 | 0.0106 | extracted core |
 | unit_accuracy_duty, clk duty 45 and 55 %, one run from the expected gate | at most 3 % | 1.06 | 1.04 | 1.06 | extracted core |
 | function_settled, 10 us before the end | at most 0.2 % | 0 | 0.000975 | 0 | extracted core |
