@@ -726,8 +726,9 @@ Controller clock edges on the supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The controller first drew its current from vdd directly. A ripple deck with
-its transistor netlist at tt, 2 MHz, on the schematic core (a reviewer's
-run) showed 13.6 mV of vdd bounce behind the bench's 10 Ohm and 429 %
+its transistor netlist at tt, 2 MHz, on the schematic core (one of the two
+ripple decks of doc/design_review.rst, Review of the controller and the
+model) showed 13.6 mV of vdd bounce behind the bench's 10 Ohm and 429 %
 peak-to-peak ripple on the unit output, against 0.60 % without the
 controller, with the mean unchanged. The flops' clock-edge currents reached
 the mirror bank through the shared supply, as the clock generator's had

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design by reading it against the specification
-and working concrete cases out on paper. This table keeps each finding, how the
+Before design the plan was read against the specification, and concrete
+cases were worked out from it. This table keeps each finding, how the
 design answers it, and the run or test that covers it. Status describes the
 state of the repository, and a figure in it names the run that made it. "CI
 run", where no commit is named, is ``make test`` on a clean clone of commit
@@ -291,10 +291,9 @@ Review of the controller and the model
 --------------------------------------
 
 The placement of bias_ctrl in the top level, the co-simulated controller in
-the long whole-circuit runs and the model's parameter runs were read against
-the specification by a reviewer who had no part in them. The reviewer ran
-two ripple decks at tt on the schematic core and reasoned the rest from
-the netlists.
+the long whole-circuit runs and the model's parameter runs were read again
+against the specification. Two ripple decks were run at tt on the schematic
+core, and the rest was reasoned from the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +394,7 @@ Review of the drawn core, the model and the controller
 ------------------------------------------------------
 
 The drawn core, the model and the controller were run from a clean clone
-and read by a reviewer who had no part in them, with more runs beside CI.
+and read again, with more runs beside CI.
 
 .. list-table::
    :header-rows: 1
